@@ -1,0 +1,82 @@
+# Mourix build: leaf schematics to SPICE, the sequencer for ngspice's d_cosim, tests, sign-off.
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+SCH      := $(wildcard xschem/*.sch)
+NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
+PYTHON   ?= python3
+export TMPDIR ?= /tmp
+
+.PHONY: all netlist seq seq-reset seq-range test check demo clean
+
+# Every configuration in signoff/ (the limits files are included by them, not run).
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: netlist seq
+
+netlist: $(NETLISTS)
+
+# One leaf cell a file; xschem writes each as a .subckt with the pin order of the schematic.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o $(CURDIR)/build/xschem $< > build/xschem/$*.log 2>&1
+	@test -s $@ || { cat build/xschem/$*.log; echo "netlist of $* not written"; exit 1; }
+	@! grep -qi "error" build/xschem/$*.log || { cat build/xschem/$*.log; exit 1; }
+
+# The sequencer as ngspice's d_cosim runs it (Icarus, simulation="ivlng").
+seq: build/seq/mx_seq.vvp
+build/seq/mx_seq.vvp: rtl/mx_seq.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -Wall -o $@ $<
+
+# Reset test in Icarus: prints unknown_outputs (X or Z output bits after reset).
+build/seq/tb_reset.vvp: rtl/mx_seq.sv tests/seq/tb_reset.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -Wall -o $@ $^
+seq-reset: build/seq/tb_reset.vvp
+	vvp -n $< | grep -E '^[a-z_]+ = '
+
+# Range change on every row: RNG/COMP may move only inside each row's reset.
+build/seq/tb_range.vvp: rtl/mx_seq.sv tests/seq/tb_range.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -Wall -o $@ $^
+seq-range: build/seq/tb_range.vvp
+	vvp -n $< | grep -E '^[a-z_]+ = '
+
+# The design review's runs outside the rows: `make review-NAME CORNER=tt` runs
+# benches/review/NAME.sp at a corner of benches/pvt/ by hand (plain ngspice, schematic) and
+# records what it printed, failures too, in runs/NAME_CORNER.txt. In those decks $ROOT is the
+# project and $CORNER the corner; mx_top's d_cosim path is resolved the same way.
+CORNER ?= tt
+build/review/mx_top.spice: spice/mx_top.spice
+	@mkdir -p build/review
+	sed 's|\$$ROOT|$(CURDIR)|g' $< > $@
+review-%: netlist seq build/review/mx_top.spice
+	@d=build/review/$*_$(CORNER); rm -rf $$d; mkdir -p $$d runs; \
+	sed -e 's|\$$ROOT|$(CURDIR)|g' -e 's|\$$CORNER|$(CORNER)|g' benches/review/$*.sp > $$d/deck.sp; \
+	s=$$(date +%s); ( cd $$d && ngspice -b deck.sp > run.log 2>&1 ); rc=$$?; \
+	{ echo "# benches/review/$*.sp at $(CORNER), schematic, ngspice $$(date -u +%F); exit $$rc, $$(( $$(date +%s) - s )) s"; \
+	  grep -E '^[A-Za-z_][A-Za-z0-9_]* = |^(check|error|note):' $$d/run.log; \
+	  [ $$rc -eq 0 ] || grep -iE 'error' $$d/run.log | head -20; } > runs/$*_$(CORNER).txt; \
+	cat runs/$*_$(CORNER).txt; exit $$rc
+
+# Measurement code's own tests.
+test:
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+# What CI runs: build from source, the measurement tests, then `signoff run` whole on each
+# configuration, side by side. Prints the pending list and each configuration's wall time;
+# fails when a configuration ends FAIL or ERROR (only SIGNOFF PASS is signed off).
+check: all test
+	@echo "== signoff/pending"; cat signoff/pending
+	@mkdir -p build/check; rc=0; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  ( s=$$(date +%s); signoff run $$c > build/check/$$n.log 2>&1; e=$$?; \
+	    echo "$$n: exit $$e, wall time $$(( $$(date +%s) - s )) s" > build/check/$$n.time; exit $$e ) & \
+	done; \
+	for j in $$(jobs -p); do wait $$j || rc=1; done; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== $$c"; cat build/check/$$n.log; cat build/check/$$n.time; done; \
+	exit $$rc
+
+clean:
+	rm -rf build

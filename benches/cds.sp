@@ -1,0 +1,164 @@
+cds: pixel follower, loaded column and CDS stage: settling of a 0.6 V step each way, and the CDS loop's phase margin
+* Rows: cds_settling (cds.settle_ns <= 300), cds_stability (cds.pm_deg >= 45).
+*
+* Circuit: the row-0 pixel (mx_pixel) on one column (mx_column: mx_colsrc sinking, mx_cds with
+* 1 pF on OUT), the other 31 rows of the column (mx_colload: 30 idle pixels, the driven load row
+* standing for the previous row, and the 2 pF wire), biased by the real mx_ref. Every control
+* line comes from a kit standard-cell buffer, fed from a 1 kOhm source with 1 ns edges.
+*
+* Transient, as in a slot: the previous row (SELX) holds the column at its reset level and lets
+* go at 61 ns (one clock early); at 100 ns (clock 0) row 0 is selected, its INT at the low
+* level VDD - 0.6 V, with CLAMP on; at 412.5 ns (clock 8) CLAMP goes off and stays off. At
+* 450 ns INT steps up by 0.6 V (the reset step), at 1450 ns down by 0.6 V, each through 1 kOhm
+* with a 2 ns edge, and each gets 1 us. settle_ns: the time from the 50% point of the step's
+* control to the last moment OUT is more than 1 mV from its final value (the mean of OUT over
+* the last 45 ns before the next step); the worse of the two directions. OUT and the step's
+* control are written to cds_step.txt in the run's folder: a header line of vector names, then
+* time, v(out), time, v(step) (the step's control, before its 1 kOhm).
+*
+* Stability: CLAMP off (amplifying phase), .op then .ac. Tian's probe breaks the loop at Vlp,
+* the 0 V source inside mx_cds between the feedback node N (C_A from OUT, C_B, the auto-zero
+* switch) and the gate of the OTA's inverting input: one run drives Vlp, one injects a current
+* into N; with V and I the voltage of N and the current through Vlp in each,
+* T = -1/(1 - 1/(2(Iv Vi - Vv Ii) + Vv + Ii)). pm_deg = 180 + phase of T where |T| = 1.
+* Hand run, from the project's root after make netlist: ROOT=$PWD ngspice -b benches/cds.sp
+
+.param vdd=1.8
+.param t0=100n tclr=412.5n t1=450n t2=1450n tend=2450n tedge=2n
+.option num_threads=1
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/build/xschem/mx_ref.spice
+.include $ROOT/build/xschem/mx_colsrc.spice
+.include $ROOT/build/xschem/mx_pixel.spice
+.include $ROOT/build/xschem/mx_cds.spice
+.include $ROOT/spice/mx_column.spice
+.include $ROOT/spice/mx_colload.spice
+
+* supplies: VDD from {vdd}; VPOS 0.9 V through 100 Ohm
+vdd  vdd 0 {vdd}
+vpos vpos_s 0 0.9
+rpos vpos_s vpos 100
+
+* reference and its bias outputs
+xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
+
+* row 0: the pixel under test; INT stepped through 1 kOhm from the step's control
+vint step 0 pwl(0 {vdd-0.6} {t1} {vdd-0.6} {t1+tedge} {vdd} {t2} {vdd} {t2+tedge} {vdd-0.6})
+rint step int 1k
+xpix vdd 0 int sel selb col mx_pixel
+
+* the column: sink and CDS stage; the other 31 rows and the wire; the next stage's 1 pF
+xcol vdd 0 col clamp clampb vcl nb_col nb_casc nb_cds out mx_column
+xld  vdd 0 col selx selxb mx_colload
+cload out 0 1p
+
+* Tian probe: current injection into N, the driver side of Vlp; off in the transient
+ilp 0 xcol.xcds.n dc 0 ac 0
+
+* controls, through kit buffers (for .op/.ac the deck sets them to the amplifying phase)
+vsel  sel_s  0 pwl(0 0 {t0} 0 {t0+1n} {vdd})
+rsel  sel_s  sel_i  1k
+vselx selx_s 0 pwl(0 {vdd} {t0-39n} {vdd} {t0-38n} 0)
+rselx selx_s selx_i 1k
+vclp  clp_s  0 pwl(0 {vdd} {tclr} {vdd} {tclr+1n} 0)
+rclp  clp_s  clp_i  1k
+xbsel   sel_i  0 0 vdd vdd sel    sky130_fd_sc_hd__buf_2
+xbselb  sel_i  0 0 vdd vdd selb   sky130_fd_sc_hd__inv_2
+xbselx  selx_i 0 0 vdd vdd selx   sky130_fd_sc_hd__buf_2
+xbselxb selx_i 0 0 vdd vdd selxb  sky130_fd_sc_hd__inv_2
+xbclp   clp_i  0 0 vdd vdd clamp  sky130_fd_sc_hd__buf_2
+xbclpb  clp_i  0 0 vdd vdd clampb sky130_fd_sc_hd__inv_2
+
+.control
+set num_threads=1
+set noaskquit
+
+* ---- settling: transient ---------------------------------------------------------------------
+save out step int col clamp sel xcol.xcds.x
+tran 0.1n 2450n 0 0.2n
+set wr_vecnames
+set wr_vecnames
+wrdata cds_step.txt v(out) v(step)
+let vlo = v(step)[0]
+let vmid = vlo + 0.3
+let t1 = 450n
+let t2 = 1450n
+let tend = 2450n
+let tx_up = -1
+let tx_dn = -1
+let vf_up = -99
+let vf_dn = -99
+meas tran tx_up when v(step)=$&vmid rise=1
+meas tran tx_dn when v(step)=$&vmid fall=1
+meas tran vf_up avg v(out) from=1400n to=1445n
+meas tran vf_dn avg v(out) from=2400n to=2445n
+let ok = (tx_up gt 0) and (tx_dn gt 0) and (vf_up gt -1) and (vf_dn gt -1)
+if ok
+  * last sample outside the 1 mV band, after each step and before the next
+  let bad_up = (abs(v(out) - vf_up) gt 1m) and (time ge tx_up) and (time lt t2)
+  let bad_dn = (abs(v(out) - vf_dn) gt 1m) and (time ge tx_dn) and (time lt tend)
+  let tl_up = vecmax(bad_up * time)
+  let tl_dn = vecmax(bad_dn * time)
+  let s_up = (tl_up - tx_up) * 1e9
+  let s_dn = (tl_dn - tx_dn) * 1e9
+  let swing = (vf_up - vf_dn) * 1e3
+  echo "settle_up_ns = $&s_up"
+  echo "settle_down_ns = $&s_dn"
+  echo "step_out_mv = $&swing"
+  * settled only if it did so well before the next step, and the step was really seen at OUT
+  let fine = (tl_up gt tx_up) and (tl_dn gt tx_dn) and (tl_up lt t2 - 100n) and (tl_dn lt tend - 100n) and (swing gt 300)
+  if fine
+    let settle = s_up
+    if s_dn gt s_up
+      let settle = s_dn
+    end
+    echo "settle_ns = $&settle"
+  else
+    echo "cds: OUT did not settle inside its window, or the step did not reach OUT: no settle_ns"
+  end
+else
+  echo "cds: a step edge or a final value was not found: no settle_ns"
+end
+
+* ---- stability: .op and .ac in the amplifying phase, Tian probe at Vlp -----------------------
+* row 0 selected, its INT at the low level, the load row off, CLAMP off
+let vsel_on = @vdd[dc]
+alter @vsel[dc] = $&vsel_on
+alter @vselx[dc] = 0
+alter @vclp[dc] = 0
+alter @vint[dc] = $&vlo
+save all
+op
+print v(out) v(xcol.xcds.x) v(xcol.xcds.n) v(xcol.xcds.t) v(col) v(vcl)
+* X and N float in this phase (their DC is set by leakage): the margin is measured only where
+* the operating point has OUT inside its range, VCL - 0.1 V to VCL + 0.75 V
+let inrange = (v(out) gt v(vcl) - 0.1) and (v(out) lt v(vcl) + 0.75)
+save xcol.xcds.n v.xcol.xcds.vlp#branch
+alter @v.xcol.xcds.vlp[acmag] = 1
+alter @ilp[acmag] = 0
+ac dec 20 1k 10g
+let vv = v(xcol.xcds.n)
+let iv = v.xcol.xcds.vlp#branch
+alter @v.xcol.xcds.vlp[acmag] = 0
+alter @ilp[acmag] = 1
+ac dec 20 1k 10g
+let vi = v(xcol.xcds.n)
+let ii = v.xcol.xcds.vlp#branch
+let tl = -1/(1 - 1/(2*(ac1.iv*vi - ac1.vv*ii) + ac1.vv + ii))
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+let fc = -1
+let phc = -999
+meas ac fc when tdb=0 fall=1
+meas ac phc find tph at=$&fc
+if (fc gt 0) and (phc gt -900) and op1.inrange
+  let pm = 180 + phc
+  let fc_mhz = fc/1e6
+  echo "ugf_mhz = $&fc_mhz"
+  echo "pm_deg = $&pm"
+else
+  echo "cds: the loop gain has no unity crossing, or the operating point is out of range: no pm_deg"
+end
+.endc
+.end

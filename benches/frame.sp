@@ -1,0 +1,79 @@
+frame: the whole Mourix row group with its sequencer, two frames, four channels at 0, 1/3, 2/3, FS
+* Rows: function_typical, function (frame.gain_err_pct), supply_current (frame.idd_ua).
+* The circuit starts from its operating point with RSTN low: every row in reset, each
+* regulation loop holding its electrode at VPOS with the input current already flowing. RSTN
+* rises at 100 ns; the sequencer's first frame is blanked, rows integrate 20 us each, and the
+* post script reads OUT0..3 at the last VALID inside FRAME (row 0's read in the third frame,
+* of the second full integration) and fits their gain against 200 MOhm or 18.18 MOhm.
+* idd_ua is the mean current from the analog supply over the last full frame (FRAME edge to
+* FRAME edge): reference, group, four columns with their sinks conducting in every slot (the
+* live load row), four CDS stages and the switch drivers.
+
+.param range=0 frac=1
+.param fs={range > 0.5 ? 33n : 3n}
+.option num_threads=1
+.csparam vddc={vdd}
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/spice/mx_channel.spice
+.include $ROOT/spice/mx_group.spice
+.include $ROOT/spice/mx_colload.spice
+.include $ROOT/spice/mx_column.spice
+.include $ROOT/spice/mx_top.spice
+
+* supplies: the analog supply (measured), VPOS from a 0.9 V reference through 100 Ohm
+vdd  vdd 0 {vdd}
+vpos vpos_s 0 0.9
+rpos vpos_s vpos 100
+
+* electrodes: 10 pF each, the input current leaving the node (anodic)
+ce0 e0 0 10p
+ce1 e1 0 10p
+ce2 e2 0 10p
+ce3 e3 0 10p
+ie0 e0 0 0
+ie1 e1 0 {fs/3}
+ie2 e2 0 {2*fs/3}
+ie3 e3 0 {fs}
+
+* digital inputs through 1 kOhm with 1 ns edges: 25.6 MHz clock, RSTN released at 100 ns
+vclk clk_s 0 pulse(0 {vdd} 19.53125n 1n 1n 18.53125n 39.0625n)
+rclk clk_s clk 1k
+vrst rst_s 0 pwl(0 0 100n 0 101n {vdd})
+rrst rst_s rstn 1k
+vrng rng_s 0 {range*vdd}
+rrng rng_s range 1k
+vhld hld_s 0 0
+rhld hld_s hold 1k
+
+xtop vdd 0 vpos e0 e1 e2 e3 clk rstn range hold out0 out1 out2 out3 valid frame mx_top
+
+* loads: 1 pF on each CDS output, 50 fF on the digital outputs
+cl0 out0 0 1p
+cl1 out1 0 1p
+cl2 out2 0 1p
+cl3 out3 0 1p
+clv valid 0 50f
+clf frame 0 50f
+
+.save v(out0) v(out1) v(out2) v(out3) v(valid) v(frame) i(vdd)
+.tran 10n 51.2u 24u 20n
+
+.control
+set wr_vecnames
+set wr_singlescale
+run
+let vhalf = 0.5 * vddc
+* the record starts at 24 us, inside frame 0: its first two FRAME edges bound frame 1
+meas tran tf1 when v(frame)=vhalf rise=1
+meas tran tf2 when v(frame)=vhalf rise=2
+if tf2 > tf1
+  meas tran iavg avg i(vdd) from=tf1 to=tf2
+  let idd = -1e6 * iavg
+  echo "idd_ua = $&idd"
+else
+  echo "error: no full frame between FRAME edges; idd_ua not measured"
+end
+wrdata frame.txt v(out0) v(out1) v(out2) v(out3) v(valid) v(frame)
+.endc
+.end

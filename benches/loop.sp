@@ -1,0 +1,121 @@
+loop: regulation-loop phase margin of channel 0 in its group, Tian probe at the op-amp's inverting input
+* Row: phase_margin (loop.pm_deg), at range = 0 and 1, frac = 0.01 and 1.0.
+* The row group is built here from its parts exactly as spice/mx_group.spice builds it (the
+* shared half, four channels, the shared nets' estimated wire loads), except that channel 0's
+* electrode E0 reaches its op-amp input INN0 through the probe: a 0 V source (voltage
+* injection) and a current source into E0 (current injection), two .ac runs, combined by
+* Middlebrook's rule T = (Tv*Ti - 1)/(Tv + Ti + 2). Every load stays: the 10 pF electrodes,
+* the three other channels at the same input, the pixels on their columns with the column
+* sinks and 2 pF. The operating point is taken with INT held in reset (RSTB low), which is
+* the loop's steady state with the input already flowing; then the .ac. The compensation is
+* the one that the range selects (COMP = range, COMPB its complement).
+* pm_deg = 180 + phase of T at the 0 dB crossing (the worse of the first and last crossing).
+
+.param range=0 frac=1.0
+.param fs={range > 0.5 ? 33n : 3n}
+.param isel=0
+.option num_threads=1
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/spice/mx_channel.spice
+
+vdd  vdd 0 {vdd}
+vpos vpos_s 0 0.9
+rpos vpos_s vpos 100
+
+xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
+
+* the row group (as mx_group), channel 0's inverting input on the probe
+xnh  vdd 0 vpos nb_tail vmir vcom mx_ota_nhalf
+xch0 vdd 0 vpos vgmax vmir vcom e0 inn0 col0 sel selb rstb rng rngb comp compb ehold mx_channel
+xch1 vdd 0 vpos vgmax vmir vcom e1 e1 col1 sel selb rstb rng rngb comp compb ehold mx_channel
+xch2 vdd 0 vpos vgmax vmir vcom e2 e2 col2 sel selb rstb rng rngb comp compb ehold mx_channel
+xch3 vdd 0 vpos vgmax vmir vcom e3 e3 col3 sel selb rstb rng rngb comp compb ehold mx_channel
+* the group's estimated wire loads (as in mx_group)
+cw_vmir  vmir  0 15f
+cw_vcom  vcom  0 15f
+cw_vpos  vpos  0 20f
+cw_vgmax vgmax 0 15f
+
+* loop probe between the electrode and the op-amp's inverting input
+vprb inn0 e0 dc 0 ac {1-isel}
+iprb 0 e0 dc 0 ac {isel}
+
+* electrodes: 10 pF each, the input current leaving the node
+ce0 e0 0 10p
+ce1 e1 0 10p
+ce2 e2 0 10p
+ce3 e3 0 10p
+ie0 e0 0 {frac*fs}
+ie1 e1 0 {frac*fs}
+ie2 e2 0 {frac*fs}
+ie3 e3 0 {frac*fs}
+
+* columns: sink and 2 pF on each
+xcs0 col0 nb_col nb_casc 0 mx_colsrc
+xcs1 col1 nb_col nb_casc 0 mx_colsrc
+xcs2 col2 nb_col nb_casc 0 mx_colsrc
+xcs3 col3 nb_col nb_casc 0 mx_colsrc
+ccl0 col0 0 2p
+ccl1 col1 0 2p
+ccl2 col2 0 2p
+ccl3 col3 0 2p
+
+* control lines through kit buffers: reset held, row not selected, the range's compensation
+vrstb p_rstb 0 pwl(0 0 1u 0)
+vsel  p_sel  0 pwl(0 0 1u 0)
+vselb p_selb 0 pwl(0 {vdd} 1u {vdd})
+vrng  p_rng  0 pwl(0 {range*vdd} 1u {range*vdd})
+vrngb p_rngb 0 pwl(0 {(1-range)*vdd} 1u {(1-range)*vdd})
+vehd  p_ehd  0 pwl(0 0 1u 0)
+xb_rstb p_rstb 0 0 vdd vdd rstb  sky130_fd_sc_hd__buf_2
+xb_sel  p_sel  0 0 vdd vdd sel   sky130_fd_sc_hd__buf_2
+xb_selb p_selb 0 0 vdd vdd selb  sky130_fd_sc_hd__buf_2
+xb_rng  p_rng  0 0 vdd vdd rng   sky130_fd_sc_hd__buf_2
+xb_rngb p_rngb 0 0 vdd vdd rngb  sky130_fd_sc_hd__buf_2
+xb_cmp  p_rng  0 0 vdd vdd comp  sky130_fd_sc_hd__buf_2
+xb_cmpb p_rngb 0 0 vdd vdd compb sky130_fd_sc_hd__buf_2
+xb_ehd  p_ehd  0 0 vdd vdd ehold sky130_fd_sc_hd__buf_2
+
+.control
+op
+* the operating point must hold the electrode at VPOS with G inside its range
+let e_off = v(e0) - v(vpos)
+let g0 = v(xch0.g)
+echo "loop: E0 - VPOS = $&e_off V, G0 = $&g0 V, INT0 = $&v(xch0.int) V"
+if abs(e_off) > 0.05
+  echo "error: operating point not regulated (E0 - VPOS = $&e_off V); the .ac is void"
+end
+ac dec 40 1 1g
+alterparam isel=1
+reset
+ac dec 40 1 1g
+let tv = -ac1.v(e0)/ac1.v(inn0)
+let iy = -ac2.i(vprb)
+let ti = (1 - iy)/iy
+let tl = (tv*ti - 1)/(tv + ti + 2)
+let mag = vdb(tl)
+let ph = 180/pi*cph(tl)
+let gdc = mag[0]
+let fc1 = -1
+let fc2 = -1
+let ph1 = 1000
+let ph2 = 1000
+meas ac fc1 when mag=0 fall=1
+meas ac fc2 when mag=0 fall=last
+meas ac ph1 find ph when mag=0 fall=1
+meas ac ph2 find ph when mag=0 fall=last
+if fc1 > 0 & fc2 > 0 & ph1 < 999 & ph2 < 999 & gdc > 20 & abs(op1.e_off) < 0.05
+  let pm1 = 180 + ph1
+  let pm2 = 180 + ph2
+  let pm = pm1
+  if pm2 < pm1
+    let pm = pm2
+  end
+  echo "loop: dc gain $&gdc dB, crossing $&fc1 Hz ($&pm1 deg), last crossing $&fc2 Hz ($&pm2 deg)"
+  echo "pm_deg = $&pm"
+else
+  echo "error: no 0 dB crossing found (dc loop gain $&gdc dB); pm_deg not measured"
+end
+.endc
+.end

@@ -1,0 +1,130 @@
+noise: input-referred current noise of the high range at zero input, an estimate from .noise
+* Row: input_noise (noise.inoise_pa), stretch. ngspice has no periodic noise analysis; this is
+* an estimate from stationary .noise runs, stated as such.
+* Reference, the row group in the high range with zero input on all four electrodes (10 pF
+* each), channel 0's pixel selected onto its column (sink and 2 pF), as at the read.
+* The circuit sits in its reset state (RSTB low, INT on VDD through the reset switch), from
+* an operating point: at zero input the integrating state has no DC operating point (INT
+* floats on leakage), and no current noise reaches INT while integrating (M9 passes only
+* leakage, so the op-amp's noise stays on E; shot noise of ~0.1 pA is ~1e-5 pA rms).
+* Two parts, summed in power, referred to the input by 200 MOhm (0.6 V at INT for 3 nA over
+* 20 us):
+*  (a) the column noise S_col(f) (the pixel follower, the column sink, and INT's noise through
+*      the follower), weighted by the CDS difference of two samples 20 us apart,
+*      4 sin^2(pi f T), the integrate-and-dump window (for a current into INT it is
+*      (T/C)^2 sinc^2(f T)); above 2 MHz (40 periods of the weight) by its mean, 2; referred
+*      to INT by the follower's gain (.tf from VDD, which moves INT one for one through the
+*      closed reset switch);
+*  (b) the reset kT/C: INT's total noise with the switch closed, counted twice (the reset
+*      sample and the level frozen on INT at the release are uncorrelated, and the frozen
+*      level keeps its whole bandwidth).
+* The reset switch's noise at the column is in both parts: the sum is an upper estimate.
+* No KLU in this deck (it breaks .noise); no nfet_g5v0d10v5 switch in the circuit.
+
+.param range=0 frac=0
+.param fs={range > 0.5 ? 33n : 3n}
+.param rstlev=0
+.option num_threads=1
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/spice/mx_channel.spice
+.include $ROOT/spice/mx_group.spice
+
+vdd  vdd 0 {vdd}
+vpos vpos_s 0 dc 0.9 ac 1
+rpos vpos_s vpos 100
+
+xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
+xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
++    comp compb ehold mx_group
+
+* electrodes: 10 pF each, the input current leaving the node (zero here)
+ce0 e0 0 10p
+ce1 e1 0 10p
+ce2 e2 0 10p
+ce3 e3 0 10p
+ie0 e0 0 {frac*fs}
+ie1 e1 0 {frac*fs}
+ie2 e2 0 {frac*fs}
+ie3 e3 0 {frac*fs}
+
+* columns: sink and 2 pF on each
+xcs0 col0 nb_col nb_casc 0 mx_colsrc
+xcs1 col1 nb_col nb_casc 0 mx_colsrc
+xcs2 col2 nb_col nb_casc 0 mx_colsrc
+xcs3 col3 nb_col nb_casc 0 mx_colsrc
+ccl0 col0 0 2p
+ccl1 col1 0 2p
+ccl2 col2 0 2p
+ccl3 col3 0 2p
+
+* control lines through kit buffers: RSTB by rstlev (1 integrating, 0 reset), row selected
+vrstb p_rstb 0 pwl(0 {rstlev*vdd} 1u {rstlev*vdd})
+vsel  p_sel  0 pwl(0 {vdd} 1u {vdd})
+vselb p_selb 0 pwl(0 0 1u 0)
+vrng  p_rng  0 pwl(0 {range*vdd} 1u {range*vdd})
+vrngb p_rngb 0 pwl(0 {(1-range)*vdd} 1u {(1-range)*vdd})
+vehd  p_ehd  0 pwl(0 0 1u 0)
+xb_rstb p_rstb 0 0 vdd vdd rstb  sky130_fd_sc_hd__buf_2
+xb_sel  p_sel  0 0 vdd vdd sel   sky130_fd_sc_hd__buf_2
+xb_selb p_selb 0 0 vdd vdd selb  sky130_fd_sc_hd__buf_2
+xb_rng  p_rng  0 0 vdd vdd rng   sky130_fd_sc_hd__buf_2
+xb_rngb p_rngb 0 0 vdd vdd rngb  sky130_fd_sc_hd__buf_2
+xb_cmp  p_rng  0 0 vdd vdd comp  sky130_fd_sc_hd__buf_2
+xb_cmpb p_rngb 0 0 vdd vdd compb sky130_fd_sc_hd__buf_2
+xb_ehd  p_ehd  0 0 vdd vdd ehold sky130_fd_sc_hd__buf_2
+
+.control
+let tw = 20u
+let fx = 2meg
+op
+let g0 = v(xgrp.xch0.g)
+let e_off = v(e0) - v(vpos)
+echo "noise: reset held at zero input: INT0 $&v(xgrp.xch0.int) V, COL0 $&v(col0) V, E0 - VPOS $&e_off V, G0 $&g0 V"
+set eoff_s = "$&e_off"
+* the follower's gain: VDD moves INT one for one through the closed reset switch
+tf v(col0) vdd
+let gsf = transfer_function
+set gsf_s = "$&gsf"
+* the reset switch's noise on INT alone (kT/C)
+noise v(xgrp.xch0.int) vpos dec 100 1 10g
+* noise leaves its totals plot current; the spectrum is the one before it
+setplot previous
+let f = frequency
+let sr = onoise_spectrum^2
+let nr = length(f)
+let dfr = f[1,nr-1] - f[0,nr-2]
+let vb = mean(0.5*(sr[0,nr-2] + sr[1,nr-1])*dfr)*(nr-1)
+set vb_s = "$&vb"
+* the column, weighted by the CDS difference over the window
+noise v(col0) vpos dec 200 1 10g
+setplot previous
+let f = frequency
+let sc = onoise_spectrum^2
+let w = 4*sin(pi*f*tw)^2
+let nf = length(f)
+let k = 0
+while k < nf
+  if f[k] > fx
+    let w[k] = 2
+  end
+  let k = k + 1
+end
+let y = sc*w
+let dfr = f[1,nf-1] - f[0,nf-2]
+let va = mean(0.5*(y[0,nf-2] + y[1,nf-1])*dfr)*(nf-1)
+let gsf = $gsf_s
+let vb = $vb_s
+let eoff = $eoff_s
+let vint = sqrt(va)/gsf
+let ina = 1e12*vint/200meg
+let inb = 1e12*sqrt(2*vb)/200meg
+let inp = sqrt(ina^2 + inb^2)
+echo "noise: follower gain $&gsf; (a) CDS-weighted column noise at INT $&vint V rms, $&ina pA; (b) kT/C twice, $&inb pA"
+if gsf > 0.5 & gsf < 1.05 & vb > 0 & abs(eoff) < 0.05
+  echo "inoise_pa = $&inp"
+else
+  echo "error: follower gain ($&gsf) or operating point implausible; inoise_pa not measured"
+end
+.endc
+.end

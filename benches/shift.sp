@@ -1,0 +1,103 @@
+shift: electrode shift of channel 0 between 1% and 100% of full scale over one integration
+* Row: electrode_shift (shift.shift_mv), at range = 0 and 1.
+* Reference, the row group with its four channels at the same input, the pixels on columns
+* loaded by the column sinks and 2 pF. Two runs in this deck (alterparam + reset): the inputs
+* at 1% of full scale, then at 100%. Each starts from its operating point with INT held in
+* reset and the input already flowing (the loop's steady state), releases the reset at 0.5 us
+* and integrates for 512 clocks (20 us) up to the next frame's CLAMP release; SEL comes on at
+* that frame's clock 0 as in the slot timing. Controls come from kit buffers fed by PWL
+* sources with 1 ns edges. The electrode E0 of each run is put on one 5 ns grid; shift_mv is
+* the largest |E0(100%) - E0(1%)| over the integration window less its first 1 us. The
+* offset, common to both runs, drops out.
+
+.param range=0
+.param fs={range > 0.5 ? 33n : 3n}
+.param frac=0.01
+.param tclk=39.0625n trel=0.5u
+.param tend={trel + 512*tclk}
+.option num_threads=1
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/spice/mx_channel.spice
+.include $ROOT/spice/mx_group.spice
+
+vdd  vdd 0 {vdd}
+vpos vpos_s 0 0.9
+rpos vpos_s vpos 100
+
+xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
+xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
++    comp compb ehold mx_group
+
+* electrodes: 10 pF each, the input current leaving the node
+ce0 e0 0 10p
+ce1 e1 0 10p
+ce2 e2 0 10p
+ce3 e3 0 10p
+ie0 e0 0 {frac*fs}
+ie1 e1 0 {frac*fs}
+ie2 e2 0 {frac*fs}
+ie3 e3 0 {frac*fs}
+
+* columns: sink and 2 pF on each
+xcs0 col0 nb_col nb_casc 0 mx_colsrc
+xcs1 col1 nb_col nb_casc 0 mx_colsrc
+xcs2 col2 nb_col nb_casc 0 mx_colsrc
+xcs3 col3 nb_col nb_casc 0 mx_colsrc
+ccl0 col0 0 2p
+ccl1 col1 0 2p
+ccl2 col2 0 2p
+ccl3 col3 0 2p
+
+* control sources (slot timing) into kit buffers
+vrstb p_rstb 0 pwl(0 0 {trel} 0 {trel+1n} {vdd} {tend+tclk} {vdd} {tend+tclk+1n} 0)
+vsel  p_sel  0 pwl(0 0 {tend-8*tclk} 0 {tend-8*tclk+1n} {vdd})
+vselb p_selb 0 pwl(0 {vdd} {tend-8*tclk} {vdd} {tend-8*tclk+1n} 0)
+vrng  p_rng  0 pwl(0 {range*vdd} 1u {range*vdd})
+vrngb p_rngb 0 pwl(0 {(1-range)*vdd} 1u {(1-range)*vdd})
+vehd  p_ehd  0 pwl(0 0 1u 0)
+xb_rstb p_rstb 0 0 vdd vdd rstb  sky130_fd_sc_hd__buf_2
+xb_sel  p_sel  0 0 vdd vdd sel   sky130_fd_sc_hd__buf_2
+xb_selb p_selb 0 0 vdd vdd selb  sky130_fd_sc_hd__buf_2
+xb_rng  p_rng  0 0 vdd vdd rng   sky130_fd_sc_hd__buf_2
+xb_rngb p_rngb 0 0 vdd vdd rngb  sky130_fd_sc_hd__buf_2
+xb_cmp  p_rng  0 0 vdd vdd comp  sky130_fd_sc_hd__buf_2
+xb_cmpb p_rngb 0 0 vdd vdd compb sky130_fd_sc_hd__buf_2
+xb_ehd  p_ehd  0 0 vdd vdd ehold sky130_fd_sc_hd__buf_2
+
+.csparam t1={trel + 1u}
+.csparam t2={tend}
+.save v(e0) v(vpos) v(xgrp.xch0.int)
+.control
+* run 1: 1% of full scale
+alterparam frac=0.01
+reset
+tran 5n 21u
+linearize v(e0) v(xgrp.xch0.int)
+let int1 = v(xgrp.xch0.int)[floor(t2/5n)]
+* run 2: 100% of full scale
+alterparam frac=1.0
+reset
+tran 5n 21u
+linearize v(e0) v(xgrp.xch0.int)
+let int2 = v(xgrp.xch0.int)[floor(t2/5n)]
+* the two records on one grid (tran2 and tran4 are the linearized plots)
+let n = length(tran2.v(e0))
+let m = length(tran4.v(e0))
+let i1 = floor(t1/5n)
+let i2 = floor(t2/5n)
+let dint = tran2.int1 - tran4.int2
+echo "shift: INT0 at the end of integration: 1% $&tran2.int1 V, 100% $&tran4.int2 V"
+if n > i2 & m > i2 & dint > 0.3
+  let d = abs(tran4.v(e0) - tran2.v(e0))
+  let dw = d[i1,i2]
+  let sh = 1000*vecmax(dw)
+  let e1m = 1000*(mean(tran2.v(e0)[i1,i2]) - 0.9)
+  let e2m = 1000*(mean(tran4.v(e0)[i1,i2]) - 0.9)
+  echo "shift: mean E0 - 0.9 V over the window: 1% $&e1m mV, 100% $&e2m mV"
+  echo "shift_mv = $&sh"
+else
+  echo "error: a run did not integrate (records $&n, $&m points; INT0 drop difference $&dint V); shift_mv not measured"
+end
+.endc
+.end
