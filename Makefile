@@ -46,19 +46,41 @@ seq-range: build/seq/tb_range.vvp
 # The design review's runs outside the rows: `make review-NAME CORNER=tt` runs
 # benches/review/NAME.sp at a corner of benches/pvt/ by hand (plain ngspice, schematic) and
 # records what it printed, failures too, in runs/NAME_CORNER.txt. In those decks $ROOT is the
-# project and $CORNER the corner; mx_top's d_cosim path is resolved the same way.
+# project and $CORNER the corner; mx_top's d_cosim path is resolved the same way. Each run
+# folder gets the kit's ngspice start-up file (HSPICE-compatible reading of W and nf, as
+# sign-off runs the kit), so hand runs and sign-off simulate the same circuit.
+SPINIT := $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit
 CORNER ?= tt
 build/review/mx_top.spice: spice/mx_top.spice
 	@mkdir -p build/review
 	sed 's|\$$ROOT|$(CURDIR)|g' $< > $@
 review-%: netlist seq build/review/mx_top.spice
 	@d=build/review/$*_$(CORNER); rm -rf $$d; mkdir -p $$d runs; \
+	cp $(SPINIT) $$d/.spiceinit; \
 	sed -e 's|\$$ROOT|$(CURDIR)|g' -e 's|\$$CORNER|$(CORNER)|g' benches/review/$*.sp > $$d/deck.sp; \
 	s=$$(date +%s); ( cd $$d && ngspice -b deck.sp > run.log 2>&1 ); rc=$$?; \
 	{ echo "# benches/review/$*.sp at $(CORNER), schematic, ngspice $$(date -u +%F); exit $$rc, $$(( $$(date +%s) - s )) s"; \
 	  grep -E '^[A-Za-z_][A-Za-z0-9_]* = |^(check|error|note):' $$d/run.log; \
 	  [ $$rc -eq 0 ] || grep -iE 'error' $$d/run.log | head -20; } > runs/$*_$(CORNER).txt; \
 	cat runs/$*_$(CORNER).txt; exit $$rc
+
+# The main job: the whole circuit (mx_top with its sequencer) at typical, two frames in the
+# high range (RANGE=1 for the low range), then the four outputs of row 0's last read and a
+# plot of them (matplotlib) in build/demo/frame_tt.png.
+RANGE ?= 0
+demo: netlist seq build/review/mx_top.spice
+	@rm -rf build/demo; mkdir -p build/demo
+	cp $(SPINIT) build/demo/.spiceinit
+	cat $(NETLISTS) > build/demo/cells.spice
+	sed -e 's|^\.lib .*sky130.lib.spice tt|.include $(CURDIR)/benches/pvt/tt.spice\n.include cells.spice|' \
+	    -e 's|\$$ROOT/spice/mx_top.spice|$(CURDIR)/build/review/mx_top.spice|' \
+	    -e 's|\$$ROOT|$(CURDIR)|g' -e 's|^\.param range=0|.param range=$(RANGE)|' \
+	    benches/frame.sp > build/demo/frame.sp
+	cd build/demo && ngspice -b frame.sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	@grep -E '^idd_ua = ' build/demo/run.log
+	$(PYTHON) -m mourix.frame build/demo/frame.txt --range $(RANGE) --outs 'v(out0),v(out1),v(out2),v(out3)' \
+	    --valid 'v(valid)' --frame 'v(frame)' --fracs 0,0.333333333333,0.666666666667,1
+	$(PYTHON) -m mourix.plot build/demo/frame.txt build/demo/frame_tt.png
 
 # Measurement code's own tests.
 test:
@@ -67,7 +89,7 @@ test:
 # What CI runs: build from source, the measurement tests, then `signoff run` whole on each
 # configuration, side by side. Prints the pending list and each configuration's wall time;
 # fails when a configuration ends FAIL or ERROR (only SIGNOFF PASS is signed off).
-check: all test
+check: all test seq-range
 	@echo "== signoff/pending"; cat signoff/pending
 	@mkdir -p build/check; rc=0; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); \

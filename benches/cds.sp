@@ -16,11 +16,14 @@ cds: pixel follower, loaded column and CDS stage: settling of a 0.6 V step each 
 * control are written to cds_step.txt in the run's folder: a header line of vector names, then
 * time, v(out), time, v(step) (the step's control, before its 1 kOhm).
 *
-* Stability: CLAMP off (amplifying phase), .op then .ac. Tian's probe breaks the loop at Vlp,
-* the 0 V source inside mx_cds between the feedback node N (C_A from OUT, C_B, the auto-zero
-* switch) and the gate of the OTA's inverting input: one run drives Vlp, one injects a current
-* into N; with V and I the voltage of N and the current through Vlp in each,
-* T = -1/(1 - 1/(2(Iv Vi - Vv Ii) + Vv + Ii)). pm_deg = 180 + phase of T where |T| = 1.
+* Stability: CLAMP off (amplifying phase), .op then .ac. mx_cds ties the feedback node N (C_A
+* from OUT, C_B, the auto-zero switch) to NG, the gate of the OTA's inverting input, by RLP, a
+* metal-1 net tie (as mx_ref's RFB for the vcl bench). The bench opens that tie (alter to
+* 1e12 Ohm) and closes the loop through Tian's probe: vlp, a 0 V source from N (driver side)
+* to NG, and ilp, a current into N. One run drives vlp, one injects ilp; with V and I the
+* voltage of N and the current through vlp in each, T = -1/(1 - 1/(2(Iv Vi - Vv Ii) + Vv + Ii)).
+* pm_deg = 180 + phase of T where |T| = 1. In the transient vlp stands beside the closed tie
+* (0 V across it either way).
 * Hand run, from the project's root after make netlist: ROOT=$PWD ngspice -b benches/cds.sp
 
 .param vdd=1.8
@@ -53,7 +56,9 @@ xcol vdd 0 col clamp clampb vcl nb_col nb_casc nb_cds out mx_column
 xld  vdd 0 col selx selxb mx_colload
 cload out 0 1p
 
-* Tian probe: current injection into N, the driver side of Vlp; off in the transient
+* Tian probe on mx_cds's net tie RLP (N to NG): series source from N (driver side) to NG, and a
+* current injected into N; both 0 in the transient
+vlp xcol.xcds.n xcol.xcds.ng dc 0 ac 0
 ilp 0 xcol.xcds.n dc 0 ac 0
 
 * controls, through kit buffers (for .op/.ac the deck sets them to the amplifying phase)
@@ -121,30 +126,31 @@ else
   echo "cds: a step edge or a final value was not found: no settle_ns"
 end
 
-* ---- stability: .op and .ac in the amplifying phase, Tian probe at Vlp -----------------------
+* ---- stability: .op and .ac in the amplifying phase, the tie RLP opened, Tian probe vlp/ilp ---
 * row 0 selected, its INT at the low level, the load row off, CLAMP off
 let vsel_on = @vdd[dc]
 alter @vsel[dc] = $&vsel_on
 alter @vselx[dc] = 0
 alter @vclp[dc] = 0
 alter @vint[dc] = $&vlo
+alter r.xcol.xcds.rlp r=1e12
 save all
 op
 print v(out) v(xcol.xcds.x) v(xcol.xcds.n) v(xcol.xcds.t) v(col) v(vcl)
 * X and N float in this phase (their DC is set by leakage): the margin is measured only where
 * the operating point has OUT inside its range, VCL - 0.1 V to VCL + 0.75 V
 let inrange = (v(out) gt v(vcl) - 0.1) and (v(out) lt v(vcl) + 0.75)
-save xcol.xcds.n v.xcol.xcds.vlp#branch
-alter @v.xcol.xcds.vlp[acmag] = 1
+save xcol.xcds.n vlp#branch
+alter @vlp[acmag] = 1
 alter @ilp[acmag] = 0
 ac dec 20 1k 10g
 let vv = v(xcol.xcds.n)
-let iv = v.xcol.xcds.vlp#branch
-alter @v.xcol.xcds.vlp[acmag] = 0
+let iv = vlp#branch
+alter @vlp[acmag] = 0
 alter @ilp[acmag] = 1
 ac dec 20 1k 10g
 let vi = v(xcol.xcds.n)
-let ii = v.xcol.xcds.vlp#branch
+let ii = vlp#branch
 let tl = -1/(1 - 1/(2*(ac1.iv*vi - ac1.vv*ii) + ac1.vv + ii))
 let tdb = db(tl)
 let tph = 180/pi*cph(tl)

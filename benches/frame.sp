@@ -7,12 +7,15 @@ frame: the whole Mourix row group with its sequencer, two frames, four channels 
 * of the second full integration) and fits their gain against 200 MOhm or 18.18 MOhm.
 * idd_ua is the mean current from the analog supply over the last full frame (FRAME edge to
 * FRAME edge): reference, group, four columns with their sinks conducting in every slot (the
-* live load row), four CDS stages and the switch drivers.
+* live load row), four CDS stages and the switch drivers. Also printed: int_reset_mv (VDD - INT
+* of the full-scale channel at the read, design review R2) and, from the post script,
+* out_hold_mv (OUT at VALID's fall, slot clock 19, against OUT at the read, R5).
 
 .param range=0 frac=1
 .param fs={range > 0.5 ? 33n : 3n}
 .option num_threads=1
 .csparam vddc={vdd}
+.csparam rangec={range}
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/mx_channel.spice
@@ -25,6 +28,12 @@ frame: the whole Mourix row group with its sequencer, two frames, four channels 
 vdd  vdd 0 {vdd}
 vpos vpos_s 0 0.9
 rpos vpos_s vpos 100
+
+* the bench's charge meter: the supply current integrated at every time step (1 V = 1 nC), so
+* that short driver spikes between stored points count in the mean
+bqdd 0 qdd i=-i(vdd) * (time > 0 ? 1 : 0)
+cqdd qdd 0 1n
+rqdd qdd 0 1e15
 
 * electrodes: 10 pF each, the input current leaving the node (anodic)
 ce0 e0 0 10p
@@ -56,7 +65,7 @@ cl3 out3 0 1p
 clv valid 0 50f
 clf frame 0 50f
 
-.save v(out0) v(out1) v(out2) v(out3) v(valid) v(frame) i(vdd)
+.save v(out0) v(out1) v(out2) v(out3) v(valid) v(frame) v(qdd) v(xtop.xgrp.xch3.int)
 .tran 10n 51.2u 24u 20n
 
 .control
@@ -68,12 +77,20 @@ let vhalf = 0.5 * vddc
 meas tran tf1 when v(frame)=vhalf rise=1
 meas tran tf2 when v(frame)=vhalf rise=2
 if tf2 > tf1
-  meas tran iavg avg i(vdd) from=tf1 to=tf2
-  let idd = -1e6 * iavg
+  meas tran q1 find v(qdd) at=tf1
+  meas tran q2 find v(qdd) at=tf2
+  let idd = 1e-3 * (q2 - q1) / (tf2 - tf1)
   echo "idd_ua = $&idd"
 else
   echo "error: no full frame between FRAME edges; idd_ua not measured"
 end
-wrdata frame.txt v(out0) v(out1) v(out2) v(out3) v(valid) v(frame)
+* design review R2: INT of the full-scale channel at the last VALID, against the supply (the
+* reset level recharged within the slot)
+meas tran vint find v(xtop.xgrp.xch3.int) when v(valid)=vhalf rise=last
+let drst = 1000 * (vddc - vint)
+echo "int_reset_mv = $&drst"
+* the range of this run goes with the record, for the post script
+let range_pin = 0 * v(frame) + rangec
+wrdata frame.txt v(out0) v(out1) v(out2) v(out3) v(valid) v(frame) range_pin
 .endc
 .end

@@ -7,13 +7,16 @@ inl: five-point linearity of the row group and its columns, each point from its 
 * level and the read at slot clock 17 (the strobe). Controls come from kit standard cells fed
 * by PWL sources with 1 ns edges, on the slot timing of the 25.6 MHz clock. The post script
 * takes each OUT at the strobe, fits a line through each channel's five points and prints the
-* worst channel's INL as % of full scale.
+* worst channel's INL as % of full scale. In the low range the deck also prints rng_drop_mv,
+* the range switch's drop at the end of the full-scale integration (design review R4).
 
 .param range=0 frac=0
 .param fs={range > 0.5 ? 33n : 3n}
 .param tclk=39.0625n trel=0.5u
 .param ts={trel + 512*tclk - 8*tclk}
 .option num_threads=1
+.csparam tsample={ts+8*tclk}
+.csparam lowrange={range}
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/mx_channel.spice
@@ -72,7 +75,7 @@ xbclpb p_clmp 0 0 vdd vdd clampb sky130_fd_sc_hd__inv_4
 xbslx  p_selx 0 0 vdd vdd selx   sky130_fd_sc_hd__buf_2
 xbslxb p_selx 0 0 vdd vdd selxb  sky130_fd_sc_hd__inv_2
 
-.save v(out0) v(out1) v(out2) v(out3) v(strobe)
+.save v(out0) v(out1) v(out2) v(out3) v(strobe) v(xgrp.xch0.int) v(xgrp.xch0.xint.prng)
 
 .control
 set wr_vecnames
@@ -88,6 +91,14 @@ foreach f 0 0.25 0.5 0.75 1.0
   wrdata $fn v(out0) v(out1) v(out2) v(out3) v(strobe)
   let k = $idx + 1
   set idx = "$&k"
+end
+* design review R4: in the low range, the range capacitor's plate against INT at the end of the
+* full-scale integration (CLAMP release), the range switch's drop
+if lowrange > 0.5
+  meas tran vint find v(xgrp.xch0.int) at=tsample
+  meas tran vplate find v(xgrp.xch0.xint.prng) at=tsample
+  let drop = 1000 * (vplate - vint)
+  echo "rng_drop_mv = $&drop"
 end
 .endc
 .end

@@ -16,10 +16,10 @@
 *   VGMAX    four G clamps: lvt W=1 L=0.5 gates, source at VPOS (as in mx_integ)
 *   VCL      CLAMP on: four CDS input nodes, each its clamp switch (nfet W=1 L=0.15, gate
 *            from a kit buffer) and 1.2 pF (MIM, returned to VSS: the input node's far side,
-*            the column, is a low-impedance node). The real mx_cds (a draft when this was written) replaces them.
-* Hand run (after make netlist): copy the deck into a run folder and run
-* ROOT=<project> ngspice -b startup.sp there; run in benches/ itself, the kit's .lib would pick up
-* benches/corners/*.spice in place of its own relative corners/*.spice.
+*            the column, is a low-impedance node): a stand-in for the start-up transient; the vcl bench
+*            carries the real CDS stages.
+* Run it as sign-off does: signoff sim signoff/mourix.toml startup --corner tt (it supplies the
+* cells' netlists, the corner's models and the kit's ngspice start-up settings).
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -5,49 +5,83 @@
 * opens that tie (alter to 1e12 Ohm) and closes the loop again through Tian's probe from VCL
 * (driver side, with every load) to xref.vfb (the input gate): a series voltage source and a
 * shunt current source into VCL, one AC run each. T = 1/(v(vfb)|V + i(VCL->VFB)|I) - 1; pm_deg is
-* 180 deg plus T's phase where |T| falls through 1. Loads intact: mx_ref's own decoupling, the
-* 50 fF wire estimate of the VCL line, and the four CDS input nodes of the chip, each behind its
-* clamp switch (nfet W=1 L=0.15, gate from a kit buffer) with 1.2 pF (MIM, returned to VSS: the
-* node's far side, the column, is held at low impedance by the pixel follower). mx_cds replaces
-* these once it is final (it was a draft when this was written).
-* State 1: CLAMP high (the four inputs hang on VCL); state 2: CLAMP low (wire and junctions).
+* 180 deg plus T's phase where |T| falls through 1.
+* Loads: the chip's own. Four columns, each an mx_column (cascoded sink and mx_cds, whose clamp
+* switch hangs X and C_C on VCL while CLAMP is high) with the next stage's 1 pF on OUT, the
+* other 31 rows of its column (mx_colload: the driven load row deselected, as in row 0's slot)
+* and the selected row-0 pixel (mx_pixel), whose INT sits at the reset level (VDD) through
+* 1 kOhm, so that COL is held by the follower as in the slot. SEL/SELB and SELX/SELXB come
+* from kit buffers, CLAMP/CLAMPB from buf_4/inv_4 as in mx_top, each fed from 1 kOhm. The
+* group's loads on NB_TAIL (the op-amp tail, 5 units) and VGMAX (the clamp replica) stand in
+* as unit devices; mx_ref's own decoupling and the VCL line's 50 fF wire estimate are kept.
+* State 1: CLAMP high (the four X nodes and C_C hang on VCL); state 0: CLAMP low (the clamp
+* switches' junctions and overlaps and the wire only).
 * Prints pm_deg once per state, and ugf_mhz beside it.
-* Hand run (after make netlist): copy the deck into a run folder and run
-* ROOT=<project> ngspice -b vcl.sp there; run in benches/ itself, the kit's .lib would pick up
-* benches/corners/*.spice in place of its own relative corners/*.spice.
+* Run it as sign-off does: signoff sim signoff/mourix.toml vcl --corner tt (it supplies the
+* cells' netlists, the corner's models and the kit's ngspice start-up settings).
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/build/xschem/mx_ref.spice
+.include $ROOT/build/xschem/mx_colsrc.spice
+.include $ROOT/build/xschem/mx_pixel.spice
+.include $ROOT/build/xschem/mx_cds.spice
+.include $ROOT/spice/mx_column.spice
+.include $ROOT/spice/mx_colload.spice
 .param vdd=1.8
 .param clamp=1 inj=0
+.option num_threads=1
 
 vsup vdd 0 {vdd}
 vpos0 vpos0 0 0.9
 rpos vpos0 vpos 100
 xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
 
-* unit bias loads (only their gates matter here)
+* the group's bias loads (only their gates matter here): op-amp tail, G clamp replica
 xmt3 vdd nb_tail 0 0 sky130_fd_pr__nfet_01v8 W=20 L=2 nf=5 ad=2.9 as=3.48 pd=23.16 ps=27.48
-xmcol vdd nb_col 0 0 sky130_fd_pr__nfet_01v8 W=32 L=2 nf=8 ad=4.64 as=5.22 pd=38.32 ps=43.11
-xmcds vdd nb_cds 0 0 sky130_fd_pr__nfet_01v8 W=20 L=2 nf=5 ad=2.9 as=3.48 pd=23.16 ps=27.48
-xmcas vdd nb_casc 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=4 ad=2.9 as=3.625 pd=23.16 ps=28.95
 xgc vdd vgmax vpos 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* CLAMP through a kit buffer, from a source with a real impedance
+* controls through kit buffers, each from a source with a real impedance: row 0 selected,
+* the load row off, CLAMP as the state says
+vselin sin0 0 {vdd}
+rselin sin0 sin 1k
+xbsel  sin 0 0 vdd vdd sel  sky130_fd_sc_hd__buf_2
+xbselb sin 0 0 vdd vdd selb sky130_fd_sc_hd__inv_2
+vselxin sxin0 0 0
+rselxin sxin0 sxin 1k
+xbselx  sxin 0 0 vdd vdd selx  sky130_fd_sc_hd__buf_2
+xbselxb sxin 0 0 vdd vdd selxb sky130_fd_sc_hd__inv_2
 vclampin cin0 0 {clamp*vdd}
 rclampin cin0 cin 1k
-xbclamp cin 0 0 vdd vdd clmp sky130_fd_sc_hd__buf_2
-* VCL line: wire estimate, then the four clamp switches and their input nodes
+xbclamp  cin 0 0 vdd vdd clmp  sky130_fd_sc_hd__buf_4
+xbclampb cin 0 0 vdd vdd clmpb sky130_fd_sc_hd__inv_4
+
+* row 0's INT of each column at the reset level through 1 kOhm
+vint int_s 0 {vdd}
+rint0 int_s int0 1k
+rint1 int_s int1 1k
+rint2 int_s int2 1k
+rint3 int_s int3 1k
+
+* the VCL line's wire estimate, then four columns: pixel, column (sink + CDS), the other rows
 cwire vcl 0 50f
-xsw0 vcl clmp x0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw1 vcl clmp x1 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw2 vcl clmp x2 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw3 vcl clmp x3 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcx0 x0 0 sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
-xcx1 x1 0 sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
-xcx2 x2 0 sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
-xcx3 x3 0 sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
+xpix0 vdd 0 int0 sel selb col0 mx_pixel
+xpix1 vdd 0 int1 sel selb col1 mx_pixel
+xpix2 vdd 0 int2 sel selb col2 mx_pixel
+xpix3 vdd 0 int3 sel selb col3 mx_pixel
+xcol0 vdd 0 col0 clmp clmpb vcl nb_col nb_casc nb_cds out0 mx_column
+xcol1 vdd 0 col1 clmp clmpb vcl nb_col nb_casc nb_cds out1 mx_column
+xcol2 vdd 0 col2 clmp clmpb vcl nb_col nb_casc nb_cds out2 mx_column
+xcol3 vdd 0 col3 clmp clmpb vcl nb_col nb_casc nb_cds out3 mx_column
+xld0 vdd 0 col0 selx selxb mx_colload
+xld1 vdd 0 col1 selx selxb mx_colload
+xld2 vdd 0 col2 selx selxb mx_colload
+xld3 vdd 0 col3 selx selxb mx_colload
+* the next stage's 1 pF on each CDS output
+cl0 out0 0 1p
+cl1 out1 0 1p
+cl2 out2 0 1p
+cl3 out3 0 1p
 
 * Tian's probe: series source from VCL to the buffer's input net, shunt source into VCL
 vtian xref.vfb vcl dc 0 ac {1-inj}
@@ -63,8 +97,12 @@ foreach state 1 0
   op
   let vclop = v(vcl)
   let clmpop = v(clmp)
+  let colop = v(col0)
+  let x0op = v(xcol0.xcds.x)
   set vclop = "$&vclop"
   set clmpop = "$&clmpop"
+  set colop = "$&colop"
+  set x0op = "$&x0op"
   ac dec 20 1 10g
   let vy1 = v(xref.vfb)
   set vplot = $curplot
@@ -76,14 +114,21 @@ foreach state 1 0
   let tdb = db(tl)
   let tph = 180/pi*cph(tl)
   let dc0 = tdb[0]
-  echo "state CLAMP=$state: VCL = $vclop V, CLAMP node = $clmpop V, loop gain at 1 Hz $&dc0 dB"
+  echo "state CLAMP=$state: VCL = $vclop V, CLAMP node = $clmpop V, COL0 = $colop V, X0 = $x0op V, loop gain at 1 Hz $&dc0 dB"
   if dc0 > 0
+    let ugf = -1
+    let phu = -999
     meas ac ugf when tdb=0 fall=1
     meas ac phu find tph at=ugf
-    let pm = 180 + phu
-    let fu = ugf/1e6
-    echo "pm_deg = $&pm"
-    echo "ugf_mhz = $&fu"
+    if (ugf gt 0) and (phu gt -900)
+      let pm = 180 + phu
+      let fu = ugf/1e6
+      echo "pm_deg = $&pm"
+      echo "ugf_mhz = $&fu"
+    else
+      echo "the loop gain has no unity crossing: no pm_deg"
+      echo "pm_deg = 0"
+    end
   else
     echo "the loop gain is below 0 dB at 1 Hz: the buffer does not amplify"
     echo "pm_deg = 0"

@@ -5,8 +5,9 @@ against the nominal transimpedance of the range.
     python3 -m mourix.frame FILE --outs V0,V1,V2,V3 --valid VALID --frame FRAME
                             --fracs 0,0.3333333,0.6666667,1 [--range 0|1]
 
-The range comes from --range or from $SIGNOFF_RANGE (the bench's parameter); without either
-it fails. Prints gain_err_pct and, for the record, each output (out<k>_v) and the line's offset.
+The range comes from --range, $SIGNOFF_RANGE (the bench's parameter) or the record's range_pin
+column; without any it fails, and where they disagree it fails. Prints gain_err_pct and, for the record, each output (out<k>_v), the line's offset,
+and out_hold_mv: the largest move of an output from the read to VALID's fall (slot clock 19).
 """
 import argparse
 import os
@@ -15,17 +16,36 @@ import sys
 from . import FULL_SCALE_A, GAIN_OHM, MeasureError
 from .fit import line, gain_err_pct
 from .readout import sample
-from .wrdata import read
+from .wrdata import read, logic_edges, value_at
 
 
-def bench_range(arg):
-    value = arg if arg is not None else os.environ.get("SIGNOFF_RANGE")
-    if value is None:
-        raise MeasureError("no range given (--range or SIGNOFF_RANGE)")
-    r = int(float(value))
-    if r not in FULL_SCALE_A:
-        raise MeasureError(f"range {value!r} is neither 0 nor 1")
-    return r
+def bench_range(arg, tab=None):
+    """The range of the run, from --range, $SIGNOFF_RANGE and the record's own range_pin column
+    (which the bench writes), whichever are given; at least one, and they must agree."""
+    found = []
+    if arg is not None:
+        found.append(("--range", arg))
+    if os.environ.get("SIGNOFF_RANGE") is not None:
+        found.append(("SIGNOFF_RANGE", os.environ["SIGNOFF_RANGE"]))
+    if tab is not None and "range_pin" in tab.names:
+        col = tab["range_pin"]
+        if max(col) != min(col):
+            raise MeasureError("the record's range_pin column is not constant")
+        found.append(("the record", col[0]))
+    if not found:
+        raise MeasureError("no range given (--range, SIGNOFF_RANGE or a range_pin column)")
+    values = set()
+    for where, value in found:
+        try:
+            r = int(float(value))
+        except ValueError as e:
+            raise MeasureError(f"range {value!r} from {where} is not a number") from e
+        if r not in FULL_SCALE_A or float(value) != r:
+            raise MeasureError(f"range {value!r} from {where} is neither 0 nor 1")
+        values.add(r)
+    if len(values) > 1:
+        raise MeasureError("the range differs between " + ", ".join(w for w, _ in found))
+    return values.pop()
 
 
 def floats(text):
@@ -46,13 +66,17 @@ def main(argv=None):
     a = ap.parse_args(argv)
     path = a.file if os.path.isabs(a.file) else os.path.join(os.environ.get("SIGNOFF_DIR", "."), a.file)
     try:
-        rng = bench_range(a.rng)
         outs = a.outs.split(",")
         fracs = floats(a.fracs)
         if len(fracs) != len(outs):
             raise MeasureError(f"{len(outs)} outputs but {len(fracs)} input fractions")
         tab = read(path)
+        rng = bench_range(a.rng, tab)
         t0, v = sample(tab, outs, a.valid, a.frame)
+        falls = [te for te in logic_edges(tab.time, tab[a.valid], rising=False) if te > t0]
+        if not falls:
+            raise MeasureError("VALID does not fall after the read")
+        v_end = [value_at(tab.time, tab[o], falls[0]) for o in outs]
         currents = [f * FULL_SCALE_A[rng] for f in fracs]
         slope, icpt = line(currents, v)
         err = gain_err_pct(currents, v, GAIN_OHM[rng])
@@ -62,6 +86,7 @@ def main(argv=None):
     print(f"read_time_us = {t0 * 1e6:.4f}")
     for k, vk in enumerate(v):
         print(f"out{k}_v = {vk:.5f}")
+    print(f"out_hold_mv = {1000 * max(abs(b - c) for b, c in zip(v, v_end)):.3f}")
     print(f"gain_mohm = {slope * 1e-6:.3f}")
     print(f"offset_v = {icpt:.5f}")
     print(f"gain_err_pct = {err:.3f}")

@@ -20,17 +20,23 @@
 // HOLD (active high) is the power-up electrode hold: EHOLD ties every electrode to VPOS at
 // once, without a clock. After HOLD falls, EHOLD opens 8 clocks before row 0's reset release
 // (at once while RSTN is low), and VALID stays low for HOLD_BLANK_FRAMES whole frames while
-// each G walks to its working level (the G-E charge lag of the regulation loop).
+// each G walks to its working level (the G-E charge lag of the regulation loop): 320 frames,
+// 8 ms, cover the 6.1 ms that G takes at 1% of full scale in the high range at slow_cold.
+//
+// HOLD must fall while RSTN is high. With RSTN low every register is held at its reset value,
+// so a hold that ends during a reset leaves no trace and is not followed by the blanking.
 //
 // RANGE is sampled once a frame, at its first clock, and applied to a row only at clock 10 of
 // that row's own slot, inside its reset, so both integration capacitors reset together and no
 // row integrates a frame in mixed ranges. Data read in frame f were integrated in the range
-// that the rows took in frame f-1.
+// that the rows took in frame f-1. While the sequencer is stopped (RSTN low and the two clocks
+// after it) every row is in reset and RNG/COMP follow the RANGE pin itself, so the rows leave
+// the reset already in the range asked for.
 
 `timescale 1ns / 1ps
 
 module mx_seq #(
-    parameter int HOLD_BLANK_FRAMES = 128
+    parameter int HOLD_BLANK_FRAMES = 320
 ) (
     input  logic        CLK,
     input  logic        RSTN,
@@ -39,7 +45,7 @@ module mx_seq #(
     output logic [31:0] RSTB,
     output logic [31:0] SEL,
     output logic [31:0] RNG,
-    output logic [31:0] COMP,
+    output logic [31:0] COMP,  // equal to RNG: the compensation follows each row's range
     output logic        CLAMP,
     output logic        EHOLD,
     output logic        VALID,
@@ -88,15 +94,17 @@ module mx_seq #(
         else if (!run || (row[0] && slot == 5'd0))   range_frame <= range_q[1];
 
     // Row controls, registered so that every switch sees one clean edge.
+    logic [ROWS-1:0] rng_q;
     always_ff @(posedge CLK or negedge RSTN)
         if (!RSTN) begin
             RSTB  <= '0;
             SEL   <= '0;
-            RNG   <= '0;
+            rng_q <= '0;
             CLAMP <= 1'b1;
         end else if (!run) begin
             RSTB  <= '0;
             SEL   <= '0;
+            rng_q <= {ROWS{range_q[1]}};  // ready when the sequencer starts
             CLAMP <= 1'b1;
         end else begin
             for (int r = 0; r < ROWS; r++) begin
@@ -106,11 +114,13 @@ module mx_seq #(
                 else if (row[(r + RESET_ROWS) % ROWS] && slot == 5'd16)
                     RSTB[r] <= 1'b1;
                 if (row[r] && slot == 5'd10)
-                    RNG[r] <= range_frame;
+                    rng_q[r] <= range_frame;
             end
             CLAMP <= (slot <= 5'd7);
         end
-    // The low-range compensation follows the range of each row.
+    // Stopped: every row is in reset and follows the pin. The low-range compensation follows
+    // the range of each row.
+    assign RNG  = run ? rng_q : {ROWS{RANGE}};
     assign COMP = RNG;
 
     // Electrode hold: set at once by HOLD, released by the clock.
@@ -123,16 +133,16 @@ module mx_seq #(
 
     // VALID blanking: the first frame after RSTN, and HOLD_BLANK_FRAMES frames after a hold.
     logic       primed;
-    logic [7:0] blank;
+    logic [9:0] blank;
     always_ff @(posedge CLK or negedge RSTN)
         if (!RSTN) begin
             primed <= 1'b0;
             blank  <= '0;
         end else if (EHOLD) begin
-            blank  <= 8'(HOLD_BLANK_FRAMES);
+            blank  <= 10'(HOLD_BLANK_FRAMES);
         end else if (run && frame_end) begin
             primed <= 1'b1;
-            if (blank != 0) blank <= blank - 8'd1;
+            if (blank != 0) blank <= blank - 10'd1;
         end
 
     always_ff @(posedge CLK or negedge RSTN)

@@ -200,6 +200,19 @@ class Readout(unittest.TestCase):
             self.assertAlmostEqual(figs["gain_err_pct"], expect, delta=1e-3)
             self.assertAlmostEqual(figs["offset_v"], 0.8, delta=1e-6)
 
+    def test_frame_output_hold(self):
+        # OUT3 moves by 2 mV between the read (VALID rise) and VALID's fall: out_hold_mv = 2
+        t, outs, valid, frm = frame_record([0.8, 1.0, 1.2, 1.4])
+        outs[3] = [v + (0.002 if 2.05e-6 <= tk < 2.2e-6 else 0) for tk, v in zip(t, outs[3])]
+        path = write_table(["time", "o0", "o1", "o2", "o3", "valid", "frame"], [t, *outs, valid, frm])
+        try:
+            rc, figs, err = run_main(frame.main, [path, "--outs", "o0,o1,o2,o3", "--valid", "valid",
+                                                  "--frame", "frame", "--fracs", "0,0.33,0.67,1", "--range", "0"])
+        finally:
+            os.remove(path)
+        self.assertEqual(rc, 0, err)
+        self.assertAlmostEqual(figs["out_hold_mv"], 2.0, delta=1e-3)
+
     def test_frame_low_range_nominal(self):
         # low range: 18.18 MOhm; the same voltages over 11 times the current
         vals = [0.8 + 0.2 * k for k in range(4)]
@@ -224,6 +237,26 @@ class Readout(unittest.TestCase):
             os.remove(path)
         self.assertNotEqual(rc, 0)
         self.assertNotIn("gain_err_pct", figs)
+
+    def test_frame_range_from_the_record(self):
+        # low-range voltages over 11 times the current: nominal only if the record's range (1)
+        # is used; a range that disagrees with it fails
+        vals = [0.8 + 0.2 * k for k in range(4)]
+        t, outs, valid, frm = frame_record(vals)
+        rp = [1.0] * len(t)
+        path = write_table(["time", "o0", "o1", "o2", "o3", "valid", "frame", "range_pin"],
+                           [t, *outs, valid, frm, rp])
+        argv = [path, "--outs", "o0,o1,o2,o3", "--valid", "valid", "--frame", "frame",
+                "--fracs", "0,0.333333333333,0.666666666667,1"]
+        try:
+            rc, figs, err = run_main(frame.main, argv)
+            rc_bad, figs_bad, err_bad = run_main(frame.main, argv, env={"SIGNOFF_RANGE": "0"})
+        finally:
+            os.remove(path)
+        self.assertEqual(rc, 0, err)
+        self.assertAlmostEqual(figs["gain_err_pct"], 0.0, delta=1e-3)
+        self.assertNotEqual(rc_bad, 0)
+        self.assertIn("differs", err_bad)
 
     def test_strobe_never_high_fails(self):
         t, outs, valid, frm = frame_record([0.8, 1.0, 1.2, 1.4], t_valid=())

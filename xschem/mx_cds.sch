@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 920 -610 0 1 {name=l_M2_D lab=OUT}
 C {devices/lab_pin.sym} 880 -580 0 0 {name=l_M2_G lab=NG}
 C {devices/lab_pin.sym} 920 -550 0 1 {name=l_M2_S lab=T}
 C {devices/lab_pin.sym} 920 -580 0 1 {name=l_M2_B lab=VSS}
-T {M2 inverting input (N, through Vlp), the same as M1} 980 -620 0 0 0.2 0.2 {}
+T {M2 inverting input (N, through the net tie RLP), the same as M1} 980 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -460 0 0 {name=M3
 L=2
 W=16
@@ -203,9 +203,11 @@ C {devices/lab_pin.sym} 280 60 0 0 {name=l_MAP_G lab=CLAMPB}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l_MAP_S lab=OUT}
 C {devices/lab_pin.sym} 320 60 0 1 {name=l_MAP_B lab=VDD}
 T {MAP complement of MAN, lvt 1/0.35} 380 20 0 0 0.2 0.2 {}
-C {devices/vsource.sym} 900 -80 0 0 {name=Vlp value=0 savecurrent=false}
-C {devices/lab_pin.sym} 900 -110 0 1 {name=l_vlp_p lab=N}
-C {devices/lab_pin.sym} 900 -50 0 1 {name=l_vlp_m lab=NG}
-T {Vlp: 0 V between the feedback node N and M2's gate, the break point of the cds bench's Tian
-probe (it drives Vlp and injects a current into N); at the gate every feedback path, C_A and
-M2's own gate-drain capacitance too, passes through it. A short in layout} 980 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_m1.sym} 900 -80 0 0 {name=RLP W=1 L=1 mult=1 model=res_generic_m1}
+C {devices/lab_pin.sym} 900 -110 0 1 {name=l_rlp_p lab=N}
+C {devices/lab_pin.sym} 900 -50 0 1 {name=l_rlp_m lab=NG}
+T {RLP: metal-1 net tie (W = L = 1 um, 0.13 Ohm) between the feedback node N and M2's gate NG, as
+mx_ref's RFB: the cds bench opens it (alter to 1e12 Ohm) and closes the loop through Tian's probe,
+a 0 V source from N (driver side: C_A from OUT, C_B, the auto-zero switch) to NG and a current
+into N. At the gate every feedback path, C_A and M2's own gate-drain capacitance too, passes
+through it. A plain wire in layout} 980 -120 0 0 0.2 0.2 {}

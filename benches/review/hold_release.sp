@@ -1,0 +1,201 @@
+hold_release: each G's walk to its working level after the electrode hold opens (second review, case 1; R7, R8)
+* Circuit: the reference (mx_ref) and the row group (mx_group: shared half, four channels),
+* high range, every row held in reset (RSTB low), as the sequencer holds them while RSTN is low;
+* pixels deselected onto column sinks with 2 pF. Electrodes 10 pF each with their input current
+* to ground: channel 0 at 1/3, channel 1 at 2/3, channel 2 at full scale, channel 3 at 1% (3 nA
+* full scale). Controls from kit buffers fed by PWL sources with 1 ns edges.
+* Three analyses:
+*   1. .op without the hold (EHOLD low): each G's working level gw_k;
+*   2. .op without the hold, every input current x 1.01: G moves by band_k = nVt ln(1.01), the
+*      distance within which M9 passes its input current to 1%;
+*   3. the hold on (EHOLD high) from its operating point; EHOLD opens at trel = 1 us (EHOLD
+*      ties E to VPOS, so the loop's offset drives G to a rail); the transient runs to tend.
+* Printed for each channel k: gk_hold (G just before EHOLD opens), gk_work (gw_k), bandk_mv,
+* tsetk_us (the time after EHOLD opens until G stays within band_k of gw_k), or where G is still
+* outside at tend: gk_left_mv (G - gw_k at tend) and tsetk_est_us, tend plus the remaining time
+* from the lag's equation. With x = (G - gw)/nVt and M9 in weak inversion, E held at VPOS - Vos,
+* Cc dG/dt = I_in - I_M9 = I (1 - e^x), so 1 - e^-x decays as e^(-t/tau), tau = Cc nVt / I:
+* t = tau ln(|1 - e^-x0| / ln 1.01). tauk_us uses Cc = 0.15 pF (Cc0, high range). tsetk_calc_us
+* is the same equation from gk_hold, for comparison with the simulated time.
+* check: the 1% channel settles within the sequencer's VALID blanking after a hold,
+* HOLD_BLANK_FRAMES x 25 us (rtl/mx_seq.sv: 320 frames, 8 ms; it was 128, 3.2 ms, when the review
+* asked; tset3 is the figure to hold against either).
+
+.include $ROOT/benches/pvt/$CORNER.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/build/xschem/mx_ref.spice
+.include $ROOT/build/xschem/mx_ota_nhalf.spice
+.include $ROOT/build/xschem/mx_ota_ihalf.spice
+.include $ROOT/build/xschem/mx_integ.spice
+.include $ROOT/build/xschem/mx_pixel.spice
+.include $ROOT/build/xschem/mx_colsrc.spice
+.include $ROOT/spice/mx_channel.spice
+.include $ROOT/spice/mx_group.spice
+.option num_threads=1
+
+.param fs=3n hold=0 scale=1 trel=1u tend=8m cc=0.15p tblank=8m
+.csparam trelc={trel}
+.csparam tendc={tend}
+.csparam ccc={cc}
+.csparam fsc={fs}
+.csparam tblankc={tblank}
+
+vdd  vdd 0 {vdd}
+vpos vpos_s 0 0.9
+rpos vpos_s vpos 100
+
+xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
+xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
++    comp compb ehold mx_group
+
+* electrodes: 10 pF each, the input current leaving the node
+ce0 e0 0 10p
+ce1 e1 0 10p
+ce2 e2 0 10p
+ce3 e3 0 10p
+ie0 e0 0 {scale*fs/3}
+ie1 e1 0 {scale*2*fs/3}
+ie2 e2 0 {scale*fs}
+ie3 e3 0 {scale*0.01*fs}
+
+* columns: sink and 2 pF on each (pixels deselected)
+xcs0 col0 nb_col nb_casc 0 mx_colsrc
+xcs1 col1 nb_col nb_casc 0 mx_colsrc
+xcs2 col2 nb_col nb_casc 0 mx_colsrc
+xcs3 col3 nb_col nb_casc 0 mx_colsrc
+ccl0 col0 0 2p
+ccl1 col1 0 2p
+ccl2 col2 0 2p
+ccl3 col3 0 2p
+
+* controls: reset held, select off, high range; EHOLD high until trel when hold = 1
+vrstb p_rstb 0 pwl(0 0 1 0)
+vsel  p_sel  0 pwl(0 0 1 0)
+vrng  p_rng  0 pwl(0 0 1 0)
+vehd  p_ehd  0 pwl(0 {hold*vdd} {trel} {hold*vdd} {trel+1n} 0)
+xb_rstb p_rstb 0 0 vdd vdd rstb  sky130_fd_sc_hd__buf_2
+xb_sel  p_sel  0 0 vdd vdd sel   sky130_fd_sc_hd__buf_2
+xb_selb p_sel  0 0 vdd vdd selb  sky130_fd_sc_hd__inv_2
+xb_rng  p_rng  0 0 vdd vdd rng   sky130_fd_sc_hd__buf_2
+xb_rngb p_rng  0 0 vdd vdd rngb  sky130_fd_sc_hd__inv_2
+xb_cmp  p_rng  0 0 vdd vdd comp  sky130_fd_sc_hd__buf_2
+xb_cmpb p_rng  0 0 vdd vdd compb sky130_fd_sc_hd__inv_2
+xb_ehd  p_ehd  0 0 vdd vdd ehold sky130_fd_sc_hd__buf_2
+
+.save v(vpos) v(e0) v(e1) v(e2) v(e3) v(ehold)
++ v(xgrp.xch0.g) v(xgrp.xch1.g) v(xgrp.xch2.g) v(xgrp.xch3.g)
+
+.control
+* 1. working levels, no hold (kept in variables across the analyses, in mV above 1 V so that
+*    six digits resolve 1 uV)
+alterparam hold=0
+alterparam scale=1
+reset
+op
+let tmp = 1000 * (v(xgrp.xch0.g) - 1)
+set gw0 = "$&tmp"
+let tmp = 1000 * (v(xgrp.xch1.g) - 1)
+set gw1 = "$&tmp"
+let tmp = 1000 * (v(xgrp.xch2.g) - 1)
+set gw2 = "$&tmp"
+let tmp = 1000 * (v(xgrp.xch3.g) - 1)
+set gw3 = "$&tmp"
+* 2. the same with every input x 1.01
+alterparam scale=1.01
+reset
+op
+let tmp = 1000 * (v(xgrp.xch0.g) - 1)
+set gx0 = "$&tmp"
+let tmp = 1000 * (v(xgrp.xch1.g) - 1)
+set gx1 = "$&tmp"
+let tmp = 1000 * (v(xgrp.xch2.g) - 1)
+set gx2 = "$&tmp"
+let tmp = 1000 * (v(xgrp.xch3.g) - 1)
+set gx3 = "$&tmp"
+* 3. the hold, released at trel
+alterparam hold=1
+alterparam scale=1
+reset
+tran 100n $&tendc 0 2u
+let fr = vector(4)
+let fr[0] = 1/3
+let fr[1] = 2/3
+let fr[2] = 1
+let fr[3] = 0.01
+let gwv = vector(4)
+let gwv[0] = 1 + 0.001 * $gw0
+let gwv[1] = 1 + 0.001 * $gw1
+let gwv[2] = 1 + 0.001 * $gw2
+let gwv[3] = 1 + 0.001 * $gw3
+let gxv = vector(4)
+let gxv[0] = 1 + 0.001 * $gx0
+let gxv[1] = 1 + 0.001 * $gx1
+let gxv[2] = 1 + 0.001 * $gx2
+let gxv[3] = 1 + 0.001 * $gx3
+let k = 0
+while k < 4
+  set kk = "$&k"
+  let gw = gwv[k]
+  let band = abs(gxv[k] - gw)
+  let nvt = band / ln(1.01)
+  let iin = fr[k] * fsc
+  let tau = ccc * nvt / iin
+  let gh = -1
+  let gend = -1
+  let tlo = -1
+  let thi = -1
+  let tb = trelc - 10n
+  meas tran gh find v(xgrp.xch{$kk}.g) at=$&tb
+  meas tran gend find v(xgrp.xch{$kk}.g) at=$&tendc
+  let glo = gw - band
+  let ghi = gw + band
+  meas tran tlo when v(xgrp.xch{$kk}.g)=$&glo cross=last
+  meas tran thi when v(xgrp.xch{$kk}.g)=$&ghi cross=last
+  if gh > 0 & gend > 0
+    let bmv = 1000 * band
+    let tau_us = 1e6 * tau
+    let x0 = (gh - gw) / nvt
+    let tcalc = 1e6 * tau * ln(abs(1 - exp(-x0)) / ln(1.01))
+    echo "g{$kk}_hold = $&gh"
+    echo "g{$kk}_work = $&gw"
+    echo "band{$kk}_mv = $&bmv"
+    echo "tau{$kk}_us = $&tau_us"
+    echo "tset{$kk}_calc_us = $&tcalc"
+    if abs(gend - gw) < band
+      let ts = tlo
+      if thi > ts
+        let ts = thi
+      end
+      if ts > trelc
+        let tset = 1e6 * (ts - trelc)
+      else
+        let tset = 0
+      end
+      echo "tset{$kk}_us = $&tset"
+    else
+      let left = 1000 * (gend - gw)
+      let xe = (gend - gw) / nvt
+      let test = 1e6 * (tendc - trelc + tau * ln(abs(1 - exp(-xe)) / ln(1.01)))
+      let tset = test
+      echo "note: channel {$kk} is still outside its band at tend; the remaining time is estimated"
+      echo "g{$kk}_left_mv = $&left"
+      echo "tset{$kk}_est_us = $&test"
+    end
+    if k = 3
+      let tbl = 1e6 * tblankc
+      if tset < tbl
+        echo "check: hold_release_1pct_fs_settle_us $&tset $&tbl met"
+      else
+        echo "check: hold_release_1pct_fs_settle_us $&tset $&tbl missed"
+      end
+    end
+  else
+    echo "error: G of channel {$kk} not measured"
+    if k = 3
+      echo "check: hold_release_1pct_fs_settle_us nan 8000 missed"
+    end
+  end
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,188 @@
+Design review
+=============
+
+Before design work the plan was reviewed by readers who had no part in it, each hunting one kind
+of failure (ordinary operation; limits, errors and mode changes; the budgets), by reading and
+hand calculation. A second reading of the plan against the specification added five cases
+(S1..S5). The table keeps each failing case, its severity, the fix taken (or the reason for
+none) and the test or run that covers it, with that run's result today. Results are schematic
+simulations (ngspice, sky130A models, with the kit's ngspice start-up settings as sign-off
+uses them) unless a line says otherwise; runs named ``runs/NAME_CORNER``
+were made by ``make review-NAME CORNER=...`` and are committed; rows name the sign-off bench
+(``signoff sim signoff/mourix.toml BENCH``, the same decks that ``signoff run`` judges).
+
+Changes to the architecture made since the plan, reviewed the same way (S1, S2, S4): the
+electrode hold has its own input HOLD and no longer follows RSTN; RNG and COMP are one bit a
+row; the sequencer has a FRAME output; mx_integ has COMP/COMPB ports for the compensation
+switch; mx_ota_ihalf and mx_pixel have a VSS port for their NMOS bodies; NB_COL is the drain of
+a cascoded unit in mx_ref (the sink needs it at slow_cold).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix taken
+     - test or run, result today
+   * - R1
+     - VCL as a bias diode returns the clamp charge of four columns; it sags, X clamps below the
+       OTA's range, outputs fall, columns cross-talk through VCL
+     - function fails
+     - VCL from a replica of the CDS input through a five-transistor follower (about 17 uA each
+       way at tt, 14.5 uA at slow_cold); C_B returned to VSS
+     - ``runs/r1_vcl_share_tt``, ``runs/r1_vcl_share_slow_cold`` (reference, four columns with
+       their row loads, slot timing; all four at full scale against channel 0 alone): VCL and
+       X0 at CLAMP release within 0.003 mV, OUT0 moves 0.088 mV (tt) and 0.090 mV (slow_cold):
+       met. The plan's 100 ns settling of VCL after a CLAMP edge is missed (116 ns at tt,
+       241 ns at slow_cold, a scratch run of the reference), with no effect on the release
+       figures above; vcl_stability (project row) met: 77.7 deg worst at tt
+   * - R2
+     - long-L reset PMOS with the range PMOS in series recharges INT + 1 pF too slowly: short at
+       the reset sample
+     - low-range gain at risk
+     - reset PMOS 1/0.5 (W/L 2), range switch 6/0.5; recharge tau about 17 ns at slow_cold
+     - frame bench prints int_reset_mv (VDD - INT of the full-scale channel at the read), low
+       range: 0.39 mV (tt), 0.45 mV (slow_cold), 0.35 mV (fast_hot), limit 1 mV: met; low-range gain
+       against high-range gain: function rows (frame)
+   * - R3
+     - NMOS select at the follower's source cannot pass the column's reset level: small
+       inputs read zero
+     - inl, function fail
+     - lvt transmission-gate select 16/0.35 each side
+     - ``runs/r3_follower_tt``, ``runs/r3_follower_slow_cold``: dCOL/dINT at INT = VDD 0.873
+       and 0.857 (limit 0.8), select drop at most 6.2 and 7.6 mV: met; inl at slow_cold (its
+       0% and 25% points included): 0.083 / 0.123 % FS: met
+   * - R4
+     - range PMOS in weak inversion at the end of a low-range full-scale frame at slow_cold
+     - inl (low range) fails at slow_cold
+     - range switch pfet 6/0.5 (0.55 mV at 33 nA at slow_cold, 0.44 pA off at fast_hot in the
+       integrator's block runs); a 0.42/0.5 PMOS holds the 1 pF at VDD in the high range
+     - inl bench, low range, prints rng_drop_mv (the range plate against INT at the end of the
+       full-scale integration): 0.39 mV (tt), 0.98 mV (slow_cold), 0.22 mV (fast_hot), limit
+       2 mV: met
+   * - R5
+     - slow_cold bias falls 20-30 %: column slew and two poles miss 300 ns
+     - cds_settling fails at slow_cold
+     - column sink 16 uA at tt, 13.7 uA at slow_cold (cascoded unit); 25.6 MHz clock
+     - cds bench prints settle_ns_up and settle_ns_down: 179.7 ns worst at slow_cold: met;
+       frame bench prints out_hold_mv (OUT at VALID's fall against the read): about 0.01 mV:
+       met
+   * - R6
+     - overload: G runs to VDD, M9 surges at reset, the aggressor's electrode overshoots and the
+       shared tail moves the neighbours; the aggressor reads dark for frames
+     - crosstalk fails
+     - G clamp: a sense copy of M9 against a copy of the reference's 200 nA replica, the excess
+       mirrored onto G (G stays within about 20 mV of VGMAX)
+     - crosstalk row (both ranges): 0.33 mV worst at tt, 0.32 mV at slow_cold and fast_hot:
+       met. ``runs/r6_overload_tt`` (one frame at twice full scale, then 50 %, both ranges):
+       neighbours move at most 0.32 mV during the overload and 0.03 mV after it; VCOM and VMIR
+       settle within a frame; the aggressor's first read after the overload is 92 mV (high)
+       and 33 mV (low range) off at tt (84 to 104 mV and 33 to 36 mV over the corners) (the lag of R7: its current falls 4:1 and Cc x dG passes
+       through M9), and it reads within 1 mV of its steady value from the second frame after
+       the overload, at every corner (``runs/r6_overload_{slow_cold,fast_hot}`` too)
+   * - R7
+     - a change of current moves G, and Cc x dG is drawn from the electrode, not through M9:
+       stepped INL points and the first frames after a step read low
+     - inl fails if stepped; the model hides it
+     - INL points each from their own operating point; Cc 0.15 pF (high range) and 0.64 pF
+       (low range), below the plan's 0.5 / 1.5 pF; the lag goes into the model
+     - not yet run: the step bench compares transistors with the channel model, which is not
+       built (pending). The lag itself is measured after a hold (S1)
+   * - R8
+     - power-up: E starts at 0, G runs to the rail, M9 charges 10 pF and overshoots; a
+       zero-input electrode stays off VPOS for tens of ms
+     - function fails after power-up
+     - electrode hold EHOLD (E to VPOS) while HOLD is high; the G clamp limits any surge
+     - ``runs/r8_powerup_{tt,slow_cold,fast_hot}`` (whole chip with its sequencer, 10 us supply
+       ramp, 0, 1, 50 and 100 % FS, RSTN released at 20 us and HOLD at 22 us): largest
+       abs(E - VPOS) after the first integration 1.65 mV (tt), 1.84 mV (slow_cold), 1.62 mV
+       (fast_hot), limit 10 mV: met; VALID kept low at that read at every corner: met.
+       A first version released HOLD before RSTN: E was within 2.6 mV at every corner, but the
+       sequencer's blanking, cleared by RSTN, did not follow that hold and VALID marked reads of
+       zero; HOLD must now fall while RSTN is high (sequencer header, datasheet)
+   * - R9
+     - Cc1's switched plate floats in the high range; a range change steps G for all channels
+     - function fails for frames after each range change
+     - Cc1's plate stays on G; its far plate moves between E (low range) and VPOS (high range)
+       through lvt transmission gates; the sequencer changes a row's range only in its reset
+     - ``runs/r9_range_tt`` (whole chip, high range held, RANGE to 1 before a frame; two
+       channels at 1 %, two at 50 % FS): E within 4.8 mV of VPOS throughout (limit 5): met,
+       with little margin. First low-range frame against steady state: 50 % channels -0.6 %:
+       met; 1 % channels about -7 % of their own signal (0.006 % of full scale): missed. Cause: the compensation
+       switch steps G by 2.3 mV (half from Cc1's far plate moving from VPOS to E, which sits at
+       VPOS plus the loop's offset, half from the switches' edges), and G recovers only through
+       the lag (about 0.7 ms at 330 pA). Open, listed in signoff/pending; candidate fixes: blank
+       VALID for about 40 frames after a range change, or carry the step in the model
+   * - R10
+     - passive row loads: benches saw only the fast rising step, and the sinks idled in 31 of
+       32 slots
+     - settling and supply under-tested
+     - one driven load row in mx_colload, selected whenever row 0 is not
+     - the cds, vcl, inl and frame benches carry it; supply_current is measured with it:
+       150.7 uA at tt: met
+   * - R11
+     - CI's CPU estimate left out the model, the fault reruns, the drawn group and the flow
+     - 30-minute aim missed
+     - offset and loop start from an operating point with reset held; the planted circuit fault
+       aims at the short startup bench
+     - CI prints each configuration's wall time; the benches' CPU times are read from
+       build/signoff/mourix/report.json at each review
+   * - R12
+     - CDS input range at slow_cold too narrow for the swing
+     - cds_settling and low-end INL at slow_cold
+     - lvt NMOS inputs 24/1 and lvt PMOS loads 16/2; VCL mid-window from the replica
+     - ``runs/r12_cds_window_slow_cold`` (X from VCL to VCL + 0.5 V): tail Vds at least 0.259 V
+       (limit 0.15), least Vds - Vdsat 120 mV (limit 50), follower error 0.48 mV (limit 1): met
+   * - S1
+     - after a reset, G starts far below its working level (EHOLD made both op-amp inputs
+       equal), and the lag of R7 makes VALID mark many frames that read zero; the two-frame
+       function run cannot pass
+     - function fails after every reset
+     - RSTN no longer holds the electrodes: every row stays in reset while each regulation loop
+       keeps running, so G is at its working level when RSTN rises (the frame bench starts
+       there). The electrode hold has its own input HOLD for power-up; after it VALID stays low
+       for HOLD_BLANK_FRAMES frames
+     - ``runs/hold_release_{tt,slow_cold,fast_hot}``: after the hold opens G needs 55 us
+       (full scale), 77 us (2/3), 156 us (1/3) and 4.8 ms (1 % FS) at tt, 6.1 ms at slow_cold,
+       3.4 ms at fast_hot to come within nVt ln 1.01 of its working level; VALID is now blanked
+       for 8 ms after a hold (it was 3.2 ms, which missed at tt and slow_cold); see the note
+       below
+   * - S2
+     - one RNG wire for 32 rows cannot change range only while each row is in reset: rows in
+       their integration see the 1 pF joined mid-frame
+     - function fails after a range change
+     - RNG[31:0] and COMP[31:0], each bit changed only at clock 10 of its own row's slot,
+       inside that row's reset
+     - ``make seq-range`` (Icarus, three changes landing in row 0's reset, in row 16's
+       integration and at a frame boundary): 96 changes seen, 0 outside a reset: met
+   * - S3
+     - the cds bench, following the slot timing, clamps on the falling step and never sees it
+     - cds_settling under-tested
+     - cds bench clamps at the low level and keeps CLAMP off through both steps
+     - cds bench: falling step 156.5 ns, rising 116.5 ns at tt: met
+   * - S4
+     - VALID does not say which row OUT belongs to; the first VALID after reset is open
+     - user maps samples to the wrong rows
+     - FRAME output, high in row 0's slot; the first frame after RSTN is blanked, so the first
+       VALID after a reset is row 0's
+     - frame bench reads at the last VALID inside FRAME; the sequencer's self-checking bench
+       that checks the first VALID is not built yet (pending)
+   * - S5
+     - the VCL buffer's stability is never shown; it may ring after each CLAMP edge
+     - function at risk
+     - a loop-probe bench of the VCL buffer with CLAMP on and off and its real loads
+     - vcl bench, project row vcl_stability (at least 45 deg at every corner): 82.4 / 77.7 deg
+       (tt), 85.3 / 78.7 deg (slow_cold), 80.4 / 76.7 deg (fast_hot): met
+
+Notes
+-----
+
+R7 and S1, the lag after a hold. The time for G to reach its working level after the hold
+opens is set by the input current: the charge Cc x dG (0.15 pF x about 0.7 V) comes from the
+electrode, so at 1 % of full scale (30 pA) it takes milliseconds whatever the sizing. The
+sequencer's blanking after a hold was 128 frames (3.2 ms), which misses 1 % of full scale at tt
+and slow_cold; it is now 320 frames (8 ms), which covers the slow_cold figure (the runs'
+checks are against 8 ms). A preset of G from a replica while the hold is closed would shorten the lag only for
+currents near the replica's; it is not built.

@@ -3,3 +3,75 @@
 Each failure met while designing: what failed, its cause, its fix. Figures are from schematic
 simulations (ngspice, sky130A kit models) unless a note says otherwise.
 
+## Reference (mx_ref) and column sink (mx_colsrc)
+
+- **Column sink below 13 uA at slow_cold.** With NB_COL a plain unit diode the sink gave 12.66 uA.
+  Cause: the sink runs at Vds 0.2 V against the diode's 0.64 V, which loses 5% at L = 2. Fix:
+  the unit in mx_ref is cascoded like the sink (NB_COL is the cascode's drain): 13.7 uA.
+- **VCL too low (0.708 V)** after the replica was matched to the wider CDS input device, whose
+  Vgs is lower. Fix: the replica's resistor lengthened (RT 55 um): 0.800 V at tt.
+- **VGMAX replica current too high** (486 nA in place of about 200 nA) with a 0.8/2 PMOS source,
+  from the narrow-width effect. Fix: 0.42/4: about 215 nA at tt.
+- **Bias spread over mismatch** (VCL sigma 16 mV, sink sigma 4.5%) with an 8 um2 core pair and
+  8/2 mirrors. Fix: four times the area: 8.7 mV and 2.9% (20 seeds at tt).
+- **VCL buffer too slow** for a load of four 1.2 pF inputs: a falling column dropped VCL by
+  240 mV and it took 350 ns to recover; the class-A follower only sources its tail (17 uA) where
+  that load needed about 34 uA. Fix: inputs 24/0.5 and 1 pF on VCL, with the real CDS input
+  (about 7 uA of clamp current). VCL's settling within 100 ns is still open (116 ns at tt,
+  241 ns at slow_cold with the real CDS stages): see the design review table, R1.
+
+- **Start-up device outside the kit model at ss.** MS1, a pfet 0.42/20, fails the BSIM4
+  parameter check at ss (Pclm negative); sign-off's runs skip that check, plain ngspice stops.
+  Fix: L = 15, which the model accepts at every corner; the start-up still passes at all three.
+
+## Op-amp halves, integrator, group
+
+- **G clamp did not clamp.** The clamp's PMOS mirror was a standard pfet 1/2 whose source-gate
+  drop (about 1 V) put the sense node below VPOS, so the sense copy of M9 could not conduct; G
+  ran to 1.71 V, 0.2 V above VGMAX, in a low-range overload. Fix: an lvt PMOS mirror 2/1
+  (0.68 V at 1 uA, slow_cold): G stays within about 20 mV of VGMAX.
+- **Systematic offset too large** (E - VPOS -5.4 mV at tt, -7.3 mV at slow_cold) with M2 and
+  M5 at 20/2. Cause: M5's drain sits about 1 V (at G), M2's about 0.35 V (at VMIR); a short
+  device with low output resistance turns that into input offset. Fix: 10/4: mean -2.8 mV.
+- **Noise deck had no operating point.** In the integrating state at zero input INT floated on
+  leakage (0.77 V), E was pulled off VPOS and G sat at the clamp. Fix: the .noise operating
+  point is taken in the reset state, and the integrate-and-dump window is applied to it.
+
+## Pixel, CDS stage, column
+
+- **Pixel select dropped 18-22 mV** at the top of the column window with a W = 4 transmission
+  gate (both devices weak there, with body effect). Fix: 16/0.35 each: 8.4 mV worst.
+- **CDS amplifier gain 48** (inputs 12/0.5, loads 8/1): the CDS INL reached 0.15% at slow_cold
+  with VCL 0.85 V. Cause: the output conductance of short lvt devices. Fix: inputs 24/1, loads
+  16/2: gain 65, INL at most 0.11%.
+- **Chain gain 0.957 in place of 1.** The CDS input attenuation alpha came out 0.88, not 0.96:
+  the input device's gate capacitance is only partly carried along by the tail. Fix: C_B from
+  41 fF to 56 fF: chain gain 0.999 at tt.
+- **Clamp and auto-zero switches too weak at slow_cold.** The minimum kit transmission gate
+  (0.42/0.15) measured 78-430 kOhm at VCL (narrow-device threshold with body effect); X settled
+  slowly and the error followed the signal (INL 0.12%). Fix: lvt 1/0.35 gates, at most 8.3 kOhm.
+- **CDS bench started from the wrong switch state.** Sources with both a dc value and a PWL:
+  ngspice 45 takes the dc value for the transient's operating point too. Fix: PWL only.
+
+## Whole chip and sequencer
+
+- **Frame bench's supply figure not measured.** The deck took half the supply from v(vdd),
+  which was not saved. Fix: the bench's supply is passed to the control section by .csparam.
+- **INL bench wrote no records.** `wrdata inl_$&k.txt` is not a valid ngspice file name
+  expression (the variable swallowed `.txt`). Fix: the name is built in a string variable.
+- **Sequencer outputs unknown after reset in Icarus** when RSTN started at 0 with no edge: an
+  asynchronous reset written as `negedge RSTN` acts only on an edge. In the chip and in ngspice
+  RSTN starts unknown and falls to 0, which is an edge; the reset test now drives it the same
+  way (unknown, then 0 before the first clock), and reports no unknown output.
+- **VALID blanking after an electrode hold too short.** 128 frames (3.2 ms) did not cover the
+  time G needs to reach its working level after the hold opens at 1% of full scale in the high
+  range: 4.8 ms at tt, 6.1 ms at slow_cold (runs/hold_release_*). Cause: the charge Cc x dG
+  comes from the electrode current alone (design review R7). Fix: 320 frames (8 ms).
+- **Supply current read 150.7 uA under sign-off and 163.4 uA in hand runs of the same deck.**
+  Cause: the hand runs (make demo, make review-...) started ngspice without the kit's start-up
+  file, which sets HSPICE-compatible reading of W with nf (ngbehavior=hsa); sign-off uses it.
+  Devices with fingers were then simulated with other sizes. Fix: every hand run folder gets
+  the kit's spinit as .spiceinit; the demo now gives 150.7 uA and +0.51 %, as sign-off does, and
+  every review run was made again. (On the way the frame bench's mean supply current was also
+  moved to a charge meter, the supply current integrated at every time step, which agrees with
+  the mean over the stored points.)
