@@ -4,6 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH      := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 PYTHON   ?= python3
+SIGNOFF  ?= signoff
 export TMPDIR ?= /tmp
 
 .PHONY: all netlist seq seq-reset seq-range test check demo clean
@@ -91,13 +92,18 @@ test:
 # fails when a configuration ends FAIL or ERROR (only SIGNOFF PASS is signed off).
 check: all test seq-range
 	@echo "== signoff/pending"; cat signoff/pending
-	@mkdir -p build/check; rc=0; \
+	@[ -n "$(CONFIGS)" ] || { echo "no configuration in signoff/"; exit 1; }
+	@mkdir -p build/check; rm -f build/check/*; pids=""; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  ( s=$$(date +%s); signoff run $$c > build/check/$$n.log 2>&1; e=$$?; \
+	  ( s=$$(date +%s); $(SIGNOFF) run $$c > build/check/$$n.log 2>&1; e=$$?; \
 	    echo "$$n: exit $$e, wall time $$(( $$(date +%s) - s )) s" > build/check/$$n.time; exit $$e ) & \
+	  pids="$$pids $$!"; \
 	done; \
-	for j in $$(jobs -p); do wait $$j || rc=1; done; \
-	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== $$c"; cat build/check/$$n.log; cat build/check/$$n.time; done; \
+	rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "== $$c"; cat build/check/$$n.log; \
+	  cat build/check/$$n.time || rc=1; \
+	  tail -n 1 build/check/$$n.log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "$$c: no PASS or OPEN verdict"; rc=1; }; \
+	done; \
 	exit $$rc
 
 clean:
