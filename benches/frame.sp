@@ -29,12 +29,6 @@ vdd  vdd 0 {vdd}
 vpos vpos_s 0 0.9
 rpos vpos_s vpos 100
 
-* the bench's charge meter: the supply current integrated at every time step (1 V = 1 nC), so
-* that short driver spikes between stored points count in the mean
-bqdd 0 qdd i=-i(vdd) * (time > 0 ? 1 : 0)
-cqdd qdd 0 1n
-rqdd qdd 0 1e15
-
 * electrodes: 10 pF each, the input current leaving the node (anodic)
 ce0 e0 0 10p
 ce1 e1 0 10p
@@ -65,7 +59,7 @@ cl3 out3 0 1p
 clv valid 0 50f
 clf frame 0 50f
 
-.save v(out0) v(out1) v(out2) v(out3) v(valid) v(frame) v(qdd) v(xtop.xgrp.xch3.int)
+.save v(out0) v(out1) v(out2) v(out3) v(valid) v(frame) i(vdd) v(xtop.xgrp.xch3.int)
 .tran 10n 51.2u 24u 20n
 
 .control
@@ -77,9 +71,8 @@ let vhalf = 0.5 * vddc
 meas tran tf1 when v(frame)=vhalf rise=1
 meas tran tf2 when v(frame)=vhalf rise=2
 if tf2 > tf1
-  meas tran q1 find v(qdd) at=tf1
-  meas tran q2 find v(qdd) at=tf2
-  let idd = 1e-3 * (q2 - q1) / (tf2 - tf1)
+  meas tran iavg avg i(vdd) from=tf1 to=tf2
+  let idd = -1e6 * iavg
   echo "idd_ua = $&idd"
 else
   echo "error: no full frame between FRAME edges; idd_ua not measured"

@@ -132,17 +132,18 @@ module mx_seq #(
     assign EHOLD = HOLD | ehold_q;
 
     // VALID blanking: the first frame after RSTN, and HOLD_BLANK_FRAMES frames after a hold.
-    logic       primed;
-    logic [9:0] blank;
+    localparam int BW = $clog2(HOLD_BLANK_FRAMES + 1);
+    logic          primed;
+    logic [BW-1:0] blank;
     always_ff @(posedge CLK or negedge RSTN)
         if (!RSTN) begin
             primed <= 1'b0;
             blank  <= '0;
         end else if (EHOLD) begin
-            blank  <= 10'(HOLD_BLANK_FRAMES);
+            blank  <= BW'(HOLD_BLANK_FRAMES);
         end else if (run && frame_end) begin
             primed <= 1'b1;
-            if (blank != 0) blank <= blank - 10'd1;
+            if (blank != 0) blank <= blank - 1'b1;
         end
 
     always_ff @(posedge CLK or negedge RSTN)

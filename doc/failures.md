@@ -72,6 +72,4 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
   file, which sets HSPICE-compatible reading of W with nf (ngbehavior=hsa); sign-off uses it.
   Devices with fingers were then simulated with other sizes. Fix: every hand run folder gets
   the kit's spinit as .spiceinit; the demo now gives 150.7 uA and +0.51 %, as sign-off does, and
-  every review run was made again. (On the way the frame bench's mean supply current was also
-  moved to a charge meter, the supply current integrated at every time step, which agrees with
-  the mean over the stored points.)
+  every review run was made again.
