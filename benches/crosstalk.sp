@@ -1,16 +1,4 @@
 crosstalk: one channel overloaded at twice full scale, the largest move of a neighbour's electrode
-* Row: crosstalk (crosstalk.xtalk_mv), at range = 0 and 1.
-* Reference, the row group, the pixels on columns loaded by the column sinks and 2 pF. Two runs
-* in this deck (alterparam + reset): channel 0 (the aggressor) at 50% of full scale as the
-* reference, then at 2 x full scale; channels 1..3 at 50% in both. Each run starts from its
-* operating point with every INT held in reset and 50% flowing everywhere; the reset is
-* released at 0.5 us, when the aggressor's input steps (10 ns edge) to its run's value. The
-* aggressor's INT bottoms out about 10 us later; its G is clamped at VGMAX. The run goes on
-* through the next reset (RSTB low from clock 9 to clock 136 of the 640-clock frame, 4.96 us)
-* and the next integration, to 45.5 us: a whole frame after the overload starts, reset
-* included. SEL follows row 0's slot. Controls come from kit buffers fed by PWL sources with
-* 1 ns edges. Each record is put on one 5 ns grid; xtalk_mv is the largest |E_k(2 x FS) -
-* E_k(50%)| of the neighbours k = 1, 2, 3 over the whole record after the step.
 
 .param range=0
 .param fs={range > 0.5 ? 33n : 3n}
@@ -30,7 +18,7 @@ vpos vpos_s 0 0.9
 rpos vpos_s vpos 100
 
 xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
-xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
+xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
 +    comp compb ehold mx_group
 
 * electrodes: 10 pF each, the input current leaving the node; channel 0 steps at trel

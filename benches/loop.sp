@@ -1,16 +1,4 @@
-loop: regulation-loop phase margin of channel 0 in its group, Tian probe at the op-amp's inverting input
-* Row: phase_margin (loop.pm_deg), at range = 0 and 1, frac = 0.01 and 1.0.
-* The row group is built here from its parts exactly as spice/mx_group.spice builds it (the
-* shared half, four channels, the shared nets' estimated wire loads), except that channel 0's
-* electrode E0 reaches its op-amp input INN0 through the probe: a 0 V source (voltage
-* injection) and a current source into E0 (current injection), two .ac runs, combined by
-* Middlebrook's rule T = (Tv*Ti - 1)/(Tv + Ti + 2). Every load stays: the 10 pF electrodes,
-* the three other channels at the same input, the pixels on their columns with the column
-* sinks and 2 pF. The operating point is taken with INT held in reset (RSTB low), which is
-* the loop's steady state with the input already flowing; then the .ac. The compensation is
-* the one that the range selects (COMP = range, COMPB its complement).
-* pm_deg = 180 + phase of T at the 0 dB crossing (the worse of the first and last crossing).
-
+loop: regulation-loop phase margin of channel 0, loop opened between E0 and INN0
 .param range=0 frac=1.0
 .param fs={range > 0.5 ? 33n : 3n}
 .param isel=0
@@ -18,30 +6,21 @@ loop: regulation-loop phase margin of channel 0 in its group, Tian probe at the 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/mx_channel.spice
+.include $ROOT/spice/mx_group.spice
 
 vdd  vdd 0 {vdd}
 vpos vpos_s 0 0.9
 rpos vpos_s vpos 100
 
 xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
+xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 inn0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
++    comp compb ehold mx_group
 
-* the row group (as mx_group), channel 0's inverting input on the probe
-xnh  vdd 0 vpos nb_tail vmir vcom mx_ota_nhalf
-xch0 vdd 0 vpos vgmax vmir vcom e0 inn0 col0 sel selb rstb rng rngb comp compb ehold mx_channel
-xch1 vdd 0 vpos vgmax vmir vcom e1 e1 col1 sel selb rstb rng rngb comp compb ehold mx_channel
-xch2 vdd 0 vpos vgmax vmir vcom e2 e2 col2 sel selb rstb rng rngb comp compb ehold mx_channel
-xch3 vdd 0 vpos vgmax vmir vcom e3 e3 col3 sel selb rstb rng rngb comp compb ehold mx_channel
-* the group's estimated wire loads (as in mx_group)
-cw_vmir  vmir  0 15f
-cw_vcom  vcom  0 15f
-cw_vpos  vpos  0 20f
-cw_vgmax vgmax 0 15f
-
-* loop probe between the electrode and the op-amp's inverting input
+* probe between the electrode and the op-amp input: voltage, then current injection
 vprb inn0 e0 dc 0 ac {1-isel}
 iprb 0 e0 dc 0 ac {isel}
 
-* electrodes: 10 pF each, the input current leaving the node
+* electrodes
 ce0 e0 0 10p
 ce1 e1 0 10p
 ce2 e2 0 10p
@@ -51,7 +30,7 @@ ie1 e1 0 {frac*fs}
 ie2 e2 0 {frac*fs}
 ie3 e3 0 {frac*fs}
 
-* columns: sink and 2 pF on each
+* columns
 xcs0 col0 nb_col nb_casc 0 mx_colsrc
 xcs1 col1 nb_col nb_casc 0 mx_colsrc
 xcs2 col2 nb_col nb_casc 0 mx_colsrc
@@ -61,7 +40,7 @@ ccl1 col1 0 2p
 ccl2 col2 0 2p
 ccl3 col3 0 2p
 
-* control lines through kit buffers: reset held, row not selected, the range's compensation
+* controls: reset held, row idle, the range's compensation
 vrstb p_rstb 0 pwl(0 0 1u 0)
 vsel  p_sel  0 pwl(0 0 1u 0)
 vselb p_selb 0 pwl(0 {vdd} 1u {vdd})
@@ -79,10 +58,9 @@ xb_ehd  p_ehd  0 0 vdd vdd ehold sky130_fd_sc_hd__buf_2
 
 .control
 op
-* the operating point must hold the electrode at VPOS with G inside its range
+* the .ac means something only with the electrode regulated
 let e_off = v(e0) - v(vpos)
-let g0 = v(xch0.g)
-echo "loop: E0 - VPOS = $&e_off V, G0 = $&g0 V, INT0 = $&v(xch0.int) V"
+echo "loop: E0 - VPOS = $&e_off V"
 if abs(e_off) > 0.05
   echo "error: operating point not regulated (E0 - VPOS = $&e_off V); the .ac is void"
 end
@@ -90,6 +68,8 @@ ac dec 40 1 1g
 alterparam isel=1
 reset
 ac dec 40 1 1g
+
+* Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2)
 let tv = -ac1.v(e0)/ac1.v(inn0)
 let iy = -ac2.i(vprb)
 let ti = (1 - iy)/iy
@@ -105,6 +85,8 @@ meas ac fc1 when mag=0 fall=1
 meas ac fc2 when mag=0 fall=last
 meas ac ph1 find ph when mag=0 fall=1
 meas ac ph2 find ph when mag=0 fall=last
+
+* the worse of the first and the last crossing
 if fc1 > 0 & fc2 > 0 & ph1 < 999 & ph2 < 999 & gdc > 20 & abs(op1.e_off) < 0.05
   let pm1 = 180 + ph1
   let pm2 = 180 + ph2

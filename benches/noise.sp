@@ -1,25 +1,5 @@
 noise: input-referred current noise of the high range at zero input, an estimate from .noise
-* Row: input_noise (noise.inoise_pa), stretch. ngspice has no periodic noise analysis; this is
-* an estimate from stationary .noise runs, stated as such.
-* Reference, the row group in the high range with zero input on all four electrodes (10 pF
-* each), channel 0's pixel selected onto its column (sink and 2 pF), as at the read.
-* The circuit sits in its reset state (RSTB low, INT on VDD through the reset switch), from
-* an operating point: at zero input the integrating state has no DC operating point (INT
-* floats on leakage), and no current noise reaches INT while integrating (M9 passes only
-* leakage, so the op-amp's noise stays on E; shot noise of ~0.1 pA is ~1e-5 pA rms).
-* Two parts, summed in power, referred to the input by 200 MOhm (0.6 V at INT for 3 nA over
-* 20 us):
-*  (a) the column noise S_col(f) (the pixel follower, the column sink, and INT's noise through
-*      the follower), weighted by the CDS difference of two samples 20 us apart,
-*      4 sin^2(pi f T), the integrate-and-dump window (for a current into INT it is
-*      (T/C)^2 sinc^2(f T)); above 2 MHz (40 periods of the weight) by its mean, 2; referred
-*      to INT by the follower's gain (.tf from VDD, which moves INT one for one through the
-*      closed reset switch);
-*  (b) the reset kT/C: INT's total noise with the switch closed, counted twice (the reset
-*      sample and the level frozen on INT at the release are uncorrelated, and the frozen
-*      level keeps its whole bandwidth).
-* The reset switch's noise at the column is in both parts: the sum is an upper estimate.
-* No KLU in this deck (it breaks .noise); no nfet_g5v0d10v5 switch in the circuit.
+* No KLU here: it breaks .noise.
 
 .param range=0 frac=0
 .param fs={range > 0.5 ? 33n : 3n}
@@ -35,7 +15,7 @@ vpos vpos_s 0 dc 0.9 ac 1
 rpos vpos_s vpos 100
 
 xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
-xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
+xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
 +    comp compb ehold mx_group
 
 * electrodes: 10 pF each, the input current leaving the node (zero here)

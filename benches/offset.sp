@@ -1,11 +1,5 @@
 offset: electrode offset of channel 0 from VPOS, one mismatch sample of the whole group
-* Row: electrode_offset (offset.offset_mv), 40 fixed-seed mismatch samples at tt, sigma.
-* Reference, the row group with its four channels at 50% of full scale (high range), the
-* pixels on columns loaded by the column sinks and 2 pF. An operating point with INT held in
-* reset (RSTB low), the loop's steady state with the input flowing: offset_mv = E0 - VPOS.
-* Each run is one sample: signoff draws the kit's mismatch (MC_MM_SWITCH) with its seed; the
-* shared half's mismatch is common to the four channels, each inverting half's is its own.
-* By hand (.lib tt) the models carry no mismatch and the deck prints the systematic offset.
+* Run by hand (.lib tt) the models carry no mismatch, and the deck prints the systematic offset.
 
 .param range=0 frac=0.5
 .param fs={range > 0.5 ? 33n : 3n}
@@ -20,7 +14,7 @@ vpos vpos_s 0 0.9
 rpos vpos_s vpos 100
 
 xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
-xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
+xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
 +    comp compb ehold mx_group
 
 * electrodes: 10 pF each, the input current leaving the node

@@ -1,19 +1,10 @@
-* mx_top: one Mourix row group as it sits in the array, with everything that it needs to run.
-*   reference (mx_ref), the row group on transistors (mx_group: the shared op-amp half and four
-*   channels), four columns (mx_column: sink and CDS stage), the other 31 rows of each column
-*   (mx_colload: 30 idle pixels, one driven row selected whenever row 0 is not), and the row
-*   sequencer mx_seq, run by Icarus inside ngspice (d_cosim), reaching every switch through
-*   kit standard cells.
-* Needs: mx_group.spice, mx_channel.spice, mx_column.spice, mx_colload.spice, the kit's
-*   sky130_fd_sc_hd cells, and build/seq/mx_seq.vvp (make seq).
-* Ports: VDD VSS VPOS E0..E3 (electrodes) CLK RSTN RANGE HOLD (digital inputs, 0/VDD)
-*        OUT0..OUT3 (CDS outputs) VALID FRAME (digital outputs).
-
+* mx_top: the row group with its reference, columns, row loads, sequencer and drivers
+* E0..E3 join the op-amp inputs INN0..INN3 here; mx_seq runs in Icarus through d_cosim.
 .subckt mx_top VDD VSS VPOS E0 E1 E2 E3 CLK RSTN RANGE HOLD OUT0 OUT1 OUT2 OUT3 VALID FRAME
 
-* ---- analog blocks --------------------------------------------------------------------------
+* analog blocks
 xref  VDD VSS VPOS NB_TAIL NB_COL NB_CASC NB_CDS VCL VGMAX mx_ref
-xgrp  VDD VSS VPOS VGMAX NB_TAIL E0 E1 E2 E3 COL0 COL1 COL2 COL3 SEL SELB RSTB RNG RNGB
+xgrp  VDD VSS VPOS VGMAX NB_TAIL E0 E1 E2 E3 E0 E1 E2 E3 COL0 COL1 COL2 COL3 SEL SELB RSTB RNG RNGB
 +     COMP COMPB EHOLD mx_group
 xcol0 VDD VSS COL0 CLAMP CLAMPB VCL NB_COL NB_CASC NB_CDS OUT0 mx_column
 xcol1 VDD VSS COL1 CLAMP CLAMPB VCL NB_COL NB_CASC NB_CDS OUT1 mx_column
@@ -24,7 +15,7 @@ xld1  VDD VSS COL1 SELX SELXB mx_colload
 xld2  VDD VSS COL2 SELX SELXB mx_colload
 xld3  VDD VSS COL3 SELX SELXB mx_colload
 
-* ---- sequencer ------------------------------------------------------------------------------
+* sequencer
 * Input pins through kit buffers, then into the logic simulation (threshold at mid-supply of
 * the lowest corner).
 xiclk CLK   VSS VSS VDD VDD clk_i   sky130_fd_sc_hd__buf_1
@@ -62,7 +53,7 @@ adacx [d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7 d_sel8 d_sel9 d_sel10 d_
 +      a_sel24 a_sel25 a_sel26 a_sel27 a_sel28 a_sel29 a_sel30 a_sel31] mx_d2a
 .model mx_d2a dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
-* ---- drivers: kit standard cells on the analog supply ----------------------------------------
+* drivers, kit standard cells on the analog supply
 * Row 0: SEL/SELB to the four pixels' select gates, RSTB to four reset switches, range and
 * compensation pairs to four channels, EHOLD to four electrode holds.
 xdsel  a_sel0  VSS VSS VDD VDD SEL    sky130_fd_sc_hd__buf_2

@@ -1,25 +1,4 @@
 hold_release: each G's walk to its working level after the electrode hold opens (second review, case 1; R7, R8)
-* Circuit: the reference (mx_ref) and the row group (mx_group: shared half, four channels),
-* high range, every row held in reset (RSTB low), as the sequencer holds them while RSTN is low;
-* pixels deselected onto column sinks with 2 pF. Electrodes 10 pF each with their input current
-* to ground: channel 0 at 1/3, channel 1 at 2/3, channel 2 at full scale, channel 3 at 1% (3 nA
-* full scale). Controls from kit buffers fed by PWL sources with 1 ns edges.
-* Three analyses:
-*   1. .op without the hold (EHOLD low): each G's working level gw_k;
-*   2. .op without the hold, every input current x 1.01: G moves by band_k = nVt ln(1.01), the
-*      distance within which M9 passes its input current to 1%;
-*   3. the hold on (EHOLD high) from its operating point; EHOLD opens at trel = 1 us (EHOLD
-*      ties E to VPOS, so the loop's offset drives G to a rail); the transient runs to tend.
-* Printed for each channel k: gk_hold (G just before EHOLD opens), gk_work (gw_k), bandk_mv,
-* tsetk_us (the time after EHOLD opens until G stays within band_k of gw_k), or where G is still
-* outside at tend: gk_left_mv (G - gw_k at tend) and tsetk_est_us, tend plus the remaining time
-* from the lag's equation. With x = (G - gw)/nVt and M9 in weak inversion, E held at VPOS - Vos,
-* Cc dG/dt = I_in - I_M9 = I (1 - e^x), so 1 - e^-x decays as e^(-t/tau), tau = Cc nVt / I:
-* t = tau ln(|1 - e^-x0| / ln 1.01). tauk_us uses Cc = 0.15 pF (Cc0, high range). tsetk_calc_us
-* is the same equation from gk_hold, for comparison with the simulated time.
-* check: the 1% channel settles within the sequencer's VALID blanking after a hold,
-* HOLD_BLANK_FRAMES x 25 us (rtl/mx_seq.sv: 320 frames, 8 ms; it was 128, 3.2 ms, when the review
-* asked; tset3 is the figure to hold against either).
 
 .include $ROOT/benches/pvt/$CORNER.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -45,7 +24,7 @@ vpos vpos_s 0 0.9
 rpos vpos_s vpos 100
 
 xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
-xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
+xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
 +    comp compb ehold mx_group
 
 * electrodes: 10 pF each, the input current leaving the node

@@ -1,27 +1,4 @@
 r6_overload: a 3-frame record of the electrodes, VCOM, VMIR and the aggressor's output after an overload (design review R6)
-* Circuit: reference (mx_ref), the row group (mx_group), four columns (mx_column: sink and CDS
-* stage, 1 pF on each OUT) with their 31 row loads (mx_colload: the driven load row on SELX), as
-* in benches/inl.sp. Controls come from kit standard cells fed by PWL sources with 1 ns edges, on
-* row 0's slot timing of the 25.6 MHz clock (tclk 39.0625 ns, frame 640 clocks = 25 us); CLAMP is
-* on except in clocks 8..19 of row 0's slot (in the chip it also toggles in the other 31 slots,
-* where the column holds the load row's level), SELX is off from clock -1 to clock 20 of row 0's
-* slot.
-* Channel 0 is the aggressor, channels 1..3 the neighbours at 50% of full scale. Two runs
-* (alterparam + reset), each from its operating point with every INT in reset and 50% flowing:
-* the reference (aggressor at 50% throughout), and the overload: at the reset release trel the
-* aggressor steps (10 ns edge) to 2 x FS for one frame (its integration and its reset), and back
-* to 50% at the next reset release, trel + 25 us. Frames n = 1..4 run from the reset release
-* trel + (n - 1) 25 us; frame n's read (OUT at slot clock 17 of row 0's next slot) holds the
-* integration that started it. Frame 1 is the overload; frames 2, 3, 4 follow it.
-* Printed for each frame n (both records on one 5 ns grid, overload minus reference):
-*   xt_fn_mv    the neighbours' largest |E_k - E_k,ref| over the frame (k = 1, 2, 3)
-*   eagg_fn_mv  the aggressor's largest |E_0 - E_0,ref|
-*   vcom_fn_mv, vmir_fn_mv  the largest |VCOM - VCOM_ref|, |VMIR - VMIR_ref|
-*   out0_fn_mv  the aggressor's read against the reference's (mV; 0.6 V is full scale)
-*   outn_fn_mv  the neighbours' largest read against the reference's
-* checks (frames 2..4): the neighbours within 5 mV (the crosstalk row's limit); the aggressor's
-* read within 1 mV of its steady value (the CDS stage's settling limit). The note line names the
-* first frame from which the aggressor reads within 1 mV.
 
 .include $ROOT/benches/pvt/$CORNER.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -56,7 +33,7 @@ vpos vpos_s 0 0.9
 rpos vpos_s vpos 100
 
 xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
-xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
+xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
 +    comp compb ehold mx_group
 xcol0 vdd 0 col0 clamp clampb vcl nb_col nb_casc nb_cds out0 mx_column
 xcol1 vdd 0 col1 clamp clampb vcl nb_col nb_casc nb_cds out1 mx_column
