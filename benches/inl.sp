@@ -1,21 +1,11 @@
-inl: five-point linearity of the row group and its columns, each point from its own operating point
-* Row: inl (inl.inl_pct), at range = 0 and 1.
-* Reference, the row group (four channels) and four columns with their 31 row loads. The four
-* channels take the same input, 0, 25, 50, 75 and 100% of full scale, one run each: an
-* operating point with INT held in reset and the input already flowing, reset released at
-* 0.5 us, 20 us of integration up to the CLAMP release of row 0's next slot, then the reset
-* level and the read at slot clock 17 (the strobe). Controls come from kit standard cells fed
-* by PWL sources with 1 ns edges, on the slot timing of the 25.6 MHz clock. The post script
-* takes each OUT at the strobe, fits a line through each channel's five points and prints the
-* worst channel's INL as % of full scale. In the low range the deck also prints rng_drop_mv,
-* the range switch's drop at the end of the full-scale integration (design review R4).
-
+inl: five-point linearity of the row group and its columns, the read taken in each point's second frame
 .param range=0 frac=0
 .param fs={range > 0.5 ? 33n : 3n}
 .param tclk=39.0625n trel=0.5u
 .param ts={trel + 512*tclk - 8*tclk}
+.param ts2={ts + 640*tclk}
 .option num_threads=1
-.csparam tsample={ts+8*tclk}
+.csparam tsample={ts2+8*tclk}
 .csparam lowrange={range}
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -29,7 +19,7 @@ vpos vpos_s 0 0.9
 rpos vpos_s vpos 100
 
 xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
-xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
+xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
 +    comp compb ehold mx_group
 xcol0 vdd 0 col0 clamp clampb vcl nb_col nb_casc nb_cds out0 mx_column
 xcol1 vdd 0 col1 clamp clampb vcl nb_col nb_casc nb_cds out1 mx_column
@@ -54,14 +44,20 @@ ie1 e1 0 {frac*fs}
 ie2 e2 0 {frac*fs}
 ie3 e3 0 {frac*fs}
 
-* control sources (slot timing) into kit buffers
-vrstb p_rstb 0 pwl(0 0 {trel} 0 {trel+1n} {vdd} {ts+9*tclk} {vdd} {ts+9*tclk+1n} 0)
-vsel  p_sel  0 pwl(0 0 {ts} 0 {ts+1n} {vdd} {ts+19*tclk} {vdd} {ts+19*tclk+1n} 0)
-vselx p_selx 0 pwl(0 {vdd} {ts-tclk} {vdd} {ts-tclk+1n} 0)
-vclmp p_clmp 0 pwl(0 {vdd} {ts+8*tclk} {vdd} {ts+8*tclk+1n} 0)
+* controls on the slot timing: row 0 read at ts and at ts2
+* The read is the second frame's, so that the previous frame's integration and reset leave
+* their trace on G (the lag of its charge Cc dG), as in the whole chip.
+vrstb p_rstb 0 pwl(0 0 {trel} 0 {trel+1n} {vdd} {ts+9*tclk} {vdd} {ts+9*tclk+1n} 0
++                 {ts+136*tclk} 0 {ts+136*tclk+1n} {vdd} {ts2+9*tclk} {vdd} {ts2+9*tclk+1n} 0)
+vsel  p_sel  0 pwl(0 0 {ts} 0 {ts+1n} {vdd} {ts+19*tclk} {vdd} {ts+19*tclk+1n} 0
++                 {ts2} 0 {ts2+1n} {vdd} {ts2+19*tclk} {vdd} {ts2+19*tclk+1n} 0)
+vselx p_selx 0 pwl(0 {vdd} {ts-tclk} {vdd} {ts-tclk+1n} 0 {ts+20*tclk} 0 {ts+20*tclk+1n} {vdd}
++                 {ts2-tclk} {vdd} {ts2-tclk+1n} 0)
+vclmp p_clmp 0 pwl(0 {vdd} {ts+8*tclk} {vdd} {ts+8*tclk+1n} 0 {ts+20*tclk} 0 {ts+20*tclk+1n} {vdd}
++                 {ts2+8*tclk} {vdd} {ts2+8*tclk+1n} 0)
 vrng  p_rng  0 {range*vdd}
 vehd  p_ehd  0 0
-vstb  strobe 0 pwl(0 0 {ts+17*tclk} 0 {ts+17*tclk+1n} {vdd})
+vstb  strobe 0 pwl(0 0 {ts2+17*tclk} 0 {ts2+17*tclk+1n} {vdd})
 xbsel  p_sel  0 0 vdd vdd sel    sky130_fd_sc_hd__buf_2
 xbselb p_sel  0 0 vdd vdd selb   sky130_fd_sc_hd__inv_2
 xbrst  p_rstb 0 0 vdd vdd rstb   sky130_fd_sc_hd__buf_2
@@ -85,7 +81,7 @@ set idx = 0
 foreach f 0 0.25 0.5 0.75 1.0
   alterparam frac = $f
   reset
-  tran 2n 21.3u 20.4u
+  tran 2n 46.3u 45.4u
   set fn = inl_
   set fn = "$fn$idx"
   wrdata $fn v(out0) v(out1) v(out2) v(out3) v(strobe)
