@@ -1,15 +1,4 @@
 shift: electrode shift of channel 0 between 1% and 100% of full scale over one integration
-* Row: electrode_shift (shift.shift_mv), at range = 0 and 1.
-* Reference, the row group with its four channels at the same input, the pixels on columns
-* loaded by the column sinks and 2 pF. Two runs in this deck (alterparam + reset): the inputs
-* at 1% of full scale, then at 100%. Each starts from its operating point with INT held in
-* reset and the input already flowing (the loop's steady state), releases the reset at 0.5 us
-* and integrates for 512 clocks (20 us) up to the next frame's CLAMP release; SEL comes on at
-* that frame's clock 0 as in the slot timing. Controls come from kit buffers fed by PWL
-* sources with 1 ns edges. The electrode E0 of each run is put on one 5 ns grid; shift_mv is
-* the largest |E0(100%) - E0(1%)| over the integration window less its first 1 us. The
-* offset, common to both runs, drops out.
-
 .param range=0
 .param fs={range > 0.5 ? 33n : 3n}
 .param frac=0.01
@@ -26,7 +15,7 @@ vpos vpos_s 0 0.9
 rpos vpos_s vpos 100
 
 xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
-xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
+xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
 +    comp compb ehold mx_group
 
 * electrodes: 10 pF each, the input current leaving the node
@@ -67,6 +56,9 @@ xb_ehd  p_ehd  0 0 vdd vdd ehold sky130_fd_sc_hd__buf_2
 
 .csparam t1={trel + 1u}
 .csparam t2={tend}
+.csparam t0={trel}
+.csparam fsc={fs}
+.csparam lowrange={range}
 .save v(e0) v(vpos) v(xgrp.xch0.int)
 .control
 * run 1: 1% of full scale
@@ -96,6 +88,13 @@ if n > i2 & m > i2 & dint > 0.3
   let e2m = 1000*(mean(tran4.v(e0)[i1,i2]) - 0.9)
   echo "shift: mean E0 - 0.9 V over the window: 1% $&e1m mV, 100% $&e2m mV"
   echo "shift_mv = $&sh"
+  * integration capacitance at INT0 from the two runs' drops; offsets and feedthrough cancel
+  let cint = 1e15*0.99*fsc*(t2 - t0)/dint
+  if lowrange > 0.5
+    echo "int_low_ff = $&cint"
+  else
+    echo "int_ff = $&cint"
+  end
 else
   echo "error: a run did not integrate (records $&n, $&m points; INT0 drop difference $&dint V); shift_mv not measured"
 end
