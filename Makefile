@@ -5,14 +5,15 @@ SCH      := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
+PLOTLIB  := build/pylib
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist seq seq-reset seq-range test check demo clean
+.PHONY: all netlist seq seq-reset seq-range layout lvs-netlist layout-plot test check demo clean
 
 # Every configuration in signoff/ (the limits files are included by them, not run).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: netlist seq
+all: netlist seq layout lvs-netlist
 
 netlist: $(NETLISTS)
 
@@ -23,6 +24,27 @@ build/xschem/%.spice: xschem/%.sch
 	    -o $(CURDIR)/build/xschem $< > build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; echo "netlist of $* not written"; exit 1; }
 	@! grep -qi "error" build/xschem/$*.log || { cat build/xschem/$*.log; exit 1; }
+
+# The drawn row group: Magic in batch, in a fresh folder (a stale .mag there would be loaded).
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/mx_group.gds
+build/layout/mx_group.gds: layout/mx_group.tcl
+	@rm -rf build/layout; mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mx_group.tcl > magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "mx_group.gds not written"; exit 1; }
+
+# The group's LVS schematic: its leaves and the levels above without their wire load estimates.
+GROUP_LEAVES := $(addprefix build/xschem/,mx_ota_nhalf.spice mx_ota_ihalf.spice mx_integ.spice mx_pixel.spice)
+lvs-netlist: build/lvs/mx_group.spice
+build/lvs/mx_group.spice: $(GROUP_LEAVES) spice/mx_channel.spice spice/mx_group.spice
+	@mkdir -p build/lvs
+	{ cat $(GROUP_LEAVES); grep -hvE '^(cw_|\* wire load)' spice/mx_channel.spice spice/mx_group.spice; } > $@
+
+# The layout plot for the datasheet (KLayout's Python module).
+PYTHON_EXE ?= /opt/eda/bin/python
+layout-plot: build/layout/mx_group.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/plots/mx_group_layout.png
 
 # The sequencer as ngspice's d_cosim runs it (Icarus, simulation="ivlng").
 seq: build/seq/mx_seq.vvp
@@ -67,9 +89,9 @@ review-%: netlist seq build/review/mx_top.spice
 
 # The main job: the whole circuit (mx_top with its sequencer) at typical, two frames in the
 # high range (RANGE=1 for the low range), then the four outputs of row 0's last read and a
-# plot of them (matplotlib) in build/demo/frame_tt.png.
+# plot of them in build/demo/frame_tt.png.
 RANGE ?= 0
-demo: netlist seq build/review/mx_top.spice
+demo: netlist seq build/review/mx_top.spice $(PLOTLIB)/.installed
 	@rm -rf build/demo; mkdir -p build/demo
 	cp $(SPINIT) build/demo/.spiceinit
 	cat $(NETLISTS) > build/demo/cells.spice
@@ -81,7 +103,12 @@ demo: netlist seq build/review/mx_top.spice
 	@grep -E '^idd_ua = ' build/demo/run.log
 	$(PYTHON) -m mourix.frame build/demo/frame.txt --range $(RANGE) --outs 'v(out0),v(out1),v(out2),v(out3)' \
 	    --valid 'v(valid)' --frame 'v(frame)' --fracs 0,0.333333333333,0.666666666667,1
-	$(PYTHON) -m mourix.plot build/demo/frame.txt build/demo/frame_tt.png
+	PYTHONPATH=$(PLOTLIB) $(PYTHON) -m mourix.plot build/demo/frame.txt build/demo/frame_tt.png
+
+# matplotlib for the plots, installed into build/ (nothing on the machine provides it)
+$(PLOTLIB)/.installed:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-warn-conflicts --root-user-action=ignore --target $(PLOTLIB) matplotlib
+	touch $@
 
 # Measurement code's own tests.
 test:
