@@ -39,7 +39,7 @@ GROUP_LEAVES := $(addprefix build/xschem/,mx_ota_nhalf.spice mx_ota_ihalf.spice 
 lvs-netlist: build/lvs/mx_group.spice
 build/lvs/mx_group.spice: $(GROUP_LEAVES) spice/mx_channel.spice spice/mx_group.spice
 	@mkdir -p build/lvs
-	{ cat $(GROUP_LEAVES); grep -hvE '^(cw_|\* wire load)' spice/mx_channel.spice spice/mx_group.spice; } > $@
+	grep -hviE '^(cw_|\* wire load)' $(GROUP_LEAVES) spice/mx_channel.spice spice/mx_group.spice > $@
 
 # The layout plot for the datasheet (KLayout's Python module).
 PYTHON_EXE ?= /opt/eda/bin/python

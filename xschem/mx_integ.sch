@@ -108,26 +108,27 @@ C {devices/lab_pin.sym} 320 -270 0 1 {name=l16 sig_type=std_logic lab=PRNG}
 T {MTIE: holds CRNG at VDD in the high range, so
 MRNG's off state has a defined side and CRNG
 joins INT at VDD on a range change; minimum} 360 -330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -900 0 0 {name=CINT model=cap_mim_m3_1 W=6.43 L=6.43 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -900 0 0 {name=CINT model=cap_mim_m3_1 W=12.03 L=3.08 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -930 0 1 {name=l17 sig_type=std_logic lab=INT}
 C {devices/lab_pin.sym} 800 -870 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {CINT: 86.6 fF; with M9's drain, MRST, MRNG,
-the follower's gate (mx_pixel) and the estimated
-wire (3 fF) INT totals 100 fF (tt, measured by
-integration slope)} 860 -930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -700 0 0 {name=CRNG model=cap_mim_m3_1 W=21.82 L=21.82 MF=1 spiceprefix=X}
+T {CINT: 79.8 fF; with M9's drain, MRST, MRNG,
+the follower's gate (mx_pixel) and the drawn
+wiring (11.3 fF extracted) INT totals 100 fF
+(tt, from the drop of INT over an integration)} 860 -930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -700 0 0 {name=CRNG model=cap_mim_m3_1 W=20.55 L=22.06 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -730 0 1 {name=l19 sig_type=std_logic lab=PRNG}
 C {devices/lab_pin.sym} 800 -670 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {CRNG: 0.97 pF; with MRNG's and MTIE's
-junctions the low range totals 1.1 pF at tt} 860 -730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -500 0 0 {name=CC0 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+T {CRNG: 0.923 pF; with MRNG's and MTIE's
+junctions and its drawn wiring (48 fF extracted)
+the low range totals 1.1 pF at tt} 860 -730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -500 0 0 {name=CC0 model=cap_mim_m3_1 W=21.94 L=3.22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -530 0 1 {name=l21 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 800 -470 0 1 {name=l22 sig_type=std_logic lab=E}
 T {CC0: 0.15 pF G-E: the high range crosses at
 ~0.15 MHz with 72-75 deg at 3 nA (zero gm9/Cc0
 below the crossing); 0.1 pF left ~61 deg; kept
 small for R7 (Cc dG is drawn from E, not via M9)} 860 -530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CC1 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -300 0 0 {name=CC1 model=cap_mim_m3_1 W=21.94 L=10.93 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -330 0 1 {name=l23 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 800 -270 0 1 {name=l24 sig_type=std_logic lab=XCC}
 T {CC1: 0.49 pF; low range Cc = 0.64 pF keeps the
@@ -355,3 +356,10 @@ T {MKD/MCLP: x10 mirror of the excess onto G: the
 clamp sinks the op-amp's 2 uA with G ~20 mV above
 VGMAX (M9 ~0.4 uA); sources on VPOS: only overload
 current flows there; off (pA) below the threshold} 1860 -330 0 0 0.2 0.2 {}
+T {estimated wire loads (schematic runs only, left out of the LVS netlist), from the drawn group's extraction} 800 -160 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 -100 0 0 {name=Cw_prng m=1 value=48f}
+C {devices/lab_pin.sym} 800 -130 0 1 {name=lw0a sig_type=std_logic lab=PRNG}
+C {devices/lab_pin.sym} 800 -70 0 1 {name=lw0b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 960 -100 0 0 {name=Cw_xcc m=1 value=47f}
+C {devices/lab_pin.sym} 960 -130 0 1 {name=lw1a sig_type=std_logic lab=XCC}
+C {devices/lab_pin.sym} 960 -70 0 1 {name=lw1b sig_type=std_logic lab=VSS}

@@ -77,3 +77,7 @@ C {devices/lab_pin.sym} 320 -170 0 1 {name=l12 sig_type=std_logic lab=D5}
 T {M6 cascode, gate at VGMAX: holds M5's drain near
 VMIR (0.6 V), as M2's, so the two halves see equal
 Vds and the mean offset falls from -2.7 to about 0 mV} 360 -220 0 0 0.2 0.2 {}
+T {estimated wire loads (schematic runs only, left out of the LVS netlist), from the drawn group's extraction} 300 -120 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 -60 0 0 {name=Cw_d5 m=1 value=26f}
+C {devices/lab_pin.sym} 300 -90 0 1 {name=lw0a sig_type=std_logic lab=D5}
+C {devices/lab_pin.sym} 300 -30 0 1 {name=lw0b sig_type=std_logic lab=VSS}

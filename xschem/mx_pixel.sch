@@ -79,3 +79,7 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l12 lab=VDD}
 T {MSP select, lvt W/L 16/0.35, two fingers, drain on COL: carries the top of the
 window, where MSN's Vgs falls to ~0.8 V with body effect. Together: drop <= 8.4 mV
 at 16 uA over the whole window at slow_cold, 6.0 tt, 4.9 fast_hot} 380 -70 0 0 0.2 0.2 {}
+T {estimated wire loads (schematic runs only, left out of the LVS netlist), from the drawn group's extraction} 300 140 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 200 0 0 {name=Cw_s m=1 value=11f}
+C {devices/lab_pin.sym} 300 170 0 1 {name=lw0a sig_type=std_logic lab=S}
+C {devices/lab_pin.sym} 300 230 0 1 {name=lw0b sig_type=std_logic lab=VSS}

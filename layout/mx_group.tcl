@@ -1,0 +1,681 @@
+# mx_group: the row group, drawn with the kit's device generators
+# Run by `make layout` in a fresh build/layout (Magic loads a stale .mag with load -force).
+
+proc u {x} { return "[format %.3f $x]um" }
+
+proc boxum {x1 y1 x2 y2} {
+    box [u $x1] [u $y1] [u $x2] [u $y2]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    boxum [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]
+    paint $layer
+}
+
+# device from the kit generator, its own origin at x y
+proc dev {name kind x y {orient ""} args} {
+    box 0 0 0 0
+    set p [sky130::sky130_fd_pr__${kind}_defaults]
+    foreach {k v} $args { dict set p $k $v }
+    magic::gencell sky130::sky130_fd_pr__$kind $name {*}$p
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    box 0 0 0 0
+    if {$orient eq ""} {
+        getcell $def child 0 0 parent [u $x] [u $y]
+    } else {
+        getcell $def $orient child 0 0 parent [u $x] [u $y]
+    }
+    identify $name
+    select clear
+}
+
+# contact centred at x y: mcon via1 via2 via3
+proc via {type x y {w 0} {h 0}} {
+    set min [dict get {mcon 0.17 via1 0.26 via2 0.28 via3 0.32} $type]
+    if {$w < $min} { set w $min }
+    if {$h < $min} { set h $min }
+    boxum [expr {$x - $w/2.0}] [expr {$y - $h/2.0}] [expr {$x + $w/2.0}] [expr {$y + $h/2.0}]
+    sky130::${type}_draw
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    boxum $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# an instance of a drawn cell (not a generator), its origin at x y; orient as getcell takes it
+# (for example "" or "h" for a mirror about the vertical axis)
+proc place {cell name x y {orient ""}} {
+    box 0 0 0 0
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent [u $x] [u $y]
+    } else {
+        getcell $cell $orient child 0 0 parent [u $x] [u $y]
+    }
+    identify $name
+    select clear
+}
+
+# op-amp core
+
+proc hline {layer x1 x2 y {w 0.4}} {
+    rect $layer $x1 [expr {$y - $w/2.0}] $x2 [expr {$y + $w/2.0}]
+}
+
+proc vline {layer x y1 y2 {w 0.3}} {
+    rect $layer [expr {$x - $w/2.0}] $y1 [expr {$x + $w/2.0}] $y2
+}
+
+# metal1 up to metal3
+proc stack {x y} {
+    via via1 $x $y
+    via via2 $x $y
+}
+
+# tap strip with its metal1 rail, 0.5 um tall, centred at y
+proc tap {kind x1 x2 y} {
+    set diff [dict get {p psubdiff n nsubdiff} $kind]
+    set cont [dict get {p psubdiffcont n nsubdiffcont} $kind]
+    rect $diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect $cont [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect locali [expr {$x1 + 0.1}] [expr {$y - 0.2}] [expr {$x2 - 0.1}] [expr {$y + 0.2}]
+    rect mcon [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+    rect metal1 $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+}
+
+proc draw_core {} {
+    set hk 24.0
+    set pitch 6.0
+    set strip 2.145
+
+    # rows, as diffusion centres
+    set yvss 0.55
+    set ytail 3.3
+    set ycascode 4.5
+    set yvgmax 6.3
+    set ynmos 9.4
+    set ypmos 20.175
+    set yvdd 23.35
+
+    # the generators centre the cell, not the diffusion, when one gate contact is left out
+    set nmosshift 0.155
+    set pmosshift -0.18
+
+    # risers on metal3, one output and one input per channel
+    set xout {3 27 69 93}
+    set xinn {6 30 66 90}
+
+    # every channel track spans the same length, so that each riser crosses the same wires
+    set xstart 2.3
+    set xend 93.7
+    set xshieldstart 1.35
+    set xshieldend 94.65
+
+    # track heights, every channel track between two shields
+    set yvcom [expr {$ynmos - 2.25}]
+    set yd5 {}
+    set yinn {}
+    set yout {}
+    set vssshield {}
+    set vddshield [list [expr {$ypmos - 2.2}]]
+    foreach k {0 1 2 3} {
+        lappend yd5 [expr {$ynmos - 1.25 + $k}]
+        lappend vssshield [expr {$ynmos - 1.75 + $k}]
+        lappend yinn [expr {$ynmos + 3.35 + $k}]
+        lappend vssshield [expr {$ynmos + 3.85 + $k}]
+        lappend yout [expr {$ypmos - 1.65 + 1.1 * $k}]
+        lappend vddshield [expr {$ypmos - 1.1 + 1.1 * $k}]
+    }
+    set yvpos [expr {$ynmos + 7.45}]
+    set ygatebar [expr {$ynmos + 2.55}]
+    set yinnend [expr {[lindex $yinn 3] + 0.15}]
+    set yd5end [expr {[lindex $yd5 3] + 0.15}]
+    set yshieldend [expr {$ynmos + 6.85}]
+
+    load mx_core -force
+    box 0 0 0 0
+
+    # finger order d A B C D S S D C B A d
+    set order {d 0 1 2 3 s s 3 2 1 0 d}
+
+    for {set i 0} {$i < 12} {incr i} {
+        set x [expr {48 + ($i - 5.5) * $pitch}]
+        set what [lindex $order $i]
+        if {$i < 6} {
+            set xsource [expr {$x - $strip}]
+            set xdrain [expr {$x + $strip}]
+        } else {
+            set xsource [expr {$x + $strip}]
+            set xdrain [expr {$x - $strip}]
+        }
+
+        # nmos row
+        dev mn$i nfet_01v8 $x [expr {$ynmos + $nmosshift}] "" w 5 l 4 nf 1 guard 0 topc 1 botc 0
+        set nbottom [expr {$ynmos - 2.5}]
+        set ntop [expr {$ynmos + 2.5}]
+        set nbar [expr {$ynmos + 2.66}]
+        if {$what eq "d"} {
+            rect metal1 [expr {$x - 2.26}] [expr {$ntop - 0.2}] [expr {$x + 2.26}] [expr {$nbar + 0.23}]
+            vline metal1 [expr {$x - $strip}] [expr {$yvss + 0.3}] $nbottom 0.23
+            vline metal1 [expr {$x + $strip}] [expr {$yvss + 0.3}] $nbottom 0.23
+        } else {
+            via via1 $xsource $yvcom
+            if {$what eq "s"} {
+                vline metal1 $x $nbar [expr {$yvpos + 0.13}]
+                via via1 $x $yvpos
+            } else {
+                via via1 $xdrain [lindex $yd5 $what]
+                vline metal1 $x $nbar $yinnend
+                via via1 $x [lindex $yinn $what]
+            }
+        }
+
+        # pmos row
+        if {$what eq "d" || $what eq "s"} { set w 5 } else { set w 5.035 }
+        dev mp$i pfet_01v8 $x [expr {$ypmos + $pmosshift}] "" w $w l 4 nf 1 guard 0 topc 0 botc 1
+        set pbottom [expr {$ypmos - 2.52}]
+        set ptop [expr {$ypmos + 2.5}]
+        set pbar [expr {$ypmos - 2.955}]
+        if {$what eq "d"} {
+            rect metal1 [expr {$x - 2.26}] $pbar [expr {$x + 2.26}] [expr {$pbottom + 0.2}]
+            foreach xstrip [list [expr {$x - $strip}] [expr {$x + $strip}]] {
+                vline metal1 $xstrip $ptop [expr {$yvdd - 0.3}] 0.23
+                foreach y $vddshield { via via1 $xstrip $y }
+            }
+        } else {
+            vline metal1 $xsource $ptop [expr {$yvdd - 0.3}] 0.23
+            foreach y $vddshield { via via1 $xsource $y }
+            if {$what ne "s"} {
+                via via1 $xdrain [lindex $yout $what]
+            }
+        }
+    }
+
+    # pmos gates, all on vmir
+    set xfirst [expr {48 - 4.5 * $pitch}]
+    set xlast [expr {48 + 4.5 * $pitch}]
+    rect metal1 [expr {$xfirst - 1.98}] [expr {$ypmos - 2.955}] [expr {$xlast + 1.98}] [expr {$ypmos - 2.705}]
+
+    # vmir joins the m2 and m1 drains and the pmos gates in the centre gap
+    set xleftdrain [expr {48 - 0.5 * $pitch + $strip}]
+    set xrightdrain [expr {48 + 0.5 * $pitch - $strip}]
+    rect metal1 [expr {$xleftdrain - 0.115}] [expr {$ynmos + 1.9}] [expr {$xrightdrain + 0.115}] [expr {$ynmos + 2.4}]
+    vline metal1 48 [expr {$ynmos + 1.9}] [expr {$ypmos - 2.0}]
+    rect metal1 [expr {$xleftdrain - 0.115}] [expr {$ypmos - 2.955}] [expr {$xrightdrain + 0.115}] [expr {$ypmos - 2.0}]
+
+    # channel tracks
+    hline metal2 $xstart $xend $yvcom
+    foreach y [concat $yd5 $yinn] {
+        hline metal2 $xstart $xend $y
+    }
+    foreach y $yout {
+        hline metal2 $xstart $xend $y
+    }
+    hline metal2 39.8 [expr {48 + 0.5 * $pitch + 0.2}] $yvpos
+
+    # vss shields in the nmos row and gate channel, vdd shields in the pmos row
+    foreach y $vssshield {
+        hline metal2 $xshieldstart $xshieldend $y 0.2
+    }
+    rect metal2 $xshieldstart [expr {$ygatebar - 0.4}] $xshieldend [expr {$ygatebar + 0.4}]
+    foreach y $vddshield {
+        hline metal2 $xstart $xend $y 0.2
+    }
+    foreach x {1.5 94.5} {
+        vline metal1 $x $yvss [expr {$yshieldend + 0.2}]
+        foreach y [concat $vssshield $ygatebar] { via via1 $x $y }
+    }
+
+    # tail
+    dev mtail nfet_01v8 48 [expr {$ytail + $nmosshift}] "" w 4 l 2 nf 5 guard 0 topc 1 botc 0
+    rect metal1 [expr {48 - 4.58 - 0.98}] [expr {$ytail + 2.16}] [expr {48 + 4.58 + 0.98}] [expr {$ytail + 2.39}]
+    foreach dx {-5.725 -1.145 3.435} {
+        vline metal1 [expr {48 + $dx}] [expr {$yvss + 0.3}] [expr {$ytail - 1.9}] 0.23
+    }
+    foreach dx {-3.435 1.145 5.725} {
+        via via1 [expr {48 + $dx}] $ytail
+    }
+    hline metal2 [expr {48 - 3.435 - 0.2}] [expr {48 + 5.725 + 0.2}] $ytail
+    via via2 48 $ytail
+    vline metal3 48 [expr {$ytail - 0.2}] [expr {$yvcom + 0.2}] 0.5
+    via via2 48 $yvcom
+
+    # tail gate down to the bottom edge
+    set xtailgate [expr {48 - 4.58}]
+    stack $xtailgate [expr {$ytail + 2.275}]
+    vline metal3 $xtailgate 0 [expr {$ytail + 2.475}] 0.5
+
+    # cascodes, drain under the output riser
+    foreach k {0 1 2 3} {
+        set xoutput [lindex $xout $k]
+        set xinput [lindex $xinn $k]
+        set side [expr {$k < 2 ? 1 : -1}]
+        set x [expr {$xoutput + $side * 1.145}]
+        set xsource [expr {$xoutput + $side * 2.29}]
+        dev mc$k nfet_01v8 $x [expr {$ycascode + $nmosshift}] "" w 1 l 2 nf 1 guard 0 topc 1 botc 0
+        stack $xoutput $ycascode
+        rect metal1 [expr {$xsource - $side * 0.115}] [expr {$ycascode - 0.2}] [expr {$xinput + $side * 0.15}] [expr {$ycascode + 0.2}]
+        vline metal1 $xinput [expr {$ycascode - 0.2}] $yd5end
+        via via1 $xinput [lindex $yd5 $k]
+        vline metal1 $x [expr {$ycascode + 0.66}] [expr {$yvgmax + 0.2}]
+        via via1 $x $yvgmax
+        vline metal3 $xoutput [expr {$ycascode - 0.2}] $hk 0.5
+        via via2 $xoutput [lindex $yout $k]
+        vline metal3 $xinput [expr {[lindex $yinn 0] - 0.2}] $hk 0.5
+        via via2 $xinput [lindex $yinn $k]
+    }
+    hline metal2 $xstart $xend $yvgmax
+
+    # substrate and well
+    tap p 1.0 95.0 $yvss
+    rect nwell 11.8 [expr {$ypmos - 3.1}] 84.2 [expr {$yvdd + 0.43}]
+    tap n 12.2 83.8 $yvdd
+
+    # rails up to the top edge
+    foreach x {12 84} {
+        stack $x $yvss
+        vline metal3 $x [expr {$yvss - 0.2}] $hk 0.5
+    }
+    foreach x {18 78} {
+        stack $x $yvdd
+        vline metal3 $x [expr {$yvdd - 0.2}] $hk 0.5
+    }
+    via via2 40 $yvpos
+    vline metal3 40 [expr {$yvpos - 0.2}] $hk 0.5
+    via via2 56 $yvgmax
+    vline metal3 56 [expr {$yvgmax - 0.2}] $hk 0.5
+
+    # pins
+    set ylow [expr {$hk - 0.5}]
+    foreach {name x} {VDD 18 VDD 78 VSS 12 VSS 84 VPOS 40} {
+        pin $name metal3 [expr {$x - 0.25}] $ylow [expr {$x + 0.25}] $hk
+    }
+    pin NB_TAIL metal3 [expr {$xtailgate - 0.25}] 0 [expr {$xtailgate + 0.25}] 0.5
+    pin VGMAX metal3 55.75 $ylow 56.25 $hk
+    foreach k {0 1 2 3} {
+        set x [lindex $xinn $k]
+        pin INN$k metal3 [expr {$x - 0.25}] $ylow [expr {$x + 0.25}] $hk
+    }
+    foreach k {0 1 2 3} {
+        set x [lindex $xout $k]
+        pin G$k metal3 [expr {$x - 0.25}] $ylow [expr {$x + 0.25}] $hk
+    }
+
+    property FIXED_BBOX "0 0 [expr {96 * 200}] [expr {round($hk * 200)}]"
+}
+
+# channel column
+
+# cint, sized so that the extracted INT sums to 100 fF
+# the frame has room for w up to 15.18 and l up to 3.6, each on its own, with nothing else moving
+set cint_w 12.03
+set cint_l 3.08
+
+# crng, anchored at its right edge, sized so that the low range sums to 1.1 pF extracted
+set crng_w 20.55
+set crng_l 22.06
+
+# bus centres
+array set bus {VSS 0.65 VDD 1.79 VPOS 2.63 VGMAX 3.43 COMP 4.23 COMPB 5.03
+    EHOLD 5.83 RSTB 6.63 SEL 7.43 SELB 8.23 RNG 9.03 RNGB 9.83}
+
+# mim by the lower-left corner of its capm
+# the ear (the bottom-plate via3 column) is drawn with end_spacing 0.25 instead of the kit's 1.2,
+# which still keeps 0.4 um between the two metal4 plates and gives every cap 0.95 um of width
+proc mim {name x1 y1 w l} {
+    dev $name cap_mim_m3_1 [expr {$x1 + $w / 2.0 + 0.255}] [expr {$y1 + $l / 2.0}] "" \
+        w $w l $l end_spacing 0.25
+}
+
+# mos with a tap ring, its geometry kept for the accessors below
+# offsets measured on the generator's output, where a single gate contact moves the body off centre
+proc fet {name kind x y w l {nf 1} {top 1} {bot 1}} {
+    dev $name $kind $x $y "" w $w l $l nf $nf guard 1 topc $top botc $bot
+    set pmos [string match p* $kind]
+    set contact [expr {$pmos ? 0.355 : 0.31}]
+    set shift [expr {$pmos ? 0.18 : 0.155}]
+    if {$top + $bot == 2} {
+        set half_y [expr {$w / 2.0 + 0.56 + $contact}]
+    } else {
+        set half_y [expr {$w / 2.0 + ($pmos ? 0.74 : 0.715)}]
+    }
+    set ::fet($name) [dict create x $x y $y w $w nf $nf \
+        body [expr {$y + ($bot - $top) * $shift}] pad [expr {$pmos ? 0.32 : 0.275}] \
+        pitch [expr {$l + 0.29}] half_x [expr {$nf * ($l + 0.29) / 2.0 + 0.655}] half_y $half_y]
+}
+
+proc param {name key} { dict get $::fet($name) $key }
+
+# x of source/drain strip i, counted from the left
+proc strip {name i} {
+    expr {[param $name x] + ($i - [param $name nf] / 2.0) * [param $name pitch]}
+}
+
+proc body {name} { param $name body }
+
+# gate pad centre of finger j, and its y on side t or b
+proc gate_x {name {j 0}} {
+    expr {[param $name x] + ($j - ([param $name nf] - 1) / 2.0) * [param $name pitch]}
+}
+
+proc gate_y {name side} {
+    set d [expr {[param $name w] / 2.0 + [param $name pad]}]
+    expr {$side eq "t" ? [param $name body] + $d : [param $name body] - $d}
+}
+
+# centre line of a ring bar: l r b t
+proc ring {name side} {
+    switch $side {
+        l { expr {[param $name x] - [param $name half_x] + 0.085} }
+        r { expr {[param $name x] + [param $name half_x] - 0.085} }
+        b { expr {[param $name y] - [param $name half_y] + 0.085} }
+        t { expr {[param $name y] + [param $name half_y] - 0.085} }
+    }
+}
+
+# manhattan path of width w through x y pairs
+proc line {layer w args} {
+    set h [expr {$w / 2.0}]
+    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+        if {$x2 eq ""} break
+        rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+            [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+    }
+}
+
+# metal1 drop from a point above down to a bus
+proc down_to {x y net} {
+    line metal1 0.26 $x $y $x $::bus($net)
+    via via1 $x $::bus($net)
+}
+
+proc draw_channel {} {
+    global cint_w cint_l crng_w crng_l bus
+    load mx_chan -force
+
+    # bus band
+    foreach net {VSS VDD} {
+        rect metal2 0 [expr {$bus($net) - 0.5}] 24 [expr {$bus($net) + 0.5}]
+        pin $net metal2 0 [expr {$bus($net) - 0.5}] 0.5 [expr {$bus($net) + 0.5}]
+    }
+    foreach net {VPOS VGMAX COMP COMPB EHOLD RSTB SEL SELB RNG RNGB} {
+        rect metal2 0 [expr {$bus($net) - 0.2}] 24 [expr {$bus($net) + 0.2}]
+        pin $net metal2 0 [expr {$bus($net) - 0.2}] 0.5 [expr {$bus($net) + 0.2}]
+    }
+
+    # caps
+    set cint_x1 [expr {22.79 - $cint_w}]
+    mim xcint $cint_x1 10.23 $cint_w $cint_l
+    mim xcrng [expr {22.79 - $crng_w}] 14.67 $crng_w $crng_l
+    mim xcc1 0.85 38.27 21.94 10.93
+    mim xcc0 0.85 50.74 21.94 3.22
+
+    # vss plate joining cint and crng
+    rect metal3 6.9 [expr {10.23 + $cint_l + 0.1}] 23.5 14.57
+
+    # g and e stubs
+    rect metal3 2.75 0 3.25 10.78
+    rect metal3 5.75 0 6.25 10.78
+    pin G metal3 2.75 0 3.25 0.5
+    pin E metal3 5.75 0 6.25 0.5
+    via via2 3.0 10.48
+    via via3 3.0 10.48
+    via via2 6.0 10.48
+
+    # g on metal4: stub, channel beside crng, both compensation plates
+    rect metal4 0.7 10.23 3.25 10.73
+    rect metal4 0.7 10.23 1.0 37.05
+    rect metal4 0.7 36.95 2.0 38.7
+    rect metal4 10.0 48.7 12.0 51.25
+
+    # int and prng islands, 1.34 um clear of every capm
+    rect metal3 5.75 11.38 6.25 11.88
+    via via2 6.0 11.63
+    via via3 6.0 11.63
+    rect metal4 5.75 11.38 [expr {$cint_x1 + 0.6}] 11.88
+    rect metal3 5.75 12.53 6.25 13.03
+    via via2 6.0 12.78
+    via via3 6.0 12.78
+    rect metal4 5.75 12.53 6.25 15.08
+
+    # integrator and clamp
+    # xm9 is turned by 90 degrees so that its gate faces the g stub, with int on the upper strip
+    dev xm9 nfet_01v8_lvt 5.2 11.88 90 w 1 l 0.5 nf 1 guard 1
+    fet xmclp nfet_01v8_lvt 2.2 14.045 5 1 1 1 0
+    fet xmsns nfet_01v8_lvt 5.2 14.6 1 0.5
+    fet xmkd nfet_01v8_lvt 2.2 18.68 0.5 1
+    fet xmpd pfet_01v8_lvt 2.2 22.18 2 1
+    fet xmpo pfet_01v8_lvt 5.1 22.18 2 1
+    fet xmthr nfet_01v8_lvt 3.0 2.655 1 0.5
+
+    # reset and range switches
+    fet xmrst pfet_01v8 8.0 13.13 1 0.5
+    fet xmrng pfet_01v8 10.4 15.63 6 0.5
+    fet xmtie pfet_01v8 12.8 12.84 0.42 0.5
+
+    # pixel
+    fet xmsf nfet_01v8_lvt 15.3 14.585 4 0.5
+    fet xmsn nfet_01v8_lvt 18.0 16.585 8 0.35 2
+    fet xmsp pfet_01v8_lvt 21.19 16.455 8 0.35 2 0 1
+
+    # hold and compensation switches, under the bus band
+    fet xmhold nfet_01v8_lvt 8.375 5.21 1 0.35 1 1 0
+    fet xmcen nfet_01v8_lvt 10.625 3.61 1 0.35 1 1 0
+    fet xmcpn nfet_01v8_lvt 12.875 4.41 1 0.35 1 1 0
+    fet xmcpp pfet_01v8_lvt 15.425 3.59 1 0.35 1 1 0
+    fet xmcep pfet_01v8_lvt 17.675 4.39 1 0.35 1 1 0
+
+    # g
+    line metal2 0.28 3.0 10.48 3.0 11.88 4.425 11.88 4.425 13.825 5.2 13.825
+    via via1 [strip xmclp 1] 11.88
+    via via1 4.425 11.88
+    via via1 5.2 [gate_y xmsns b]
+
+    # e
+    line metal2 0.28 6.0 10.48 5.2 10.48 5.2 11.485
+    via via1 5.2 11.485
+    line metal2 0.28 6.0 10.48 6.0 11.08 22.5 11.08 22.5 52.18 23.1 52.18
+    via via2 23.1 52.18
+
+    # int
+    via via1 5.5 12.275
+    line metal2 0.28 5.5 12.275 6.0 12.275 6.0 11.63 [strip xmrst 0] 11.63 \
+        [strip xmrst 0] 12.88 [strip xmrng 0] 12.88
+    via via1 [strip xmrst 0] 12.88
+    via via1 [strip xmrng 0] 12.88
+    via via1 [strip xmrng 0] 16.86
+    line metal2 0.28 [strip xmrng 0] 16.86 15.3 16.86
+    via via1 15.3 [gate_y xmsf t]
+
+    # prng
+    line metal2 0.28 6.0 12.78 6.0 13.48 [strip xmtie 0] 13.48 [strip xmtie 0] 12.84
+    via via1 [strip xmrng 1] 13.48
+    via via1 [strip xmtie 0] 12.84
+
+    # vpos at the clamp
+    via via1 [strip xmsns 0] 14.78
+    via via1 [strip xmclp 0] 14.78
+    via via1 [strip xmkd 0] 18.68
+    line metal2 0.28 [strip xmsns 0] 14.78 [strip xmclp 0] 14.78 [strip xmkd 0] 14.78 \
+        [strip xmkd 0] 18.68
+    down_to [strip xmclp 0] 11.48 VPOS
+
+    # sw
+    via via1 [strip xmsns 1] 14.88
+    line metal2 0.28 [strip xmsns 1] 14.88 [strip xmsns 1] 20.86
+    via via1 5.45 20.86
+    rect metal1 1.72 20.745 5.58 20.975
+    rect metal1 2.73 20.88 2.96 21.28
+
+    # st, rising from xmthr under the band
+    rect metal1 1.72 16.55 2.68 18.27
+    rect metal1 2.5 18.04 2.96 18.58
+    rect metal1 3.28 2.525 4.095 2.785
+    line metal1 0.26 3.965 2.655 3.965 20.08
+    rect metal1 2.6 17.28 4.095 17.54
+    via via1 3.965 20.08
+    line metal2 0.28 3.965 20.08 3.965 22.88 [strip xmpo 1] 22.88
+    via via1 [strip xmpo 1] 22.88
+
+    # vgmax, vpos and vss at xmthr
+    via via1 3.0 $bus(VGMAX)
+    via via1 [strip xmthr 0] $bus(VPOS)
+    via mcon 3.0 [ring xmthr b]
+    down_to 3.0 [ring xmthr b] VSS
+
+    # vss for the left nmos, joined through the rings
+    rect locali 3.4 10.83 3.9 11.0
+    rect locali 4.3 12.88 4.6 13.28
+    rect locali 1.0 17.18 1.3 17.63
+    via mcon 4.9 10.915
+    down_to 4.9 10.915 VSS
+
+    # vss plate down to the xmsns ring
+    via via2 7.2 14.23
+    line metal2 0.28 7.2 14.23 [ring xmsns r] 14.23
+    via via1 [ring xmsns r] 14.23
+    via mcon [ring xmsns r] 14.23
+
+    # vdd for the clamp pmos
+    rect locali 0.9 21.88 1.67 22.48
+    rect locali 3.8 21.88 4.57 22.48
+    rect locali 3.4 20.265 3.9 20.435
+    via mcon [ring xmpd l] 20.98
+    down_to [ring xmpd l] 20.98 VDD
+
+    # reset and range gates
+    down_to [gate_x xmrst] [gate_y xmrst b] RSTB
+    down_to [gate_x xmrng] [gate_y xmrng b] RNGB
+    down_to [gate_x xmtie] [gate_y xmtie b] RNG
+
+    # vdd for the reset and range pmos, and the follower drain
+    rect locali 8.28 12.88 9.05 13.38
+    rect locali 13.08 12.68 13.85 12.98
+    rect locali 8.95 11.715 9.45 11.885
+    rect locali 11.35 11.715 11.85 11.885
+    via mcon [ring xmrst l] 12.28
+    down_to [ring xmrst l] 12.28 VDD
+    via via1 [strip xmsf 0] 13.08
+    line metal2 0.28 [strip xmsf 0] 13.08 [ring xmtie r] 13.08
+    via via1 [ring xmtie r] 13.08
+    via mcon [ring xmtie r] 13.08
+
+    # follower source to the select pair
+    line metal2 0.28 [strip xmsf 1] 15.48 [strip xmsp 2] 15.48
+    foreach {name i} {xmsf 1 xmsn 0 xmsn 2 xmsp 0 xmsp 2} {
+        via via1 [strip $name $i] 15.48
+    }
+
+    # col up to the top edge, on metal1 under a vdd shield where it passes the e and xcc plates
+    line metal2 0.28 [strip xmsn 1] 18.48 [strip xmsp 1] 18.48
+    via via1 [strip xmsn 1] 18.48
+    via via1 [strip xmsp 1] 18.48
+    line metal1 0.26 [strip xmsp 1] 20.5 [strip xmsp 1] 54.3
+    via via1 [strip xmsp 1] 54.3
+    pin COL metal2 21.05 54.2 21.33 54.7
+    via mcon 20.5 [ring xmsp t]
+    via via1 20.5 [ring xmsp t]
+    rect metal2 20.36 [expr {[ring xmsp t] - 0.18}] 21.9 53.9
+
+    # select gates and rings
+    foreach {name side} {xmsn b xmsn t xmsp b} {
+        rect metal1 [expr {[gate_x $name 0] - 0.155}] [expr {[gate_y $name $side] - 0.115}] \
+            [expr {[gate_x $name 1] + 0.155}] [expr {[gate_y $name $side] + 0.115}]
+    }
+    down_to [param xmsn x] [gate_y xmsn b] SEL
+    down_to [param xmsp x] [gate_y xmsp b] SELB
+    rect locali 16.25 11.715 16.8 11.885
+    via mcon 19.1 [ring xmsn b]
+    down_to 19.1 [ring xmsn b] VSS
+    via mcon 20.2 [ring xmsp b]
+    down_to 20.2 [ring xmsp b] VDD
+
+    # switches under the band: gate up to its bus, strips out over the ring bars, ring down
+    foreach {name gate left right ring} {
+        xmhold EHOLD VPOS 11.08 VSS
+        xmcen COMP 11.08 10.48 VSS
+        xmcpn COMPB VPOS 10.48 VSS
+        xmcpp COMP VPOS 10.48 VDD
+        xmcep COMPB 10.48 11.08 VDD
+    } {
+        set x [param $name x]
+        set y [body $name]
+        via via1 $x $bus($gate)
+        rect metal1 [expr {$x - 1.02}] [expr {$y - 0.13}] [expr {$x - 0.205}] [expr {$y + 0.13}]
+        rect metal1 [expr {$x + 0.205}] [expr {$y - 0.13}] [expr {$x + 1.02}] [expr {$y + 0.13}]
+        foreach side {-0.89 0.89} target [list $left $right] {
+            set xs [expr {$x + $side}]
+            if {[info exists bus($target)]} {
+                down_to $xs $y $target
+            } else {
+                line metal1 0.26 $xs $y $xs $target
+                via via1 $xs $target
+            }
+        }
+        via mcon $x [ring $name b]
+        down_to $x [ring $name b] $ring
+    }
+
+    # e and xcc from the switches
+    rect metal1 [expr {[param xmhold x] + 0.89}] 10.95 [expr {[param xmcen x] - 0.89}] 11.21
+    rect metal1 [expr {[param xmcpp x] + 0.89}] 10.35 [expr {[param xmcep x] - 0.89}] 10.61
+    line metal2 0.28 [expr {[param xmcen x] + 0.89}] 10.48 23.1 10.48 23.1 39.18
+    via via2 23.1 39.18
+}
+
+# row group
+
+proc draw_group {} {
+    global bus
+    set hk 24.0
+    set ych 27.0
+
+    load mx_group -force
+    box 0 0 0 0
+    place mx_core xcore 0 0
+    place mx_chan xch0 0 $ych
+    place mx_chan xch1 24 $ych
+    # a mirrored copy lies to the left of its origin
+    place mx_chan xch2 72 $ych h
+    place mx_chan xch3 96 $ych h
+
+    # g, core to channel, across the gap
+    foreach x {3 27 69 93} {
+        rect metal3 [expr {$x - 0.25}] [expr {$hk - 0.5}] [expr {$x + 0.25}] [expr {$ych + 0.5}]
+    }
+
+    # core supplies and biases up to the channel buses
+    foreach {net x} {VSS 12 VSS 84 VDD 18 VDD 78 VPOS 40 VGMAX 56} {
+        set y [expr {$ych + $bus($net)}]
+        rect metal3 [expr {$x - 0.25}] [expr {$hk - 0.5}] [expr {$x + 0.25}] [expr {$y + 0.19}]
+        via via2 $x $y
+    }
+
+    # ports: buses at the left edge, electrodes and op-amp inputs apart, columns at the top
+    foreach net {VSS VDD} {
+        pin $net metal2 0 [expr {$ych + $bus($net) - 0.5}] 0.5 [expr {$ych + $bus($net) + 0.5}]
+    }
+    foreach net {VPOS VGMAX COMP COMPB EHOLD RSTB SEL SELB RNG RNGB} {
+        pin $net metal2 0 [expr {$ych + $bus($net) - 0.2}] 0.5 [expr {$ych + $bus($net) + 0.2}]
+    }
+    foreach k {0 1 2 3} xe {6 30 66 90} xcol {21.19 45.19 50.81 74.81} {
+        pin INN$k metal3 [expr {$xe - 0.25}] [expr {$hk - 0.5}] [expr {$xe + 0.25}] $hk
+        pin E$k metal3 [expr {$xe - 0.25}] $ych [expr {$xe + 0.25}] [expr {$ych + 0.5}]
+        pin COL$k metal2 [expr {$xcol - 0.14}] [expr {$ych + 54.2}] [expr {$xcol + 0.14}] [expr {$ych + 54.7}]
+    }
+    pin NB_TAIL metal3 43.17 0 43.67 0.5
+}
+
+drc off
+snap internal
+draw_core
+draw_channel
+draw_group
+select top cell
+save mx_group
+gds write mx_group.gds
+quit -noprompt

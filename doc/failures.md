@@ -33,6 +33,17 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
 - **Systematic offset too large** (E - VPOS -5.4 mV at tt, -7.3 mV at slow_cold) with M2 and
   M5 at 20/2. Cause: M5's drain sits about 1 V (at G), M2's about 0.35 V (at VMIR); a short
   device with low output resistance turns that into input offset. Fix: 10/4: mean -2.8 mV.
+- **Mean offset still -2.7 mV at tt** (-3.8 mV at slow_cold, -1.8 mV at fast_hot) with the halves at
+  10/4. Cause: M5's drain at G (1.32 V) against M2's at VMIR (0.63 V) at tt; from the operating
+  point's gds and gm the NMOS pair accounts for about 2.5 mV, the PMOS pair (M4 Vsd 0.48 V,
+  M1 1.17 V) for about 0.4 mV. Attempts, each at tt / slow_cold / fast_hot on the offset bench
+  with no mismatch: M4 alone wider (10.5 um) -0.32 / -1.57 / +1.04 mV, which only shifts the
+  corners together; all four halves at 20/8 -3.3 / -4.5 / -2.1 mV; an lvt cascode on M5 with its
+  gate at VGMAX -1.3 / -2.1 / -0.5 mV (M5's drain still 0.25 V above VMIR); a standard nfet
+  cascode 1/2 -0.37 / -1.25 / +0.52 mV. Fix: that cascode (M6) with M4 0.8% wider than M1
+  (10.08 um, two fingers of 5.04): +0.02 / -0.89 / +0.99 mV. It costs phase margin, because G's
+  output resistance rises and its pole moves below the crossing: the worst margin at tt fell
+  from 72.1 to 61.5 deg (full scale, high range). The electrode shift fell from 0.62 to 0.13 mV.
 - **Noise deck had no operating point.** In the integrating state at zero input INT floated on
   leakage (0.77 V), E was pulled off VPOS and G sat at the clamp. Fix: the .noise operating
   point is taken in the reset state, and the integrate-and-dump window is applied to it.
@@ -57,6 +68,15 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
 
 - **Frame bench's supply figure not measured.** The deck took half the supply from v(vdd),
   which was not saved. Fix: the bench's supply is passed to the control section by .csparam.
+- **Frame curvature missed by the INL bench.** The whole chip's four-point reads bent about
+  three times more than the INL bench's five points. Cause: the charge Cc x dG of design review
+  R7 within and across frames. M9's drain falls 0.6 V over a full-scale integration, so G rises
+  about 5 mV to keep its current, and that charge (0.8 fC of 60 fC at full scale) comes from the
+  electrode. During the 4.96 us reset G returns with tau = Cc nVt / I, which is complete at full
+  scale and not at 1/3 of it (5 us), so the second frame starts from another G than the
+  operating point that the bench started from. Fix: the INL bench reads each point in its second
+  frame: 0.182% at tt, high range, against 0.181% from the whole chip's reads (both schematic).
+  A longer M9 (L = 1 and 2 um) bent the reads more, through its larger gate capacitance.
 - **INL bench wrote no records.** `wrdata inl_$&k.txt` is not a valid ngspice file name
   expression (the variable swallowed `.txt`). Fix: the name is built in a string variable.
 - **Sequencer outputs unknown after reset in Icarus** when RSTN started at 0 with no edge: an
