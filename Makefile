@@ -110,6 +110,35 @@ $(PLOTLIB)/.installed:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-warn-conflicts --root-user-action=ignore --target $(PLOTLIB) matplotlib
 	touch $@
 
+# Records outside CI, one file a case in runs/, failures too: each block's shortest bench at the
+# corner crossings (benches/crossings.toml), and 20 mismatch samples at typical where matching
+# matters (benches/mismatch.toml). A case that did not run (no verdict, a row not measured)
+# fails the target after the others have run; a missed row is a result and is recorded.
+CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_rclow fast_rchigh
+CROSSING_BENCHES := startup loop cds vcl shift inl offset noise
+FRAME_CORNERS    := slow_hot fast_hot_low
+MISMATCH_BENCHES := startup cds vcl
+RECORD := record() { name=$$1; shift; log=build/records/$$name.log; mkdir -p build/records runs; \
+  start=$$(date +%s); $(SIGNOFF) sim "$$@" --out build/records/$$name -j 2 > $$log 2>&1; e=$$?; \
+  { echo "\# signoff sim $$*: exit $$e, $$(( $$(date +%s) - start )) s, $$(date -u +%F), sources $$(git describe --always --dirty)"; \
+    echo "\# $$(tail -n 1 $$log)"; grep -E '^row |=' $$log; } > runs/$$name.txt; \
+  echo "runs/$$name.txt: exit $$e"; \
+  [ $$e -le 1 ] && grep -q '^row ' $$log && ! grep -q '^row .*not measured' $$log; }
+
+.PHONY: crossings mismatch
+crossings: all
+	@$(RECORD); rc=0; \
+	for c in $(CROSSING_CORNERS); do for b in $(CROSSING_BENCHES); do \
+	  o=""; [ $$b != offset ] || o="--samples 0"; \
+	  record crossings_$${c}_$$b benches/crossings.toml $$b --corner $$c $$o || rc=1; \
+	done; done; \
+	for c in $(FRAME_CORNERS); do record crossings_$${c}_frame benches/crossings.toml frame --corner $$c || rc=1; done; \
+	exit $$rc
+mismatch: all
+	@$(RECORD); rc=0; \
+	for b in $(MISMATCH_BENCHES); do record mismatch_$$b benches/mismatch.toml $$b --corner tt || rc=1; done; \
+	exit $$rc
+
 # Measurement code's own tests.
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v

@@ -1,30 +1,4 @@
 cds: pixel follower, loaded column and CDS stage: settling of a 0.6 V step each way, and the CDS loop's phase margin
-* Rows: cds_settling (cds.settle_ns <= 300), cds_stability (cds.pm_deg >= 45).
-*
-* Circuit: the row-0 pixel (mx_pixel) on one column (mx_column: mx_colsrc sinking, mx_cds with
-* 1 pF on OUT), the other 31 rows of the column (mx_colload: 30 idle pixels, the driven load row
-* standing for the previous row, and the 2 pF wire), biased by the real mx_ref. Every control
-* line comes from a kit standard-cell buffer, fed from a 1 kOhm source with 1 ns edges.
-*
-* Transient, as in a slot: the previous row (SELX) holds the column at its reset level and lets
-* go at 61 ns (one clock early); at 100 ns (clock 0) row 0 is selected, its INT at the low
-* level VDD - 0.6 V, with CLAMP on; at 412.5 ns (clock 8) CLAMP goes off and stays off. At
-* 450 ns INT steps up by 0.6 V (the reset step), at 1450 ns down by 0.6 V, each through 1 kOhm
-* with a 2 ns edge, and each gets 1 us. settle_ns: the time from the 50% point of the step's
-* control to the last moment OUT is more than 1 mV from its final value (the mean of OUT over
-* the last 45 ns before the next step); the worse of the two directions. OUT and the step's
-* control are written to cds_step.txt in the run's folder: a header line of vector names, then
-* time, v(out), time, v(step) (the step's control, before its 1 kOhm).
-*
-* Stability: CLAMP off (amplifying phase), .op then .ac. mx_cds ties the feedback node N (C_A
-* from OUT, C_B, the auto-zero switch) to NG, the gate of the OTA's inverting input, by RLP, a
-* metal-1 net tie (as mx_ref's RFB for the vcl bench). The bench opens that tie (alter to
-* 1e12 Ohm) and closes the loop through Tian's probe: vlp, a 0 V source from N (driver side)
-* to NG, and ilp, a current into N. One run drives vlp, one injects ilp; with V and I the
-* voltage of N and the current through vlp in each, T = -1/(1 - 1/(2(Iv Vi - Vv Ii) + Vv + Ii)).
-* pm_deg = 180 + phase of T where |T| = 1. In the transient vlp stands beside the closed tie
-* (0 V across it either way).
-* Hand run, from the project's root after make netlist: ROOT=$PWD ngspice -b benches/cds.sp
 
 .param vdd=1.8
 .param t0=100n tclr=412.5n t1=450n t2=1450n tend=2450n tedge=2n
@@ -52,7 +26,9 @@ rint step int 1k
 xpix vdd 0 int sel selb col mx_pixel
 
 * the column: sink and CDS stage; the other 31 rows and the wire; the next stage's 1 pF
-xcol vdd 0 col clamp clampb vcl nb_col nb_casc nb_cds out mx_column
+* visink reads the sink's current; C_C passes none once OUT has settled
+visink col colk 0
+xcol vdd 0 colk clamp clampb vcl nb_col nb_casc nb_cds out mx_column
 xld  vdd 0 col selx selxb mx_colload
 cload out 0 1p
 
@@ -79,10 +55,9 @@ xbclpb  clp_i  0 0 vdd vdd clampb sky130_fd_sc_hd__inv_2
 set num_threads=1
 set noaskquit
 
-* ---- settling: transient ---------------------------------------------------------------------
-save out step int col clamp sel xcol.xcds.x
+* settling
+save out step int col clamp sel xcol.xcds.x vcl visink#branch
 tran 0.1n 2450n 0 0.2n
-set wr_vecnames
 set wr_vecnames
 wrdata cds_step.txt v(out) v(step)
 let vlo = v(step)[0]
@@ -98,6 +73,15 @@ meas tran tx_up when v(step)=$&vmid rise=1
 meas tran tx_dn when v(step)=$&vmid fall=1
 meas tran vf_up avg v(out) from=1400n to=1445n
 meas tran vf_dn avg v(out) from=2400n to=2445n
+let vcl_avg = -99
+let isink_avg = -99
+meas tran vcl_avg avg v(vcl) from=2400n to=2445n
+meas tran isink_avg avg i(visink) from=2400n to=2445n
+let isink = isink_avg*1e6
+if (vcl_avg gt -1) and (isink_avg gt -1)
+  echo "vcl_v = $&vcl_avg"
+  echo "isink_ua = $&isink"
+end
 let ok = (tx_up gt 0) and (tx_dn gt 0) and (vf_up gt -1) and (vf_dn gt -1)
 if ok
   * last sample outside the 1 mV band, after each step and before the next
@@ -126,7 +110,7 @@ else
   echo "cds: a step edge or a final value was not found: no settle_ns"
 end
 
-* ---- stability: .op and .ac in the amplifying phase, the tie RLP opened, Tian probe vlp/ilp ---
+* stability: amplifying phase, RLP opened, Tian's probe
 * row 0 selected, its INT at the low level, the load row off, CLAMP off
 let vsel_on = @vdd[dc]
 alter @vsel[dc] = $&vsel_on

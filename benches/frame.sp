@@ -1,16 +1,4 @@
-frame: the whole Mourix row group with its sequencer, two frames, four channels at 0, 1/3, 2/3, FS
-* Rows: function_typical, function (frame.gain_err_pct), supply_current (frame.idd_ua).
-* The circuit starts from its operating point with RSTN low: every row in reset, each
-* regulation loop holding its electrode at VPOS with the input current already flowing. RSTN
-* rises at 100 ns; the sequencer's first frame is blanked, rows integrate 20 us each, and the
-* post script reads OUT0..3 at the last VALID inside FRAME (row 0's read in the third frame,
-* of the second full integration) and fits their gain against 200 MOhm or 18.18 MOhm.
-* idd_ua is the mean current from the analog supply over the last full frame (FRAME edge to
-* FRAME edge): reference, group, four columns with their sinks conducting in every slot (the
-* live load row), four CDS stages and the switch drivers. Also printed: int_reset_mv (VDD - INT
-* of the full-scale channel at the read, design review R2) and, from the post script,
-* out_hold_mv (OUT at VALID's fall, slot clock 19, against OUT at the read, R5).
-
+frame: the whole row group with its sequencer, two frames, four channels at 0, 1/3, 2/3 and full scale
 .param range=0 frac=1
 .param fs={range > 0.5 ? 33n : 3n}
 .option num_threads=1
@@ -59,7 +47,7 @@ cl3 out3 0 1p
 clv valid 0 50f
 clf frame 0 50f
 
-.save v(out0) v(out1) v(out2) v(out3) v(valid) v(frame) i(vdd) v(xtop.xgrp.xch3.int)
+.save v(out0) v(out1) v(out2) v(out3) v(valid) v(frame) i(vdd)
 .tran 10n 51.2u 24u 20n
 
 .control
@@ -77,11 +65,6 @@ if tf2 > tf1
 else
   echo "error: no full frame between FRAME edges; idd_ua not measured"
 end
-* design review R2: INT of the full-scale channel at the last VALID, against the supply (the
-* reset level recharged within the slot)
-meas tran vint find v(xtop.xgrp.xch3.int) when v(valid)=vhalf rise=last
-let drst = 1000 * (vddc - vint)
-echo "int_reset_mv = $&drst"
 * the range of this run goes with the record, for the post script
 let range_pin = 0 * v(frame) + rangec
 wrdata frame.txt v(out0) v(out1) v(out2) v(out3) v(valid) v(frame) range_pin

@@ -6,9 +6,15 @@ inl: five-point linearity of the row group and its columns, the read taken in ea
 .param ts2={ts + 640*tclk}
 .option num_threads=1
 .csparam tsample={ts2+8*tclk}
+.csparam tstrobe={ts2+17*tclk}
+.csparam vddc={vdd}
 .csparam lowrange={range}
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/build/xschem/mx_ref.spice
+.include $ROOT/build/xschem/mx_colsrc.spice
+.include $ROOT/build/xschem/mx_cds.spice
+.include $ROOT/build/xschem/mx_pixel.spice
 .include $ROOT/spice/mx_channel.spice
 .include $ROOT/spice/mx_group.spice
 .include $ROOT/spice/mx_colload.spice
@@ -88,6 +94,10 @@ foreach f 0 0.25 0.5 0.75 1.0
   let k = $idx + 1
   set idx = "$&k"
 end
+* design review R2: the full-scale channel's INT recharged to VDD by the read
+meas tran vrst find v(xgrp.xch0.int) at=tstrobe
+let drst = 1000 * (vddc - vrst)
+echo "int_reset_mv = $&drst"
 * design review R4: in the low range, the range capacitor's plate against INT at the end of the
 * full-scale integration (CLAMP release), the range switch's drop
 if lowrange > 0.5

@@ -1,25 +1,4 @@
 * mourix startup: mx_ref with its real bias loads, supply ramped from zero
-*
-* Row reference_startup (startup.settle_us <= 10 us). Every node starts at 0 V (uic); VDD
-* ramps 0 -> vdd in 10 us, and VPOS's own 0.9 V source ramps with it (through 100 Ohm). The
-* run goes on to 40 us. settle_us is the time after the ramp's end until every bias output
-* (NB_TAIL NB_COL NB_CASC NB_CDS VCL VGMAX) stays within 1% of its value at the end of the
-* run. A reference that never starts sits at zero, which is "settled" too: so each final
-* value is first held to a plausible window, and a run that misses one prints a failing
-* settle_us = 1000 with a line saying so. settled_at_us is the same time counted from the
-* ramp's start (a reference that is settled when the ramp ends prints settle_us = 0).
-*
-* Loads, as in the whole chip:
-*   NB_TAIL  the shared op-amp tail M3, 5 units (W=20 L=2 nf=5)
-*   NB_COL   four column sinks (mx_colsrc, 8 units with cascode; NB_CASC on the cascodes)
-*   NB_CDS   four CDS OTA tails, 5 units each
-*   VGMAX    four G clamps: lvt W=1 L=0.5 gates, source at VPOS (as in mx_integ)
-*   VCL      CLAMP on: four CDS input nodes, each its clamp switch (nfet W=1 L=0.15, gate
-*            from a kit buffer) and 1.2 pF (MIM, returned to VSS: the input node's far side,
-*            the column, is a low-impedance node): a stand-in for the start-up transient; the vcl bench
-*            carries the real CDS stages.
-* Run it as sign-off does: signoff sim signoff/mourix.toml startup --corner tt (it supplies the
-* cells' netlists, the corner's models and the kit's ngspice start-up settings).
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -53,6 +32,8 @@ xgc1 vdd vgmax vpos 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29
 xgc2 vdd vgmax vpos 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgc3 vdd vgmax vpos 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * VCL: CLAMP high through a kit buffer; four clamp switches, each to its 1.2 pF input node
+* The caps return to VSS in place of the column, a low-impedance node; the vcl bench carries
+* the real CDS stages.
 xbclamp vdd 0 0 vdd vdd clamp sky130_fd_sc_hd__buf_2
 xsw0 vcl clamp x0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw1 vcl clamp x1 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -64,7 +45,10 @@ xcx1 x1 0 sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
 xcx2 x2 0 sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
 xcx3 x3 0 sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
 
-.save v(vdd) v(vpos) v(nb_tail) v(nb_col) v(nb_casc) v(nb_cds) v(vcl) v(vgmax) i(vref_i)
+* 1 TOhm keeps SU defined even where the start-up devices are missing
+rsu xref.su 0 1e12
+
+.save v(vdd) v(vpos) v(nb_tail) v(nb_col) v(nb_casc) v(nb_cds) v(vcl) v(vgmax) v(xref.su) i(vref_i)
 .tran 5n 40u 0 20n uic
 
 .control
@@ -80,9 +64,10 @@ meas tran nb_cds_v avg v(nb_cds) from=39u to=40u
 meas tran vcl_v avg v(vcl) from=39u to=40u
 meas tran vgmax_v avg v(vgmax) from=39u to=40u
 meas tran iref_avg avg i(vref_i) from=35u to=40u
+meas tran su_avg avg v(xref.su) from=39u to=40u
 let ok = 1
-* plausible windows: a bias unit is an NMOS gate (0.4..0.9 V); the cascode gate above it;
-* VCL about 0.8 V; VGMAX above VPOS by an lvt Vgs
+* A reference that never starts sits at zero, which also looks settled, so every final value
+* must first lie in a plausible window.
 if (nb_tail_v < 0.4) | (nb_tail_v > 0.9)
   let ok = 0
 end
@@ -118,6 +103,9 @@ let late = max(late, vecmax(time*e6))
 let settle = max(late - tr, 0)*1e6
 let settled_at = late*1e6
 let iref = iref_avg*1e6
+* start-up released: SU well below MS3's threshold
+let su_v = su_avg
+let su_off = (su_v ge 0) and (su_v lt 0.2)
 if ok = 1
   echo "settle_us = $&settle"
 else
@@ -132,5 +120,7 @@ echo "nb_cds_v = $&nb_cds_v"
 echo "vcl_v = $&vcl_v"
 echo "vgmax_v = $&vgmax_v"
 echo "iref_ua = $&iref"
+echo "su_v = $&su_v"
+echo "su_off = $&su_off"
 .endc
 .end

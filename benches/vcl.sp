@@ -1,24 +1,6 @@
 * mourix vcl: stability of mx_ref's VCL buffer, loop broken with Tian's probe, CLAMP on and off
-*
-* The buffer is a unity-gain follower inside mx_ref: its output drives VCL and its inverting
-* input is the net VFB, tied to VCL by a metal-1 resistor RFB (0.13 Ohm, a net tie). The bench
-* opens that tie (alter to 1e12 Ohm) and closes the loop again through Tian's probe from VCL
-* (driver side, with every load) to xref.vfb (the input gate): a series voltage source and a
-* shunt current source into VCL, one AC run each. T = 1/(v(vfb)|V + i(VCL->VFB)|I) - 1; pm_deg is
-* 180 deg plus T's phase where |T| falls through 1.
-* Loads: the chip's own. Four columns, each an mx_column (cascoded sink and mx_cds, whose clamp
-* switch hangs X and C_C on VCL while CLAMP is high) with the next stage's 1 pF on OUT, the
-* other 31 rows of its column (mx_colload: the driven load row deselected, as in row 0's slot)
-* and the selected row-0 pixel (mx_pixel), whose INT sits at the reset level (VDD) through
-* 1 kOhm, so that COL is held by the follower as in the slot. SEL/SELB and SELX/SELXB come
-* from kit buffers, CLAMP/CLAMPB from buf_4/inv_4 as in mx_top, each fed from 1 kOhm. The
-* group's loads on NB_TAIL (the op-amp tail, 5 units) and VGMAX (the clamp replica) stand in
-* as unit devices; mx_ref's own decoupling and the VCL line's 50 fF wire estimate are kept.
-* State 1: CLAMP high (the four X nodes and C_C hang on VCL); state 0: CLAMP low (the clamp
-* switches' junctions and overlaps and the wire only).
-* Prints pm_deg once per state, and ugf_mhz beside it.
-* Run it as sign-off does: signoff sim signoff/mourix.toml vcl --corner tt (it supplies the
-* cells' netlists, the corner's models and the kit's ngspice start-up settings).
+* RFB, a metal-1 net tie from VCL to the buffer's input VFB, is opened (1e12 Ohm) for each .ac,
+* and Tian's probe closes the loop again from VCL, with every load, to xref.vfb.
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
