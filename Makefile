@@ -118,14 +118,17 @@ CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_rclow fast_rchigh
 CROSSING_BENCHES := startup loop cds vcl shift inl offset noise
 FRAME_CORNERS    := slow_hot fast_hot_low
 MISMATCH_BENCHES := startup cds vcl
+RECORD_CORES     ?= 2
 RECORD := record() { name=$$1; shift; log=build/records/$$name.log; mkdir -p build/records runs; \
-  start=$$(date +%s); $(SIGNOFF) sim "$$@" --out build/records/$$name -j 2 > $$log 2>&1; e=$$?; \
+  start=$$(date +%s); $(SIGNOFF) sim "$$@" --out build/records/$$name -j $(RECORD_CORES) > $$log 2>&1; e=$$?; \
   { echo "\# signoff sim $$*: exit $$e, $$(( $$(date +%s) - start )) s, $$(date -u +%F), sources $$(git describe --always --dirty)"; \
     echo "\# $$(tail -n 1 $$log)"; grep -E '^row |=' $$log; } > runs/$$name.txt; \
   echo "runs/$$name.txt: exit $$e"; \
   [ $$e -le 1 ] && grep -q '^row ' $$log && ! grep -q '^row .*not measured' $$log; }
 
-.PHONY: crossings mismatch
+SCHEMATIC_BENCHES := frame inl shift offset loop crosstalk cds startup noise vcl
+
+.PHONY: crossings mismatch schematic-record
 crossings: all
 	@$(RECORD); rc=0; \
 	for c in $(CROSSING_CORNERS); do for b in $(CROSSING_BENCHES); do \
@@ -138,6 +141,10 @@ mismatch: all
 	@$(RECORD); rc=0; \
 	for b in $(MISMATCH_BENCHES); do record mismatch_$$b benches/mismatch.toml $$b --corner tt || rc=1; done; \
 	exit $$rc
+# Every bench at the three corners on the schematics (benches/schematic.toml): the results'
+# schematic column.
+schematic-record: all
+	@$(RECORD); record schematic benches/schematic.toml $(SCHEMATIC_BENCHES) --corner tt,slow_cold,fast_hot
 
 # Measurement code's own tests.
 test:
