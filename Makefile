@@ -112,19 +112,20 @@ $(PLOTLIB)/.installed:
 
 # Records outside CI, one file a case in runs/, failures too: each block's shortest bench at the
 # corner crossings (benches/crossings.toml), and 20 mismatch samples at typical where matching
-# matters (benches/mismatch.toml). A case that did not run (no verdict, a row not measured)
-# fails the target after the others have run; a missed row is a result and is recorded.
+# matters (benches/mismatch.toml). A case that did not run (no figure printed, a row not
+# measured) fails the target after the others have run; a missed row is a result and is
+# recorded.
 CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_rclow fast_rchigh
 CROSSING_BENCHES := startup loop cds vcl shift inl offset noise
 FRAME_CORNERS    := slow_hot fast_hot_low
 MISMATCH_BENCHES := startup cds vcl
 RECORD_CORES     ?= 2
 RECORD := record() { name=$$1; shift; log=build/records/$$name.log; mkdir -p build/records runs; \
-  start=$$(date +%s); $(SIGNOFF) sim "$$@" --out build/records/$$name -j $(RECORD_CORES) > $$log 2>&1; e=$$?; \
-  { echo "\# signoff sim $$*: exit $$e, $$(( $$(date +%s) - start )) s, $$(date -u +%F), sources $$(git describe --always --dirty)"; \
+  start=$$(date +%s); sources=$$(git describe --always --dirty); $(SIGNOFF) sim "$$@" --out build/records/$$name -j $(RECORD_CORES) > $$log 2>&1; e=$$?; \
+  { echo "\# signoff sim $$*: exit $$e, $$(( $$(date +%s) - start )) s, $$(date -u +%F), sources $$sources"; \
     echo "\# $$(tail -n 1 $$log)"; grep -E '^row |=' $$log; } > runs/$$name.txt; \
   echo "runs/$$name.txt: exit $$e"; \
-  [ $$e -le 1 ] && grep -q '^row ' $$log && ! grep -q '^row .*not measured' $$log; }
+  [ $$e -le 1 ] && grep -qE '^[a-z_]+ [a-z_,]+[^:]*: [a-z_0-9]+=' $$log && ! grep -q '^row .*not measured' $$log; }
 
 SCHEMATIC_BENCHES := frame inl shift offset loop crosstalk cds startup noise vcl
 
