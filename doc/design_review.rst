@@ -4,18 +4,24 @@ Design review
 Before design work the plan was reviewed by readers who had no part in it, each hunting one kind
 of failure (ordinary operation; limits, errors and mode changes; the budgets), by reading and
 hand calculation. A second reading of the plan against the specification added five cases
-(S1..S5). The table keeps each failing case, its severity, the fix taken (or the reason for
-none) and the test or run that covers it, with that run's result today. Results are schematic
-simulations (ngspice, sky130A models, with the kit's ngspice start-up settings as sign-off
-uses them) unless a line says otherwise; runs named ``runs/NAME_CORNER``
-were made by ``make review-NAME CORNER=...`` and are committed; rows name the sign-off bench
-(``signoff sim signoff/mourix.toml BENCH``, the same decks that ``signoff run`` judges).
+(S1..S5). The first cut as built was then read again (F1..F5), and the plan for the drawn
+group went to a reviewer who had no part in it (D1..D5). The table keeps each failing case,
+its severity, the fix taken (or the reason for none) and the test or run that covers it, with
+that run's result today. Runs named ``runs/NAME_CORNER`` were made by ``make review-NAME
+CORNER=...`` on the schematics (ngspice, sky130A models with the kit's ngspice start-up
+settings, junction areas and the wire load estimates taken from the drawn group's extraction)
+and are committed. Rows that name a sign-off bench give the figure of the whole ``signoff run
+signoff/mourix.toml`` of CI, where the row group is simulated from its extraction and the
+blocks around it from their schematics.
 
 Changes to the architecture made since the plan, reviewed the same way (S1, S2, S4): the
 electrode hold has its own input HOLD and no longer follows RSTN; RNG and COMP are one bit a
 row; the sequencer has a FRAME output; mx_integ has COMP/COMPB ports for the compensation
 switch; mx_ota_ihalf and mx_pixel have a VSS port for their NMOS bodies; NB_COL is the drain of
-a cascoded unit in mx_ref (the sink needs it at slow_cold).
+a cascoded unit in mx_ref (the sink needs it at slow_cold). With the drawn group (F2, D2): each
+inverting half has a cascode M6 with its gate on VGMAX (a VCAS port on mx_ota_ihalf), and the
+group has op-amp inputs INN0..INN3 apart from the electrodes E0..E3, joined by the level
+above.
 
 .. list-table::
    :header-rows: 1
@@ -43,9 +49,9 @@ a cascoded unit in mx_ref (the sink needs it at slow_cold).
        the reset sample
      - low-range gain at risk
      - reset PMOS 1/0.5 (W/L 2), range switch 6/0.5; recharge tau about 17 ns at slow_cold
-     - frame bench prints int_reset_mv (VDD - INT of the full-scale channel at the read), low
-       range: 0.39 mV (tt), 0.45 mV (slow_cold), 0.35 mV (fast_hot), limit 1 mV: met; low-range gain
-       against high-range gain: function rows (frame)
+     - inl bench prints int_reset_mv (VDD - INT of the full-scale channel at the read), low
+       range: 0.38 mV (tt), 0.44 mV (slow_cold), 0.33 mV (fast_hot), limit 1 mV: met; low-range
+       gain against high-range gain: function rows (frame)
    * - R3
      - NMOS select at the follower's source cannot pass the column's reset level: small
        inputs read zero
@@ -53,20 +59,22 @@ a cascoded unit in mx_ref (the sink needs it at slow_cold).
      - lvt transmission-gate select 16/0.35 each side
      - ``runs/r3_follower_tt``, ``runs/r3_follower_slow_cold``: dCOL/dINT at INT = VDD 0.873
        and 0.857 (limit 0.8), select drop at most 6.2 and 7.6 mV: met; inl at slow_cold (its
-       0% and 25% points included): 0.083 / 0.123 % FS: met
+       0% and 25% points included): 0.059 / 0.174 % FS: met
    * - R4
      - range PMOS in weak inversion at the end of a low-range full-scale frame at slow_cold
      - inl (low range) fails at slow_cold
      - range switch pfet 6/0.5 (0.55 mV at 33 nA at slow_cold, 0.44 pA off at fast_hot in the
        integrator's block runs); a 0.42/0.5 PMOS holds the 1 pF at VDD in the high range
      - inl bench, low range, prints rng_drop_mv (the range plate against INT at the end of the
-       full-scale integration): 0.39 mV (tt), 0.98 mV (slow_cold), 0.22 mV (fast_hot), limit
-       2 mV: met
+       full-scale integration): 0.39 mV (tt), 0.99 mV (slow_cold), 0.22 mV (fast_hot), limit
+       2 mV: met. At the crossing ss, 1.7 V, 0 C with the MIM low the drop is 18 mV and the
+       low-range INL 0.79 % FS (``runs/crossings_slow_rclow_inl``): met, the tightest figure of
+       the crossings
    * - R5
      - slow_cold bias falls 20-30 %: column slew and two poles miss 300 ns
      - cds_settling fails at slow_cold
      - column sink 16 uA at tt, 13.7 uA at slow_cold (cascoded unit); 25.6 MHz clock
-     - cds bench prints settle_ns_up and settle_ns_down: 179.7 ns worst at slow_cold: met;
+     - cds bench prints settle_up_ns and settle_down_ns: 180.2 ns worst at slow_cold: met;
        frame bench prints out_hold_mv (OUT at VALID's fall against the read): about 0.01 mV:
        met
    * - R6
@@ -75,13 +83,13 @@ a cascoded unit in mx_ref (the sink needs it at slow_cold).
      - crosstalk fails
      - G clamp: a sense copy of M9 against a copy of the reference's 200 nA replica, the excess
        mirrored onto G (G stays within about 20 mV of VGMAX)
-     - crosstalk row (both ranges): 0.33 mV worst at tt, 0.32 mV at slow_cold and fast_hot:
-       met. ``runs/r6_overload_tt`` (one frame at twice full scale, then 50 %, both ranges):
-       neighbours move at most 0.32 mV during the overload and 0.03 mV after it; VCOM and VMIR
-       settle within a frame; the aggressor's first read after the overload is 92 mV (high)
-       and 33 mV (low range) off at tt (84 to 104 mV and 33 to 36 mV over the corners) (the lag of R7: its current falls 4:1 and Cc x dG passes
-       through M9), and it reads within 1 mV of its steady value from the second frame after
-       the overload, at every corner (``runs/r6_overload_{slow_cold,fast_hot}`` too)
+     - crosstalk row (both ranges): 0.33 mV at tt, 0.34 mV worst (fast_hot): met.
+       ``runs/r6_overload_{tt,slow_cold,fast_hot}`` (one frame at twice full scale, then 50 %,
+       both ranges): neighbours move at most 0.34 mV during the overload and 0.03 mV after it;
+       the aggressor's first read after the overload is 62 mV (high) and 32 mV (low range) off
+       at tt (39 to 71 mV and 32 to 34 mV over the corners; the lag of R7: its current falls
+       4:1 and Cc x dG passes through M9), and it reads within 1 mV of its steady value from
+       the second frame after the overload, at every corner
    * - R7
      - a change of current moves G, and Cc x dG is drawn from the electrode, not through M9:
        stepped INL points and the first frames after a step read low
@@ -97,7 +105,7 @@ a cascoded unit in mx_ref (the sink needs it at slow_cold).
      - electrode hold EHOLD (E to VPOS) while HOLD is high; the G clamp limits any surge
      - ``runs/r8_powerup_{tt,slow_cold,fast_hot}`` (whole chip with its sequencer, 10 us supply
        ramp, 0, 1, 50 and 100 % FS, RSTN released at 20 us and HOLD at 22 us): largest
-       abs(E - VPOS) after the first integration 1.65 mV (tt), 1.84 mV (slow_cold), 1.62 mV
+       abs(E - VPOS) after the first integration 0.11 mV (tt), 1.14 mV (slow_cold), 1.12 mV
        (fast_hot), limit 10 mV: met; VALID kept low at that read at every corner: met.
        A first version released HOLD before RSTN: E was within 2.6 mV at every corner, but the
        sequencer's blanking, cleared by RSTN, did not follow that hold and VALID marked reads of
@@ -108,27 +116,30 @@ a cascoded unit in mx_ref (the sink needs it at slow_cold).
      - Cc1's plate stays on G; its far plate moves between E (low range) and VPOS (high range)
        through lvt transmission gates; the sequencer changes a row's range only in its reset
      - ``runs/r9_range_tt`` (whole chip, high range held, RANGE to 1 before a frame; two
-       channels at 1 %, two at 50 % FS): E within 4.8 mV of VPOS throughout (limit 5): met,
-       with little margin. First low-range frame against steady state: 50 % channels -0.6 %:
-       met; 1 % channels about -7 % of their own signal (0.006 % of full scale): missed. Cause: the compensation
-       switch steps G by 2.3 mV (half from Cc1's far plate moving from VPOS to E, which sits at
-       VPOS plus the loop's offset, half from the switches' edges), and G recovers only through
-       the lag (about 0.7 ms at 330 pA). Open, listed in signoff/pending; candidate fixes: blank
-       VALID for about 40 frames after a range change, or carry the step in the model
+       channels at 1 %, two at 50 % FS): E within 1.45 mV of VPOS throughout (limit 5): met.
+       First low-range frame against steady state: 50 % channels 1.4 %: met; 1 % channels
+       4.5 % of their own signal (0.004 % of full scale): missed (limit 2 %). Cause: the
+       compensation switch steps G (0.54 mV since the mean offset fell, 2.3 mV before: Cc1's
+       far plate moves from VPOS to E, which sits at VPOS plus the loop's offset, and the
+       switches' edges add to it), and G recovers only through the lag (about 0.7 ms at
+       330 pA). Open, listed in signoff/pending; candidate fixes: blank VALID for about 40
+       frames after a range change, or carry the step in the model
    * - R10
      - passive row loads: benches saw only the fast rising step, and the sinks idled in 31 of
        32 slots
      - settling and supply under-tested
      - one driven load row in mx_colload, selected whenever row 0 is not
      - the cds, vcl, inl and frame benches carry it; supply_current is measured with it:
-       150.7 uA at tt: met
+       150.8 uA (high range) and 150.9 uA (low range) at tt: met
    * - R11
      - CI's CPU estimate left out the model, the fault reruns, the drawn group and the flow
      - 30-minute aim missed
      - offset and loop start from an operating point with reset held; the planted circuit fault
        aims at the short startup bench
-     - CI prints each configuration's wall time; the benches' CPU times are read from
-       build/signoff/mourix/report.json at each review
+     - CI prints each configuration's wall time: 1376 s for signoff/mourix.toml and 777 s for
+       signoff/mx_group.toml, run side by side (1381 s in all on 8 cores); the slowest runs are
+       the frame (10 to 16 minutes a run) and the inl bench (12 to 13 minutes a run, two frames
+       a point, both configurations), each with the two configurations sharing the cores
    * - R12
      - CDS input range at slow_cold too narrow for the swing
      - cds_settling and low-end INL at slow_cold
@@ -144,11 +155,11 @@ a cascoded unit in mx_ref (the sink needs it at slow_cold).
        keeps running, so G is at its working level when RSTN rises (the frame bench starts
        there). The electrode hold has its own input HOLD for power-up; after it VALID stays low
        for HOLD_BLANK_FRAMES frames
-     - ``runs/hold_release_{tt,slow_cold,fast_hot}``: after the hold opens G needs 55 us
-       (full scale), 77 us (2/3), 156 us (1/3) and 4.8 ms (1 % FS) at tt, 6.1 ms at slow_cold,
-       3.4 ms at fast_hot to come within nVt ln 1.01 of its working level; VALID is now blanked
-       for 8 ms after a hold (it was 3.2 ms, which missed at tt and slow_cold); see the note
-       below
+     - ``runs/hold_release_{tt,slow_cold,fast_hot}``: after the hold opens G needs 9 us
+       (full scale), 11 us (2/3), 15 us (1/3) and 0.64 ms (1 % FS) at tt, 4.6 ms at slow_cold,
+       1.5 ms at fast_hot to come within nVt ln 1.01 of its working level (4.8, 6.1 and 3.4 ms
+       before the mean offset was cut, F2); VALID is blanked for 8 ms after a hold (it was
+       3.2 ms, which missed at tt and slow_cold); see the note below
    * - S2
      - one RNG wire for 32 rows cannot change range only while each row is in reset: rows in
        their integration see the 1 pF joined mid-frame
@@ -161,7 +172,7 @@ a cascoded unit in mx_ref (the sink needs it at slow_cold).
      - the cds bench, following the slot timing, clamps on the falling step and never sees it
      - cds_settling under-tested
      - cds bench clamps at the low level and keeps CLAMP off through both steps
-     - cds bench: falling step 156.5 ns, rising 116.5 ns at tt: met
+     - cds bench: falling step 156.9 ns, rising 116.5 ns at tt: met
    * - S4
      - VALID does not say which row OUT belongs to; the first VALID after reset is open
      - user maps samples to the wrong rows
@@ -175,6 +186,89 @@ a cascoded unit in mx_ref (the sink needs it at slow_cold).
      - a loop-probe bench of the VCL buffer with CLAMP on and off and its real loads
      - vcl bench, project row vcl_stability (at least 45 deg at every corner): 82.4 / 77.7 deg
        (tt), 85.3 / 78.7 deg (slow_cold), 80.4 / 76.7 deg (fast_hot): met
+   * - F1
+     - the frame bench's four reads bend about twice as much as the inl bench's five points
+       (0.26 % against 0.14 % FS, schematic, tt, high range)
+     - inl may miss a mechanism that the whole chip has
+     - cause: the charge Cc x dG of R7 carried across frames. M9's drain falls 0.6 V over a
+       full-scale integration, so G rises about 5 mV to hold its current, and that charge comes
+       from the electrode; in the 4.96 us reset G returns with tau = Cc nVt / I, complete at
+       full scale and not at 1/3 of it, so the next integration starts from another G than the
+       operating point (-0.4 mV at full scale, +0.5 mV at 1/3, schematic, tt). The inl bench
+       now reads each point in its second frame (a run about doubles, to 5 to 13 minutes)
+     - schematic, tt, high range: inl 0.182 % FS against 0.181 % from the frame's four reads
+       (with the first wire estimates); now 0.212 % (runs/schematic). On the extraction the
+       curvature nearly vanishes: inl 0.029 % at tt, and the frame's reads step by 198.6, 199.2
+       and 198.1 mV. With every parasitic capacitor of the extraction removed the extracted
+       group bends as the schematic does (0.8 to 0.9 % less gain a step); removing only INT's
+       coupling capacitors restores part of the bend (0.105 %). The grounded estimates of the
+       schematic reproduce INT's capacitance within 0.7 % but not that effect
+   * - F2
+     - E - VPOS mean -2.8 mV at tt beside sigma 1.23 mV, from the halves' unequal drain
+       voltages
+     - offset margin; no row fails
+     - M6, a 1/2 cascode with its gate at VGMAX, holds M5's drain near VMIR as M2's is, and M4
+       is 0.8 % wider than M1 (10.08 um) for the PMOS pair's part; attempts in doc/failures.md
+     - offset bench, no mismatch, extracted: -0.01 mV (tt), -0.90 mV (slow_cold), +0.94 mV
+       (fast_hot), and -0.27 to +0.95 mV at the five crossings; 40 samples at tt: mean
+       -0.12 mV, sigma 1.01 mV (extracted), mean -0.04 mV, sigma 1.24 mV (schematic). Cost:
+       the worst phase margin fell from 72.1 to 61.0 deg (extracted, tt)
+   * - F3
+     - ``make demo`` on a fresh machine stops at the plot: no matplotlib
+     - the main job fails for a new user
+     - the demo installs matplotlib from PyPI into build/pylib before it plots
+     - ``make demo`` in a clean clone with an empty HOME: exit 0 in about 13 minutes, the PNG
+       drawn, gain error +0.25 % (schematic, tt, high range)
+   * - F4
+     - leaf schematics are grids of devices tied by net labels; many files open with
+       summaries of ports, timing or steps
+     - a designer cannot read the circuits as drawn
+     - the files touched here lost their summaries (decks keep a title line and short label
+       comments); the redraw of the schematics with wires is not done
+     - open: listed in signoff/pending
+   * - F5
+     - the noise row is at zero input, where M9 is off; the op-amp's noise reaches INT through
+       the 10 pF electrode once M9 conducts
+     - the datasheet would understate the noise in use
+     - the noise at 1 % and 10 % of full scale comes with the datasheet
+     - open: listed in signoff/pending
+   * - D1
+     - the model's integrator gain, taken from the schematic leaf, would integrate on the wrong
+       capacitance once Cint is sized on the extraction
+     - model_gain fails at every corner
+     - the model bench will take the integrator's gain and lag from one channel of the group
+       as the configuration gives it (extracted)
+     - open with the model (pending); the figure it must reproduce: INT sums 99.9 fF
+       extracted at tt (int_cap), 1099 fF in the low range
+   * - D2
+     - the model-moving circuit fault patched in a leaf schematic never reaches the extracted
+       group, and the loop deck's inner probes are not top-cell labels
+     - the fault is not caught
+     - the loop bench instantiates mx_group and opens channel 0's loop between its E0 and INN0
+       ports, reading only those and VPOS; the fault itself comes with the model
+     - loop bench on the extracted group: 61.0 deg worst at tt; the fault is open (pending)
+   * - D3
+     - redrawing the schematics moves the lines that tests/faults/no_startup.patch touches
+     - a fault silently lost
+     - no schematic was redrawn, so the patch applies as it was; the startup bench's new
+       release figure (SU at the end of the run) is kept defined by a 1 TOhm resistor where
+       the start-up devices are missing, so the fault still ends in a failing figure, not a
+       void run
+     - CI's faults check: no_startup caught at every corner; no_cc0_via caught by lvs
+   * - D4
+     - RSTN clears the VALID blanking after HOLD
+     - reads of the dark level marked valid
+     - comes with the sequencer's self-checking bench
+     - open: listed in signoff/pending
+   * - D5
+     - deleting the wire load estimates for LVS would leave every schematic run with no wiring
+     - schematic runs mislead
+     - the estimates stay in spice/mx_channel.spice and spice/mx_group.spice, and for the
+       leaves' inner nets as Cw_ capacitors in their schematics, all taken from the extraction;
+       build/lvs/mx_group.spice (``make lvs-netlist``) leaves them out; benches/schematic.toml
+       runs every row on the schematics
+     - INT at tt: 99.2 fF (schematic) against 99.9 fF (extracted); low range 1101 against
+       1099 fF; both columns side by side in the README
 
 Notes
 -----
@@ -184,5 +278,20 @@ opens is set by the input current: the charge Cc x dG (0.15 pF x about 0.7 V) co
 electrode, so at 1 % of full scale (30 pA) it takes milliseconds whatever the sizing. The
 sequencer's blanking after a hold was 128 frames (3.2 ms), which misses 1 % of full scale at tt
 and slow_cold; it is now 320 frames (8 ms), which covers the slow_cold figure (the runs'
-checks are against 8 ms). A preset of G from a replica while the hold is closed would shorten the lag only for
-currents near the replica's; it is not built.
+checks are against 8 ms). With the mean offset cut (F2) the 1 % channel now needs 0.64 ms at
+tt and 4.6 ms at slow_cold. A preset of G from a replica while the hold is closed would shorten
+the lag only for currents near the replica's; it is not built.
+
+Crossings and mismatch. Each block's shortest bench ran once, outside CI, at the crossings that
+the specification's ranges allow (``make crossings``, runs/crossings_*, the group extracted):
+ss at 1.7 V and 70 C, ff at 1.9 V and 0 C, ff at 1.7 V and 70 C, and ss (1.7 V, 0 C) with the
+passives low and ff (1.9 V, 70 C) with them high; the whole chip at the first and the third.
+No block stops working and every row is met there. The tightest figures are the low-range INL
+at ss with the passives low (0.79 % FS, the range switch's drop of R4 at 18 mV), the loop's
+margin at ff and 0 C (57.6 deg) and the offset's mean at the passive crossings (-0.99 and
++0.95 mV). int_cap reads 88.9 and 112.4 fF there, as the MIM's own corners move it; that row
+is judged at typical only. Twenty fixed-seed mismatch samples at tt (``make mismatch``,
+runs/mismatch_*): the reference starts and releases its start-up branch in every sample, VCL
+spans 0.782 to 0.816 V and the column sink 15.0 to 17.1 uA, the CDS settles in 150.9 to
+166.3 ns (limit 300) and the VCL buffer keeps 77.5 to 82.7 deg.
+

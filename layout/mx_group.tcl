@@ -12,7 +12,20 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# device from the kit generator, its own origin at x y
+# an instance of a drawn cell, its origin at x y; orient as getcell takes it
+# (for example "" or "h" for a mirror about the vertical axis)
+proc place {cell name x y {orient ""}} {
+    box 0 0 0 0
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent [u $x] [u $y]
+    } else {
+        getcell $cell $orient child 0 0 parent [u $x] [u $y]
+    }
+    identify $name
+    select clear
+}
+
+# device from the kit generator, placed again by its own origin
 proc dev {name kind x y {orient ""} args} {
     box 0 0 0 0
     set p [sky130::sky130_fd_pr__${kind}_defaults]
@@ -21,14 +34,7 @@ proc dev {name kind x y {orient ""} args} {
     set def [instance list celldef $name]
     select cell $name
     delete
-    box 0 0 0 0
-    if {$orient eq ""} {
-        getcell $def child 0 0 parent [u $x] [u $y]
-    } else {
-        getcell $def $orient child 0 0 parent [u $x] [u $y]
-    }
-    identify $name
-    select clear
+    place $def $name $x $y $orient
 }
 
 # contact centred at x y: mcon via1 via2 via3
@@ -45,19 +51,6 @@ proc pin {name layer x1 y1 x2 y2} {
     boxum $x1 $y1 $x2 $y2
     label $name c $layer
     port make
-}
-
-# an instance of a drawn cell (not a generator), its origin at x y; orient as getcell takes it
-# (for example "" or "h" for a mirror about the vertical axis)
-proc place {cell name x y {orient ""}} {
-    box 0 0 0 0
-    if {$orient eq ""} {
-        getcell $cell child 0 0 parent [u $x] [u $y]
-    } else {
-        getcell $cell $orient child 0 0 parent [u $x] [u $y]
-    }
-    identify $name
-    select clear
 }
 
 # op-amp core

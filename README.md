@@ -9,8 +9,10 @@ scale on 100 fF), 18.18 MOhm in the low range (33 nA on 1.1 pF). It is one row g
 is a four-way half-shared five-transistor op-amp: one non-inverting half and the tail are
 shared by the group, one inverting half sits in each channel.
 
-This release is the first cut of the whole circuit on transistors (schematic level, with
-junction areas and estimated wire loads); nothing is drawn yet.
+The row group (the op-amp core and four channel columns) is drawn in Magic and signed off on
+its extraction. The reference, the column sinks, the CDS stages, the row loads and the switch
+drivers stay on their schematics. The channel model, the sequencer's self-checking bench and
+its OpenROAD flow are not built yet.
 
 ## Block diagram
 
@@ -18,10 +20,10 @@ junction areas and estimated wire loads); nothing is drawn yet.
  VPOS ─► mx_ota_nhalf (M1 PMOS diode, M2, tail M3 = 10 uA) ── VMIR, VCOM ──┐  shared by the group
                                                                           ▼  four channels:
  E[k] ─┬─ electrode (10 pF), its current leaving the node
-       ├─► mx_ota_ihalf (M4 PMOS on VMIR, M5 on E) ──► G[k], clamped near VGMAX
+       ├─► INN[k] ─► mx_ota_ihalf (M4 on VMIR, M5 on INN, M6 cascode on VGMAX) ──► G[k]
        ├─◄ mx_integ: M9 lvt (gate G, source E, drain INT), reset PMOS VDD->INT, Cint (MIM),
        │            range switch + 1 pF MIM, Cc0 G-E, Cc1 G-E (low range) or G-VPOS (high),
-       │            EHOLD switch E-VPOS (power-up hold)
+       │            G clamp near VGMAX, EHOLD switch E-VPOS (power-up hold)
        └─ mx_pixel: follower lvt (gate INT) ─ lvt transmission-gate select ─► COL[k]
  ─────────────── below the group, one of four columns; 31 row loads + 2 pF on each COL ────────
  COL[k] ─► mx_colsrc (cascoded sink, 16 uA) ; mx_cds: C_C COL->X, clamp X->VCL, 5T OTA
@@ -33,64 +35,88 @@ junction areas and estimated wire loads); nothing is drawn yet.
         sky130_fd_sc_hd cells
 ```
 
-OUT[k] = VCL + (reset level - signal level of INT) x 1.00, rising with the input current.
-Timing (25.6 MHz clock): frame 640 clocks = 25 us, 32 slots of 20 clocks; in row r's slot,
-SEL and CLAMP on at clock 0, CLAMP off at 8, reset at 9, VALID high at 17 to 19; each row
-integrates 512 clocks (20 us). FRAME is high in row 0's slot; the first VALID after RSTN is
-row 0's. RSTN holds every row in reset with the regulation loops running; HOLD ties the
-electrodes to VPOS at power-up, and VALID then stays low for 320 frames (8 ms). RANGE is sampled once
-a frame and applied to each row inside its own reset: data read in frame f were integrated in
-the range taken in frame f-1.
+E[k] and INN[k] are separate ports of the group, joined by the level above (mx_top), so that a
+bench can open each regulation loop there. OUT[k] = VCL + (reset level - signal level of INT)
+x 1.00, rising with the input current. Timing (25.6 MHz clock): frame 640 clocks = 25 us, 32
+slots of 20 clocks; in row r's slot, SEL and CLAMP on at clock 0, CLAMP off at 8, reset at 9,
+VALID high at 17 to 19; each row integrates 512 clocks (20 us). FRAME is high in row 0's slot;
+the first VALID after RSTN is row 0's. RSTN holds every row in reset with the regulation loops
+running; HOLD ties the electrodes to VPOS at power-up, and VALID then stays low for 320 frames
+(8 ms). RANGE is sampled once a frame and applied to each row inside its own reset: data read
+in frame f were integrated in the range taken in frame f-1.
+
+## Layout
+
+![mx_group](doc/plots/mx_group_layout.png)
+
+The group is 96 x 81.7 um (mx_group.area_um2 = 7843 um2). The op-amp core (96 x 24 um) lies
+along the bottom: M2 and the four M5 in one row and M1 and the four M4 in another, each device
+in two fingers ordered d A B C D S S D C B A d (common centroid, dummies at the ends), the
+four M6 cascodes and the tail M3 below. Each channel's G and INN tracks run the full width of
+the core between shield tracks. Four channel columns of 24 x 54.7 um sit above it, the right
+two mirrored, with Cint, CRNG, Cc1 and Cc0 as MIMs over the devices and twelve horizontal
+buses along their bottom edge. The script is layout/mx_group.tcl (`make layout`, Magic in
+batch); the plot is drawn from the GDS by layout/plot.py (`make layout-plot`).
 
 ## Results
 
-Schematic figures (ngspice 45, sky130A kit models with the kit's ngspice settings, junction
-areas and estimated wire loads; no extracted layout yet), from one `signoff run
-signoff/mourix.toml` on these sources (verdict SIGNOFF OPEN: every failing item is on the
-pending list); the split of vcl_stability into CLAMP on and off is from `signoff sim
-signoff/mourix.toml vcl` at each corner. The channel model, the sequencer's self-checking bench
-and the flow are not built yet.
+Extracted figures are from the whole `signoff run signoff/mourix.toml` of `.ci/run` on these
+sources (the row group from its extraction; everything around it on its schematic, which is
+why signoff's status reads "on the schematic"); schematic figures are from `make
+schematic-record` (runs/schematic.txt: benches/schematic.toml, every block on its schematic
+with junction areas and the wire load estimates taken from the extraction). Both are ngspice
+45 with the sky130A kit models and the kit's ngspice settings. The worst corner is the one of
+slow_cold and fast_hot that comes nearer the limit.
 
-| row | limit | tt | slow_cold | fast_hot | bench |
+| row | limit | schematic, tt | extracted, tt | extracted, worst corner | bench |
 |---|---|---|---|---|---|
-| function_typical, gain error, high / low range | within 5 % at tt | +0.51 / -0.13 % | | | frame |
-| function, gain error, high / low range | within 20 % | +0.51 / -0.13 % | -11.3 / -10.9 % | +14.0 / +12.0 % | frame |
-| supply_current | <= 200 uA at tt | 150.7 uA | 126.5 uA | 192.5 uA | frame |
-| inl, high / low range | <= 1 % FS | 0.141 / 0.035 % | 0.083 / 0.123 % | 0.188 / 0.056 % | inl |
-| electrode_shift, high / low range | <= 10 mV | 0.62 / 0.67 mV | 0.67 / 0.96 mV | 0.67 / 0.69 mV | shift |
-| electrode_offset, sigma of 40 samples | <= 3 mV | 1.23 mV | - | - | offset |
-| phase_margin, worst of range x frac | >= 45 deg | 71.5 deg | 73.6 deg | 72.6 deg | loop |
-| crosstalk, high / low range | <= 5 mV | 0.022 / 0.33 mV | 0.015 / 0.32 mV | 0.029 / 0.32 mV | crosstalk |
-| cds_settling | <= 300 ns | 156.6 ns | 179.7 ns | 130.1 ns | cds |
-| cds_stability | >= 45 deg | 84.3 deg | 84.9 deg | 83.6 deg | cds |
-| reference_startup | <= 10 us | 0 us | 0 us | 0 us | startup |
-| vcl_stability (project row), CLAMP on / off | >= 45 deg | 82.4 / 77.7 deg | 85.3 / 78.7 deg | 80.4 / 76.7 deg | vcl |
-| input_noise (stretch; an estimate from .noise) | <= 5 pA rms | 1.76 pA | 1.62 pA | 1.96 pA | noise |
-| sequencer_reset | 0 unknown outputs | 0 | | | seq (Icarus) |
-| model_gain, sequencer_bench, flow_* | | not built | | | |
+| function_typical, gain error, high / low range | within 5 % at tt | +0.25 / -0.33 % | -0.66 / -0.19 % | (tt only) | frame |
+| function, gain error, high / low range | within 20 % | +0.25 / -0.33 % | -0.66 / -0.19 % | +12.0 / +11.3 % (fast_hot) | frame |
+| supply_current, high / low range | <= 200 uA at tt | 150.7 / 150.9 uA | 150.8 / 150.9 uA | (tt only) | frame |
+| inl, high / low range | <= 1 % FS | 0.212 / 0.029 % | 0.029 / 0.079 % | 0.059 / 0.174 % (slow_cold) | inl |
+| electrode_shift, high / low range | <= 10 mV | 0.13 / 0.16 mV | 0.16 / 0.20 mV | 0.24 / 0.54 mV (slow_cold) | shift |
+| electrode_offset, sigma of 40 samples (mean) | <= 3 mV | 1.24 mV (-0.04 mV) | 1.01 mV (-0.12 mV) | (tt only) | offset |
+| phase_margin, worst of range x frac | >= 45 deg | 59.3 deg | 61.0 deg | 62.0 deg (fast_hot) | loop |
+| crosstalk, high / low range | <= 5 mV | 0.03 / 0.33 mV | 0.03 / 0.33 mV | 0.04 / 0.34 mV (fast_hot) | crosstalk |
+| cds_settling (no group in the bench) | <= 300 ns | 157.0 ns | 157.0 ns | 180.2 ns (slow_cold) | cds |
+| cds_stability (no group in the bench) | >= 45 deg | 84.3 deg | 84.3 deg | 83.6 deg (fast_hot) | cds |
+| reference_startup (no group in the bench) | <= 10 us | 0 us | 0 us | 0 us (both) | startup |
+| input_noise (stretch; an estimate from .noise) | <= 5 pA rms | 1.75 pA | 1.75 pA | 1.95 pA (fast_hot) | noise |
+| vcl_stability (project row), CLAMP on / off | >= 45 deg | 82.4 / 77.7 deg | 82.4 / 77.7 deg | 80.4 / 76.7 deg (fast_hot) | vcl |
+| int_cap (project row), INT capacitance | 98 to 102 fF at tt | 99.2 fF | 99.9 fF | (tt only) | shift |
+| sequencer_reset | 0 unknown outputs | | 0 | | seq (Icarus) |
+| mx_group: DRC, LVS, inl on the extraction | 0 errors, match, <= 1 % FS | | clean, match, 0.028 % | 0.182 % (slow_cold, low range) | signoff/mx_group.toml |
+| model_gain, sequencer_bench, flow_* | | not built | not built | | |
 
-The planted fault (the reference's start-up devices left out) is caught by reference_startup at
-every corner. The inl bench runs without mismatch, so its four channels are equal. What is not
+The supply current and function_typical rows hold at typical only; int_cap (a project row) is
+judged at typical, since the MIM's own corners move it by design. The planted faults are
+caught: the reference's start-up devices left out (reference_startup, every corner) and a
+via2 dropped from each channel's Cc0 bottom plate (lvs of signoff/mx_group.toml). What is not
 met or not built yet is in signoff/pending, which CI prints. The design review's cases and
-their runs: doc/design_review.rst. Datasheet: doc/datasheet.md. Design failures met on the way:
-doc/failures.md.
+their runs: doc/design_review.rst. Datasheet: doc/datasheet.md. Design failures met on the
+way: doc/failures.md. Records outside CI: the corner crossings (`make crossings`,
+runs/crossings_*), 20-sample mismatch runs of the start-up, CDS and VCL benches (`make
+mismatch`, runs/mismatch_*) and the design review's runs (`make review-NAME CORNER=...`).
 
 ## Use
 
 Tools that the project needs, on the machine: ngspice 45 with d_cosim and Icarus's libvvp
-(ivlng), Icarus Verilog 13, xschem, the sky130A kit under PDK_ROOT, Python 3.9 or newer, GNU
-make, and `signoff`, the project's sign-off: its last line is its verdict, and only
-`SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that all that failed is on the pending list).
+(ivlng), Icarus Verilog 13, xschem, Magic 8.3, the sky130A kit under PDK_ROOT, Python 3.9 or
+newer, GNU make, and `signoff`, the project's sign-off: its last line is its verdict, and only
+`SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that all that failed is on the pending
+list). The layout plot needs KLayout's Python module ($PYTHON_EXE); the demo's plot installs
+matplotlib from PyPI into build/pylib.
 
 The main job, the whole circuit at typical for two frames (high range; `RANGE=1` for the
 low range), printing the four outputs of row 0's last read and drawing them to
-build/demo/frame_tt.png (needs matplotlib), about ten minutes on one core:
+build/demo/frame_tt.png, about 13 minutes on one core:
 
     make demo
 
-What CI runs (`.ci/run` installs what it uses and calls it): builds the schematics' netlists
-and the sequencer from source, runs the measurement code's tests, and `signoff run` on every
-configuration in signoff/, printing signoff/pending and each configuration's wall time:
+What CI runs (`.ci/run` installs what it uses and calls it): builds the schematics' netlists,
+the layout, the group's LVS netlist and the sequencer from source, runs the measurement code's
+tests, and `signoff run` on every configuration in signoff/ side by side, printing
+signoff/pending and each configuration's wall time:
 
     make check
 
@@ -98,10 +124,12 @@ configuration in signoff/, printing signoff/pending and each configuration's wal
 
 - xschem/ leaf cells (xschem schematics, netlisted by `make netlist` into build/xschem/)
 - spice/ levels above: mx_channel, mx_group, mx_column, mx_colload, mx_top
+- layout/ the row group's Magic script and the plot script
 - rtl/mx_seq.sv the sequencer; tests/seq/ its Icarus reset and range-change tests
-- benches/ one ngspice deck per bench; benches/review/ the design review's runs
-  (`make review-NAME CORNER=tt`, results in runs/); benches/pvt/ corner headers for them
+- benches/ one ngspice deck per bench and the bench definitions (benches.toml, inl.toml);
+  benches/schematic.toml, crossings.toml and mismatch.toml for the records; benches/review/ the
+  design review's runs (results in runs/); benches/pvt/ corner headers for them
 - mourix/ measurement code (wrdata reading, five-point fit, gain, settling time) used by the
-  benches' post scripts; tests/ its tests (`make test`)
-- signoff/ the configuration, the locked limits' copy and the pending list
+  benches' post scripts; tests/ its tests (`make test`) and the planted faults
+- signoff/ the two configurations, the locked limits' copies and the pending list
 - doc/ datasheet, design review table, design failures, plots

@@ -93,3 +93,37 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
   Devices with fingers were then simulated with other sizes. Fix: every hand run folder gets
   the kit's spinit as .spiceinit; the demo now gives 150.7 uA and +0.51 %, as sign-off does, and
   every review run was made again.
+
+## Drawn group and its sign-off
+
+- **Channel tracks coupled in the op-amp core.** With the G and INN tracks of neighbouring
+  channels side by side, each coupled 6.5 to 7.8 fF to the next, and G and INN totals differed
+  by up to 24% between channels. Fix: every channel track between two shield tracks (VSS in
+  the NMOS rows, VDD in the PMOS row): G within 1.2% and INN within 1.8% between channels, no
+  cross-channel pair above 0.66 fF, for 1 um more core height.
+- **M4 off the grid.** Two fingers of 5.035 um snap to 5.04 um in the generator. Fix: the
+  schematic takes M4 = 10.08 um, which LVS matches exactly.
+- **Channel column taller than planned.** The MIM generator's bottom-plate via column (its
+  ear) at the kit's end spacing made the column about 1.8 um taller. Fix: end_spacing 0.25,
+  which keeps the 0.4 um metal4 spacing between plates (the layout script's mim proc).
+- **Column line coupled to the electrode** (1.69 fF) where COL passes the Cc0 and Cc1 plates.
+  Fix: COL on metal1 under a metal2 shield tied to VDD there: 0.23 fF.
+- **INT above 100 fF once drawn.** The extraction gave 108.0 fF (11.3 fF of wiring against the
+  schematic's 3 fF estimate), and the low range 1155.7 fF. Fix: Cint 13.2 x 3.08 to 12.03 x
+  3.08 um and CRNG 21.58 to 20.55 um wide: 99.9 and 1098.5 fF extracted at tt. About 0.084
+  fF/um2 of the wiring that Magic extracts lies between each MIM's metal4 and its metal3 plate,
+  where the MIM's own top plate should shield it: roughly 3.4 fF on INT and 40 fF in the low
+  range are probably counted twice, so silicon may integrate on a few percent less than the
+  extraction says. The sizes follow the extraction, which sign-off simulates.
+- **Frame bench void on the extracted group.** It read v(xtop.xgrp.xch3.int), an inner net two
+  levels down, which sign-off does not map into the flat extraction (one level, as
+  v(xgrp.xch0.int), is mapped). Fix: the reset-level check of design review R2 moved to the INL
+  bench, where the group is instantiated at the top.
+- **Planted start-up fault voided the run** in place of failing it: the start-up bench's new
+  release figure measured v(xref.su), a net that the fault deletes, and a missing vector is an
+  ngspice error. Fix: a 1 TOhm resistor from xref.su to ground in the bench keeps the net
+  defined; the fault now ends in settle_us = 1000.
+- **inl row failed in the kind analog configuration** with "no layout yet" for the reference,
+  the column blocks and the pixel, which that configuration listed as cells without layout.
+  Fix: those are not listed there; the INL deck includes their netlists itself, so the row is
+  judged on the extracted group.
