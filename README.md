@@ -86,6 +86,7 @@ slow_cold and fast_hot that comes nearer the limit.
 | int_cap (project row), INT capacitance | 98 to 102 fF at tt | 99.2 fF | 99.9 fF | (tt only) | shift |
 | sequencer_reset | 0 unknown outputs | | 0 | | seq (Icarus) |
 | mx_group: DRC, LVS, inl on the extraction | 0 errors, match, <= 1 % FS | | clean, match, 0.028 % | 0.182 % (slow_cold, low range) | signoff/mx_group.toml |
+| mx_group.area_um2 (figure) | | | 7843 um2 (96 x 81.7 um) | | signoff/mx_group.toml |
 | model_gain, sequencer_bench, flow_* | | not built | not built | | |
 
 The supply current and function_typical rows hold at typical only; int_cap (a project row) is
