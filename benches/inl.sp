@@ -95,16 +95,27 @@ foreach f 0 0.25 0.5 0.75 1.0
   set idx = "$&k"
 end
 * design review R2: the full-scale channel's INT recharged to VDD by the read
+let vrst = -1
 meas tran vrst find v(xgrp.xch0.int) at=tstrobe
-let drst = 1000 * (vddc - vrst)
-echo "int_reset_mv = $&drst"
+if vrst gt 0
+  let drst = 1000 * (vddc - vrst)
+  echo "int_reset_mv = $&drst"
+else
+  echo "error: INT0 not found at the read; int_reset_mv not measured"
+end
 * design review R4: in the low range, the range capacitor's plate against INT at the end of the
 * full-scale integration (CLAMP release), the range switch's drop
 if lowrange > 0.5
+  let vint = -1
+  let vplate = -1
   meas tran vint find v(xgrp.xch0.int) at=tsample
   meas tran vplate find v(xgrp.xch0.xint.prng) at=tsample
-  let drop = 1000 * (vplate - vint)
-  echo "rng_drop_mv = $&drop"
+  if (vint gt 0) and (vplate gt 0)
+    let drop = 1000 * (vplate - vint)
+    echo "rng_drop_mv = $&drop"
+  else
+    echo "error: INT0 or the range plate not found at CLAMP release; rng_drop_mv not measured"
+  end
 end
 .endc
 .end

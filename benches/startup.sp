@@ -64,6 +64,7 @@ meas tran nb_cds_v avg v(nb_cds) from=39u to=40u
 meas tran vcl_v avg v(vcl) from=39u to=40u
 meas tran vgmax_v avg v(vgmax) from=39u to=40u
 meas tran iref_avg avg i(vref_i) from=35u to=40u
+let su_avg = -1
 meas tran su_avg avg v(xref.su) from=39u to=40u
 let ok = 1
 * A reference that never starts sits at zero, which also looks settled, so every final value
@@ -120,7 +121,11 @@ echo "nb_cds_v = $&nb_cds_v"
 echo "vcl_v = $&vcl_v"
 echo "vgmax_v = $&vgmax_v"
 echo "iref_ua = $&iref"
-echo "su_v = $&su_v"
+if su_v ge 0
+  echo "su_v = $&su_v"
+else
+  echo "error: SU not measured; su_off reads 0"
+end
 echo "su_off = $&su_off"
 .endc
 .end
