@@ -1,0 +1,62 @@
+model integ: one row group, its four channels at full scale, zero, a quarter stepped to a half, and twice full scale
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param fs={range > 0.5 ? 33n : 3n}
+.param tclk=39.0625n trel=0.5u
+.param tend={trel + 512*tclk}
+.param tread={tend + 17*tclk}
+.option num_threads=1
+.tran 2n {tread + 1n}
+
+vdd  vdd 0 {vdd}
+vpos vpos_s 0 0.9
+rpos vpos_s vpos 100
+
+xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
+xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
++    comp compb ehold mx_group
+xsrc0 col0 nb_col nb_casc 0 mx_colsrc
+xsrc1 col1 nb_col nb_casc 0 mx_colsrc
+xsrc2 col2 nb_col nb_casc 0 mx_colsrc
+xsrc3 col3 nb_col nb_casc 0 mx_colsrc
+ccol0 col0 0 2p
+ccol1 col1 0 2p
+ccol2 col2 0 2p
+ccol3 col3 0 2p
+
+* electrodes; channel 2 steps from a quarter to a half of full scale as the reset ends
+ce0 e0 0 10p
+ce1 e1 0 10p
+ce2 e2 0 10p
+ce3 e3 0 10p
+ie0 e0 0 {fs}
+ie1 e1 0 0
+ie2 e2 0 pwl(0 {0.25*fs} {trel} {0.25*fs} {trel+1n} {0.5*fs})
+ie3 e3 0 {2*fs}
+
+* reset until trel, one integration of 512 clocks, reset again 9 clocks after its end
+vrstb p_rstb 0 pwl(0 0 {trel} 0 {trel+1n} {vdd} {tend+tclk} {vdd} {tend+tclk+1n} 0)
+vrng  p_rng  0 {range*vdd}
+vsel  p_sel  0 0
+vehd  p_ehd  0 0
+xbsel  p_sel  0 0 vdd vdd sel    sky130_fd_sc_hd__buf_2
+xbselb p_sel  0 0 vdd vdd selb   sky130_fd_sc_hd__inv_2
+xbrst  p_rstb 0 0 vdd vdd rstb   sky130_fd_sc_hd__buf_2
+xbrng  p_rng  0 0 vdd vdd rng    sky130_fd_sc_hd__buf_2
+xbrngb p_rng  0 0 vdd vdd rngb   sky130_fd_sc_hd__inv_2
+xbcmp  p_rng  0 0 vdd vdd comp   sky130_fd_sc_hd__buf_2
+xbcmpb p_rng  0 0 vdd vdd compb  sky130_fd_sc_hd__inv_2
+xbehd  p_ehd  0 0 vdd vdd ehold  sky130_fd_sc_hd__buf_2
+
+.save v(xgrp.xch0_int) v(xgrp.xch1_int) v(xgrp.xch2_int) v(xgrp.xch3_int)
++     v(xgrp.xch0_g) v(xgrp.xch1_g) v(xgrp.xch2_g) v(xgrp.xch3_g) v(rstb)
+
+.control
+set wr_vecnames
+set wr_singlescale
+run
+wrdata integ.txt v(rstb) v(xgrp.xch0_int) v(xgrp.xch1_int) v(xgrp.xch2_int) v(xgrp.xch3_int)
++      v(xgrp.xch0_g) v(xgrp.xch1_g) v(xgrp.xch2_g) v(xgrp.xch3_g)
+.endc
+.end
