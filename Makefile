@@ -52,6 +52,11 @@ build/seq/mx_seq.vvp: rtl/mx_seq.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -Wall -o $@ $<
 
+# The sequencer through the kit's stock OpenROAD flow (flow/), from a clean build/flow/.
+.PHONY: flow
+flow:
+	flow/run.sh
+
 # Reset test in Icarus: prints unknown_outputs (X or Z output bits after reset).
 build/seq/tb_reset.vvp: rtl/mx_seq.sv tests/seq/tb_reset.sv
 	@mkdir -p build/seq
