@@ -11,8 +11,9 @@ shared by the group, one inverting half sits in each channel.
 
 The row group (the op-amp core and four channel columns) is drawn in Magic and signed off on
 its extraction. The reference, the column sinks, the CDS stages, the row loads and the switch
-drivers stay on their schematics. The channel model, the sequencer's self-checking bench and
-its OpenROAD flow are not built yet.
+drivers stay on their schematics. The sequencer is taken through the kit's stock OpenROAD
+flow to a routed block. The channel model and the sequencer's self-checking bench are not
+built yet.
 
 ## Block diagram
 
@@ -87,10 +88,16 @@ slow_cold and fast_hot that comes nearer the limit.
 | sequencer_reset | 0 unknown outputs | | 0 | | seq (Icarus) |
 | mx_group: DRC, LVS, inl on the extraction | 0 errors, match, <= 1 % FS | | clean, match, 0.028 % | 0.182 % (slow_cold, low range) | signoff/mx_group.toml |
 | mx_group.area_um2 (figure) | | | 7843 um2 (96 x 81.7 um) | | signoff/mx_group.toml |
-| model_gain, sequencer_bench, flow_* | | not built | not built | | |
+| flow_violations, routed sequencer, DRC and antennas | 0 | | 0 | | flow (OpenROAD) |
+| flow_setup_slack, slow / fast Liberty | >= 0 ns | | 9.17 / 10.82 ns | | flow (OpenROAD) |
+| flow_hold_slack, slow / fast Liberty | >= 0 ns | | 0.595 / 0.146 ns | | flow (OpenROAD) |
+| model_gain, sequencer_bench | | not built | not built | | |
 
 The supply current and function_typical rows hold at typical only; int_cap (a project row) is
-judged at typical, since the MIM's own corners move it by design. The planted faults are
+judged at typical, since the MIM's own corners move it by design. The flow rows are from
+`signoff sim signoff/mourix.toml flow`. They stand in the tt column because the flow times its
+own corners, ss_100C_1v60 and ff_n40C_1v95, each with a 5% derate, on the routed sequencer
+(741 cells besides taps and fill, 8909 um2 of cells in a 20466 um2 die). The planted faults are
 caught: the reference's start-up devices left out (reference_startup, every corner) and a
 via2 dropped from each channel's Cc0 bottom plate (lvs of signoff/mx_group.toml). What is not
 met or not built yet is in signoff/pending, which CI prints. The design review's cases and
@@ -106,7 +113,9 @@ Tools that the project needs, on the machine: ngspice 45 with d_cosim and Icarus
 newer, GNU make, and `signoff`, the project's sign-off: its last line is its verdict, and only
 `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that all that failed is on the pending
 list). The layout plot needs KLayout's Python module ($PYTHON_EXE); the demo's plot installs
-matplotlib from PyPI into build/pylib.
+matplotlib from PyPI into build/pylib. The sequencer's flow needs OpenROAD, Yosys with its
+built-in read_slang, KLayout (the GDS is streamed by it) and the OpenROAD flow scripts under
+FLOW_HOME, and takes about 2.5 minutes on two cores.
 
 The main job, the whole circuit at typical for two frames (high range; `RANGE=1` for the
 low range), printing the four outputs of row 0's last read and drawing them to
@@ -132,5 +141,7 @@ signoff/pending and each configuration's wall time:
   design review's runs (results in runs/); benches/pvt/ corner headers for them
 - mourix/ measurement code (wrdata reading, five-point fit, gain, settling time) used by the
   benches' post scripts; tests/ its tests (`make test`) and the planted faults
+- flow/ the sequencer's OpenROAD configuration, SDC and the script that runs it and reads its
+  figures (`make flow`, into build/flow/)
 - signoff/ the two configurations, the locked limits' copies and the pending list
 - doc/ datasheet, design review table, design failures, plots
