@@ -53,6 +53,11 @@ module mx_channel_model #(
             int_reset[r] = take({"int_reset_", range_name});
             int_step[r]  = take({"int_step_", range_name});
             int_min[r]   = take({"int_min_", range_name});
+            cc[r]        = take({"cc_", range_name});
+            n_vt[r]      = take({"n_vt_", range_name});
+            i_fs[r]      = take({"i_fs_", range_name});
+            g_fs[r]      = take({"g_fs_", range_name});
+            g_dark[r]    = take({"g_dark_", range_name});
             out_zero[r]  = take({"out_zero_", range_name});
             gain1[r]     = take({"gain1_", range_name});
             gain2[r]     = take({"gain2_", range_name});
