@@ -250,25 +250,30 @@ def ngspice(folder, deck, outputs):
             raise MeasureError(f"ngspice {deck} wrote no {name} (log {log})")
 
 
-def icarus(folder, root, params, rng):
-    vvp = os.path.join(folder, "tb_chain.vvp")
-    cmd = ["iverilog", "-g2012", "-Wall", f"-Ptb_chain.PARAMETER_FILE=\"{params}\"", f"-Ptb_chain.RANGE={rng}",
-           "-o", vvp, os.path.join(root, "rtl/mx_channel_model.sv"), os.path.join(root, "benches/model/tb_chain.sv")]
+def icarus(folder, root, params, rng, points=2):
+    """The model on the linearity run's stimulus (benches/model/tb_sweep.sv): each point's
+    current from zero to full scale and its output, read in the second frame."""
+    vvp = os.path.abspath(os.path.join(folder, f"tb_sweep_{rng}_{points}.vvp"))
+    cmd = ["iverilog", "-g2012", "-Wall", f"-Ptb_sweep.PARAMETER_FILE=\"{params}\"", f"-Ptb_sweep.RANGE={rng}",
+           f"-Ptb_sweep.POINTS={points}", "-o", vvp, os.path.join(root, "rtl/mx_channel_model.sv"),
+           os.path.join(root, "benches/model/tb_sweep.sv")]
     built = subprocess.run(cmd, capture_output=True, text=True)
     if built.returncode != 0:
         raise MeasureError(f"iverilog failed: {built.stderr.strip()}")
     ran = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, cwd=folder)
-    if ran.returncode != 0:
+    if ran.returncode != 0 or "FATAL" in ran.stdout:
         raise MeasureError(f"the model's run failed: {(ran.stdout + ran.stderr).strip()[-400:]}")
-    got = {}
+    rows = []
     for line in ran.stdout.splitlines():
-        parts = line.split(" = ")
-        if len(parts) == 2:
-            got[parts[0].strip()] = float(parts[1])
-    for key in ("model_out_zero", "model_out_full"):
-        if key not in got:
-            raise MeasureError(f"the model's run printed no {key}")
-    return got["model_out_zero"], got["model_out_full"]
+        fields = line.split()
+        if len(fields) == 2:
+            try:
+                rows.append((float(fields[0]), float(fields[1])))
+            except ValueError:
+                pass
+    if len(rows) != points or any(math.isnan(v) or math.isinf(v) for _, v in rows):
+        raise MeasureError(f"the model's run gave {len(rows)} finite points of {points}")
+    return rows
 
 
 def write_params(path, params, corner):
@@ -337,7 +342,7 @@ def main(argv=None):
         outs = [f"v(out{k})" for k in range(4)]
         zero = sample(read(os.path.join(folder, "chain_zero.txt")), outs, "v(strobe)")[1]
         full = sample(read(os.path.join(folder, "chain_full.txt")), outs, "v(strobe)")[1]
-        model_zero, model_full = icarus(folder, root, params_path, rng)
+        (_, model_zero), (_, model_full) = icarus(folder, root, params_path, rng)
     except (MeasureError, OSError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
