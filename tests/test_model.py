@@ -1,11 +1,13 @@
 """Tests of the channel model's parameter fits: known answers, both orders where a sign or a
 worst is taken, and missing or garbled inputs that must fail."""
+import io
 import math
 import os
 import tempfile
 import unittest
+from contextlib import redirect_stdout
 
-from mourix import MeasureError, model
+from mourix import MeasureError, model, sides, sweep
 from mourix.wrdata import read
 
 from tests.test_measure import run_main, write_table
@@ -201,6 +203,53 @@ class Compare(unittest.TestCase):
                                  env={"SIGNOFF_DIR": "", "SIGNOFF_HEADER": ""})
         self.assertEqual(rc, 1)
         self.assertEqual(figs, {})
+
+
+class Sweep(unittest.TestCase):
+    def rows(self, bump_at, bump):
+        return [(k * 3e-11, 0.8 + 2e8 * k * 3e-11 + (bump if k == bump_at else 0.0)) for k in range(101)]
+
+    def test_five_point_sees_a_bump_on_its_points(self):
+        self.assertAlmostEqual(sweep.five_point_inl(self.rows(50, 0.006), 3e-9), 0.8 * 100 * 0.006 / 0.6, places=6)
+
+    def test_five_point_misses_a_bump_between_its_points(self):
+        rows = self.rows(40, 0.006)
+        self.assertAlmostEqual(sweep.five_point_inl(rows, 3e-9), 0.0, places=9)
+        self.assertGreater(sweep.all_point_inl(rows, 3e-9), 0.9)
+
+    def test_missing_point_fails(self):
+        rows = [r for k, r in enumerate(self.rows(0, 0.0)) if k != 75]
+        with self.assertRaises(MeasureError):
+            sweep.five_point_inl(rows, 3e-9)
+
+
+class Sides(unittest.TestCase):
+    def record(self, text):
+        fd, path = tempfile.mkstemp(suffix=".txt")
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        self.addCleanup(os.remove, path)
+        return path
+
+    def test_difference_in_both_orders(self):
+        a = self.record("# note\nout0_f1 = 0.80\nout1_f1 = 1.00\n")
+        b = self.record("out0_f1 = 0.81\nout1_f1 = 0.95\nextra = 1\n")
+        for first, second, line in ((a, b, "out1_f1 1.000000 0.950000 -0.050000"),
+                                    (b, a, "out1_f1 0.950000 1.000000 +0.050000")):
+            out = io.StringIO()
+            with redirect_stdout(out):
+                rc = sides.main([first, second])
+            self.assertEqual(rc, 0)
+            self.assertIn(line, out.getvalue().splitlines())
+            self.assertIn("note: extra is in one record only", out.getvalue())
+
+    def test_garbled_and_missing_fail(self):
+        with self.assertRaises(MeasureError):
+            sides.figures(self.record("out0_f1 = x\n"))
+        with self.assertRaises(MeasureError):
+            sides.figures(self.record("no figures here\n"))
+        with self.assertRaises(MeasureError):
+            sides.figures("/nonexistent/record.txt")
 
 
 if __name__ == "__main__":

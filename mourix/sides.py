@@ -1,0 +1,57 @@
+"""Two records of the same figures side by side: each `name = value` line of the first with its
+match in the second and their difference.
+
+    python3 -m mourix.sides FIRST SECOND [--names A,B]
+"""
+import argparse
+import sys
+
+from . import MeasureError
+
+
+def figures(path):
+    """Every `name = number` line of a record; other lines are notes."""
+    found = {}
+    try:
+        with open(path) as f:
+            lines = f.read().splitlines()
+    except OSError as e:
+        raise MeasureError(f"{path}: cannot read: {e}") from e
+    for line in lines:
+        parts = line.split(" = ")
+        if len(parts) != 2 or line.startswith("#"):
+            continue
+        try:
+            found[parts[0].strip()] = float(parts[1])
+        except ValueError as e:
+            raise MeasureError(f"{path}: not a number: {line}") from e
+    if not found:
+        raise MeasureError(f"{path}: no figures")
+    return found
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("first")
+    ap.add_argument("second")
+    ap.add_argument("--names", default="first,second")
+    a = ap.parse_args(argv)
+    try:
+        left, right = figures(a.first), figures(a.second)
+        shared = [n for n in left if n in right]
+        if not shared:
+            raise MeasureError("the two records share no figure")
+    except MeasureError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    first, second = a.names.split(",")
+    print(f"figure {first} {second} difference")
+    for n in shared:
+        print(f"{n} {left[n]:.6f} {right[n]:.6f} {right[n] - left[n]:+.6f}")
+    for n in sorted(set(left) ^ set(right)):
+        print(f"note: {n} is in one record only")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
