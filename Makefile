@@ -198,6 +198,17 @@ r7-model:
 	  $(PYTHON) -m mourix.sides runs/r7_step_tt.txt build/model/step_tt.txt --names transistors,model 2>&1; } > runs/r7_step_model_tt.txt; \
 	cat runs/r7_step_model_tt.txt; ! grep -q '^error' runs/r7_step_model_tt.txt
 
+# The datasheet's typical curves, drawn into doc/plots/ (each PNG names its generator): the
+# model's transfer and INL from make model-sweep, and the CDS settling from the cds bench at tt.
+.PHONY: plots
+plots: $(PLOTLIB)/.installed
+	@for c in $(MODEL_CORNERS); do test -s build/model/sweep_$$c.csv || { echo "no sweep at $$c (make model-sweep)"; exit 1; }; done
+	@mkdir -p build/plots
+	$(SIGNOFF) sim signoff/mourix.toml cds --corner tt --out build/plots/cds > build/plots/cds.log 2>&1 || { tail -5 build/plots/cds.log; exit 1; }
+	PYTHONPATH=$(PLOTLIB) $(PYTHON) -m mourix.curves transfer doc/plots/model_transfer.png $(foreach c,$(MODEL_CORNERS),build/model/sweep_$(c).csv)
+	PYTHONPATH=$(PLOTLIB) $(PYTHON) -m mourix.curves inl doc/plots/model_inl.png $(foreach c,$(MODEL_CORNERS),build/model/sweep_$(c).csv)
+	PYTHONPATH=$(PLOTLIB) $(PYTHON) -m mourix.curves settling doc/plots/cds_settling_tt.png $$(find build/plots/cds -name cds_step.txt | head -1)
+
 # Measurement code's own tests.
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v

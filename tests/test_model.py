@@ -7,7 +7,7 @@ import tempfile
 import unittest
 from contextlib import redirect_stdout
 
-from mourix import MeasureError, model, sides, sweep
+from mourix import MeasureError, curves, model, sides, sweep
 from mourix.wrdata import read
 
 from tests.test_measure import run_main, write_table
@@ -221,6 +221,24 @@ class Sweep(unittest.TestCase):
         rows = [r for k, r in enumerate(self.rows(0, 0.0)) if k != 75]
         with self.assertRaises(MeasureError):
             sweep.five_point_inl(rows, 3e-9)
+
+
+class Curves(unittest.TestCase):
+    def test_residual_of_a_bump(self):
+        points = [(k * 1e-9, 0.8 + 0.2 * k + (0.003 if k == 1 else 0.0)) for k in range(4)]
+        got = curves.residual_pct(points, 3e-9)
+        # a bump d on the second of four points: residual 0.7 d, slope lowered by 0.1 d per nA
+        slope = 0.2e9 - 0.1e9 * 0.003
+        self.assertAlmostEqual(got[1], 100 * 0.7 * 0.003 / (slope * 3e-9), places=9)
+        self.assertAlmostEqual(sum(got), 0.0, places=9)
+
+    def test_sweep_file_needs_both_ranges(self):
+        fd, path = tempfile.mkstemp(prefix="sweep_tt", suffix=".csv")
+        with os.fdopen(fd, "w") as f:
+            f.write("range,current_a,out_v\n0,0,0.8\n0,3e-9,1.4\n")
+        self.addCleanup(os.remove, path)
+        with self.assertRaises(MeasureError):
+            curves.sweeps([path])
 
 
 class Sides(unittest.TestCase):
