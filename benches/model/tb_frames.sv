@@ -45,12 +45,13 @@ module tb_frames;
             for (int k = 0; k < 4; k++) current[4 * r + k] = level(k, f);
     endtask
 
-    // the read: each row's outputs at clock 17 of its slot, whether VALID is up or not
+    // the read: each row's outputs half a clock into VALID's first clock (slot clock 17), whether
+    // VALID is up or not
     int slot_clock[ROWS];
     always @(negedge clk) begin
         for (int r = 0; r < ROWS; r++) begin
             slot_clock[r] = sel[r] ? slot_clock[r] + 1 : 0;
-            if (slot_clock[r] == 17 && frame_count >= 0)
+            if (slot_clock[r] == 18 && frame_count >= 0)
                 $display("%0d %0d %b %.7f %.7f %.7f %.7f", frame_count, r, valid,
                          out[4 * r], out[4 * r + 1], out[4 * r + 2], out[4 * r + 3]);
         end

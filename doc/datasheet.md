@@ -1,92 +1,213 @@
-# Mourix row group: datasheet
+# Mourix row group
 
-Four-channel integrating current front end, one row group of a 32 x 4 electrochemical imaging
-array, SKY130 (sky130A), 1.8 V. The row group (op-amp core and four channel columns, 96 x 81.7
-um) is drawn; its characteristics below come from CI's `signoff run signoff/mourix.toml`, in
-which the group is simulated from its extraction and the reference, columns, row loads and
-drivers from their schematics (ngspice 45, kit models with the kit's ngspice settings). The
-behaviour notes come from the design review's runs in runs/ (schematic, doc/design_review.rst).
+Mourix is a four-channel integrating current front end for electrochemical and single-cell
+imaging, one row group of a 32-row, four-column array, on SKY130 (sky130A) at 1.8 V. Each
+channel holds its electrode at a common potential VPOS and integrates the electrode's current
+for 20 us on 100 fF (high range) or 1.1 pF (low range). An in-pixel source follower and a
+column CDS stage read the integration node out, so that each column delivers one sample a row
+every 25 us (40 kS/s a channel):
 
-## Function
+    OUT = VCL + I x 200 MOhm (high range, 3 nA full scale)
+    OUT = VCL + I x 18.18 MOhm (low range, 33 nA full scale), VCL about 0.80 V
 
-Each channel holds its electrode E at VPOS and integrates the electrode's (anodic) current for
-20 us on 100 fF (high range, RANGE = 0) or 1.1 pF (low range, RANGE = 1). A correlated double
-sample of the integration node, read through an in-pixel follower and the column, gives
+The regulation loop of each channel is a five-transistor op-amp whose non-inverting half and
+tail are shared by the four channels of the group (a four-way half-shared op-amp), with one
+inverting half in each channel. The row sequencer is synthesisable SystemVerilog, mapped to
+sky130_fd_sc_hd.
 
-    OUT = VCL + I x 200 MOhm (high range),  VCL + I x 18.18 MOhm (low range),  VCL ~ 0.80 V
+## Block diagram
 
-at 40 kS/s a channel, full scale 3 nA (high) and 33 nA (low) for 0.6 V.
+```
+ VPOS ─► mx_ota_nhalf: M1 PMOS diode, M2, tail M3 (10 uA) ── VMIR, VCOM ──┐  one a group
+                                                                          ▼  four channels
+ E[k] ─┬─ electrode (about 10 pF), its current leaving the node
+       ├─► INN[k] ─► mx_ota_ihalf: M4 on VMIR, M5 on INN, M6 cascode on VGMAX ──► G[k]
+       ├─◄ mx_integ: M9 (gate G, source E, drain INT), reset PMOS, Cint, range switch + 1 pF,
+       │            Cc0 G-E, Cc1 G-E (low range) or G-VPOS (high range), G clamp, EHOLD switch
+       └─ mx_pixel: follower (gate INT) ─ select ─► COL[k]
+ ────────────── below the group, one column of four; 31 rows and 2 pF on each COL ────────────
+ COL[k] ─► mx_colsrc (16 uA cascoded sink); mx_cds: C_C COL->X, clamp X->VCL, OTA,
+           C_A OUT->N, C_B N->VSS ─► OUT[k]
+ mx_ref: constant-gm reference with start-up: NB_TAIL NB_COL NB_CASC NB_CDS, VCL, VGMAX
+ mx_seq: CLK RSTN RANGE HOLD ─► RSTB[31:0] SEL[31:0] RNG[31:0] COMP[31:0] CLAMP EHOLD VALID FRAME
+```
 
-## Pins (mx_top)
+The row group (op-amp core and four channel columns, 96 x 81.7 um, 7843 um2) is drawn in Magic;
+the reference, column sinks, CDS stages, row loads and switch drivers are schematic cells.
 
-| pin | dir | function |
+![layout of the row group](plots/mx_group_layout.png)
+
+## Pins
+
+| pin | direction | function |
 |---|---|---|
-| VDD, VSS | supply | 1.7 to 1.9 V analog supply (also the switch drivers) |
-| VPOS | in | electrode potential, 0.9 V, from a low-impedance reference |
-| E0..E3 | analog | electrodes (about 10 pF each) |
-| CLK | in | 25.6 MHz bench clock (frame 640 clocks = 25 us) |
-| RSTN | in | active low: every row in reset, SEL off, CLAMP on, VALID low; the regulation loops keep running |
-| RANGE | in | 0 high range, 1 low range; sampled once a frame, applied to each row inside its own reset |
-| HOLD | in | power-up electrode hold: ties every E to VPOS at once, without a clock |
-| OUT0..OUT3 | out | CDS outputs of the selected row, valid while VALID is high; 1 pF load |
-| VALID | out | high at slot clocks 17..18: OUT holds the slot's row |
-| FRAME | out | high during row 0's slot; the first VALID after RSTN is row 0's |
+| VDD, VSS | supply | 1.7 to 1.9 V analog supply, also for the switch drivers |
+| VPOS | input | electrode potential, 0.9 V, from a low-impedance source |
+| E0..E3 | analog | electrodes, about 10 pF each; anodic current leaves the node |
+| CLK | input | 25.6 MHz clock (39.0625 ns); a frame is 640 clocks (25 us) |
+| RSTN | input, active low | stops the sequencer: every row in reset, SEL off, CLAMP on, VALID low; the regulation loops keep running |
+| RANGE | input | 0 high range, 1 low range; sampled once a frame and applied to each row inside its own reset |
+| HOLD | input, active high | power-up electrode hold: EHOLD ties every E to VPOS at once, without a clock |
+| OUT0..OUT3 | output | CDS outputs of the row in its slot, valid while VALID is high; 1 pF load |
+| VALID | output | high at clocks 17 and 18 of a slot whose read is valid |
+| FRAME | output | high during row 0's slot |
 
-## Characteristics (group extracted)
+RSTN, RANGE and HOLD are asynchronous and are synchronised inside mx_seq.
 
-| parameter | tt | slow_cold | fast_hot | limit | source |
+## Timing
+
+A frame has 32 slots of 20 clocks (781.25 ns); row r's slot starts at clock 20 r of the frame.
+
+```
+clock in slot     0         8  9              17  19 20
+SEL[r]         ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
+CLAMP          ___/‾‾‾‾‾‾‾‾‾\___________________________/‾‾  (every slot)
+RSTB[r]        ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________ ... rises at clock 136
+VALID          ______________________________/‾‾‾‾‾\______
+COL[k]           signal level        reset level
+```
+
+| clock of row r's slot | event |
+|---|---|
+| 0 | SEL[r] and CLAMP rise: the column moves to row r's signal level, the CDS input is clamped to VCL |
+| 8 | CLAMP falls: the signal level is held on C_C |
+| 9 | RSTB[r] falls: INT (and in the low range the 1 pF) returns to VDD; the column rises to the reset level |
+| 10 | RNG[r] and COMP[r] take the range sampled at the frame's first clock |
+| 17 | VALID rises: OUT holds row r's sample, settled within 1 mV |
+| 19 | SEL[r] and VALID fall, before the next row's SEL |
+| 136 | RSTB[r] rises: row r integrates 512 clocks (20 us) up to clock 8 of its next slot |
+
+## Operation
+
+**Ranges.** RANGE = 0 integrates on 100 fF (3 nA full scale), RANGE = 1 adds the 1 pF range
+capacitor and the second compensation capacitor Cc1 (33 nA full scale). The range is sampled
+at each frame's first clock and applied to row r at clock 10 of its own slot, inside its
+reset, so both capacitors reset together and no integration mixes ranges. Data read in frame f
+were integrated in the range taken in frame f-1. While RSTN is low every row follows the RANGE
+pin, so the rows leave a reset in the range asked for.
+
+**Reset.** RSTN low holds every row in reset with its regulation loop running, so each G stays
+at its working level. After RSTN rises, the first frame is blanked and the first VALID is row
+0's, in the slot where FRAME is high.
+
+**Power-up and hold.** Keep HOLD high and RSTN low while VDD ramps and for 10 us after it (the
+reference settles within the ramp), then release RSTN and HOLD in either order. HOLD ties
+every electrode to VPOS through EHOLD. When HOLD ends, EHOLD opens 8 clocks before row 0's next
+reset release, and VALID stays low for 320 frames (8 ms) while each G walks from the hold to
+its working level. A blanking in progress is not ended by RSTN, and a hold that ends while RSTN
+is low is followed by the same blanking.
+
+**Range change.** After a row has taken a new range, VALID stays low for 320 frames (8 ms).
+The compensation switch steps G by about 0.5 mV, and G recovers with the loop's lag: without
+the blanking, a channel at 1 % of full scale reads its first low-range frame 4.5 % of its own
+signal off (0.004 % of full scale, tt; runs/r9_range_tt, schematic), with a time constant of
+about 0.7 ms at tt. The 8 ms blanking was sized from the slowest lag measured at 1 % of full
+scale, after a hold: 0.64 ms at tt, 4.6 ms at slow_cold and 1.5 ms at fast_hot
+(runs/hold_release_*, schematic). A 50 % channel's first low-range frame is within 1.4 %.
+
+**Current steps.** Cc runs from G to E, so a change of input current moves G by n Vt ln(I2/I1)
+and the charge Cc dG comes from the electrode rather than through the integrator. The first
+frames after a step read low, with a time constant Cc n Vt / I. The channel model carries this
+lag; its parameters are in the model's table below. In the high range at tt a step from 25 % to
+50 % of full scale loses 29 % of the step in the first frame and is settled in the second; a
+step from zero input takes four frames, because G starts from its dark level
+(runs/r7_step_model_tt, model against transistors).
+
+**Overload.** At twice full scale INT reaches its floor (about 0.9 V) and the G clamp holds M9
+to about 200 nA. Neighbours move by at most 0.34 mV, and the overloaded channel reads within
+1 mV of its steady value from the second frame after the overload (runs/r6_overload_*,
+schematic).
+
+## Electrical characteristics
+
+VDD 1.7 to 1.9 V, 0 to 70 C, 10 pF electrodes, 31 row loads and 2 pF on each column, 1 pF on
+each OUT. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, 0 C, resistors and
+capacitors high) and fast_hot (ff, 1.9 V, 70 C, resistors and capacitors low); min and max are
+the extremes of the three. Transistor figures come from CI's `signoff run signoff/mourix.toml`,
+in which the row group is simulated from its extracted layout and every other block from its
+schematic (ngspice 45, the kit's models and ngspice settings). The channel model's figures come
+from the model bench in the same run (`make model-params` records them in runs/model.txt).
+
+| parameter | conditions | min | typ | max | unit | limit | source |
+|---|---|---|---|---|---|---|---|
+| transimpedance, high range | 0 to 3 nA, frame bench | 176.0 | 198.7 | 224.0 | MOhm | 200 +-5 % at tt, +-20 % | extracted |
+| transimpedance, low range | 0 to 33 nA, frame bench | 16.27 | 18.15 | 20.24 | MOhm | 18.18 +-5 % at tt, +-20 % | extracted |
+| gain error, high range | frame bench | -12.0 | -0.66 | +12.0 | % | 5 at tt, 20 | extracted |
+| gain error, low range | frame bench | -10.5 | -0.19 | +11.3 | % | 5 at tt, 20 | extracted |
+| INL, five points, high range | inl bench | 0.03 | 0.03 | 0.06 | % FS | 1 | extracted |
+| INL, five points, low range | inl bench | 0.06 | 0.08 | 0.17 | % FS | 1 | extracted |
+| electrode shift, 1 % to 100 % FS, high range | shift bench | 0.14 | 0.16 | 0.24 | mV | 10 | extracted |
+| electrode shift, 1 % to 100 % FS, low range | shift bench | 0.16 | 0.20 | 0.54 | mV | 10 | extracted |
+| electrode offset, sigma | 40 mismatch samples, tt | | 1.01 | | mV | 3 | extracted |
+| electrode offset, mean | no mismatch | -0.90 | -0.01 | +0.94 | mV | | extracted |
+| regulation-loop phase margin | worst of 1 % and 100 % FS, both ranges | 61.0 | 61.0 | 63.9 | deg | 45 | extracted |
+| crosstalk, aggressor at 2 x FS, high range | crosstalk bench | 0.02 | 0.03 | 0.04 | mV | 5 | extracted |
+| crosstalk, aggressor at 2 x FS, low range | crosstalk bench | 0.32 | 0.33 | 0.34 | mV | 5 | extracted |
+| CDS settling to 1 mV after a 0.6 V step | cds bench | 130 | 157 | 180 | ns | 300 | schematic |
+| CDS amplifier phase margin | amplifying phase, 1 pF load | 83.6 | 84.3 | 84.9 | deg | 45 | schematic |
+| VCL buffer phase margin, CLAMP on / off | vcl bench | 80.4 / 76.7 | 82.4 / 77.7 | 85.3 / 78.7 | deg | 45 | schematic |
+| supply current, high / low range | group, reference, four columns, drivers; tt | | 150.8 / 150.9 | | uA | 200 | extracted |
+| reference start-up after a 10 us supply ramp | startup bench | 0 | 0 | 0 | us | 10 | schematic |
+| integration capacitance at INT, high range | shift bench, tt | | 99.9 | | fF | 98 to 102 | extracted |
+| input noise, high range, zero input | 20 us CDS window, estimate from .noise | 1.61 | 1.75 | 1.95 | pA rms | 5 (stretch) | extracted |
+| model against transistors, high range | model bench | -0.15 | -0.04 | +0.81 | % | 2 | model and extracted |
+| model against transistors, low range | model bench | +0.20 | +0.23 | +0.33 | % | 2 | model and extracted |
+
+The gain follows the MIM capacitance (-13 % to +15 % over its corners) and is not trimmed.
+The CDS and VCL figures come from benches that hold no part of the drawn group.
+
+### Noise in use
+
+NOISE_IN_USE
+
+## Channel model
+
+rtl/mx_channel_model.sv is a real-number model of one channel and its column read-out. INT
+falls by the charge through M9 over the range's capacitance, with a step at the reset's release
+(the reset switch's charge) and a leakage current, and stops at its floor. M9 carries the input
+current less the G-E charge, Cc dG/dt = I_in - I_M9 with I_M9 = I_FS exp((G - G_FS) / n Vt),
+and G does not fall below its dark level. The follower and CDS give OUT = OUT0 + a1 dV + a2 dV^2
+with dV the rise of INT since CLAMP fell, a drift over the read, a single pole from the
+measured settling time and a clip at the output's swing limits. Every parameter is read from a
+file written by the model bench at one corner: the integrator's gain, lag and leakage from a
+run of one channel of the extracted group, and the read-out's gain, offset, hold error and
+settling from a run of the pixel, loaded column and CDS stage. The model has no built-in
+values.
+
+| parameter | range | slow_cold | tt | fast_hot | unit |
 |---|---|---|---|---|---|
-| gain error, high range | -0.66 % | -12.0 % | +12.0 % | 5 % at tt, 20 % | frame bench |
-| gain error, low range | -0.19 % | -10.5 % | +11.3 % | 5 % at tt, 20 % | frame bench |
-| INL, five points, high / low range | 0.03 / 0.08 % FS | 0.06 / 0.17 % FS | 0.04 / 0.06 % FS | 1 % FS | inl bench |
-| electrode shift 1 % to 100 % FS, high / low | 0.16 / 0.20 mV | 0.24 / 0.54 mV | 0.14 / 0.16 mV | 10 mV | shift bench |
-| electrode offset, sigma (40 samples) | 1.01 mV | | | 3 mV | offset bench |
-| electrode offset, mean (no mismatch) | -0.01 mV | -0.90 mV | +0.94 mV | | offset bench |
-| regulation-loop phase margin, worst | 61.0 deg | 63.9 deg | 62.0 deg | 45 deg | loop bench |
-| crosstalk, aggressor at 2 x FS, high / low | 0.03 / 0.33 mV | 0.02 / 0.32 mV | 0.04 / 0.34 mV | 5 mV | crosstalk bench |
-| CDS settling to 1 mV after 0.6 V | 157 ns | 180 ns | 130 ns | 300 ns | cds bench |
-| CDS amplifier phase margin | 84.3 deg | 84.9 deg | 83.6 deg | 45 deg | cds bench |
-| supply current (group, reference, 4 columns, drivers), high / low | 150.8 / 150.9 uA | | | 200 uA at tt | frame bench |
-| reference start-up after a 10 us ramp | 0 us | 0 us | 0 us | 10 us | startup bench |
-| input noise, high range, zero input (estimate from .noise) | 1.75 pA rms | 1.61 pA rms | 1.95 pA rms | 5 pA (stretch) | noise bench |
-| integration capacitance at INT, high range | 99.9 fF | | | 100 fF | shift bench |
+| integration capacitance | high | 114.2 | 101.0 | 88.9 | fF |
+| integration capacitance | low | 1227 | 1099 | 978 | fF |
+| G-E charge capacitance Cc | high | 0.222 | 0.189 | 0.162 | pF |
+| G-E charge capacitance Cc | low | 0.828 | 0.697 | 0.605 | pF |
+| n Vt of M9 | high | 30.8 | 33.7 | 38.3 | mV |
+| lag time constant at full scale, Cc n Vt / I_FS | high | 2.27 | 2.12 | 2.07 | us |
+| lag time constant at full scale | low | 0.84 | 0.76 | 0.75 | us |
+| INT step at reset release | high | 16.0 | 21.7 | 27.1 | mV |
+| read-out gain a1 | high | 1.010 | 1.009 | 1.011 | V/V |
+| output at zero swing OUT0 | high | 0.820 | 0.829 | 0.853 | V |
+| CDS time constant | high | 21.9 | 18.8 | 15.6 | ns |
+| model's transimpedance / transistors' | high | 175.8 / 176.1 | 199.0 / 199.0 | 225.6 / 223.8 | MOhm |
+| model's transimpedance / transistors' | low | 16.30 / 16.26 | 18.19 / 18.15 | 20.32 / 20.25 | MOhm |
 
-The gain's spread over corners follows the MIM capacitance (+15 / -13 % at its corners) and the
-follower's gain; it is not trimmed.
+The integration capacitance here is the effective one over a full-scale integration: it
+includes the charge that G takes as M9's drain falls (about 5 %), which the int_cap row
+(99.9 fF, from INT's drop early in the integration) leaves out.
 
-## Behaviour to know
+MODEL_RECORDS
 
-- **Current steps (G-E lag).** The regulation loop's compensation runs from G to E, so a change
-  of input current moves G by n Vt ln(I2/I1) and that charge, Cc x dG, is drawn from the
-  electrode rather than through the integrator: the first frames after a step read low, with a
-  time constant Cc n Vt / I (Cc 0.15 pF high range, 0.64 pF low range). After the electrode
-  hold opens, G reaches its working level in 9 us at full scale and 0.64 ms at 1 % of full
-  scale (high range, tt; 4.6 ms at slow_cold, 1.5 ms at fast_hot): runs/hold_release_*. VALID
-  stays low for 320 frames (8 ms) after a hold (HOLD_BLANK_FRAMES), which covers it.
-- **Reset.** RSTN does not disturb the electrodes: data are valid from the first frame after
-  the one in which RSTN rises, row 0 first.
-- **Power-up.** Hold HOLD high and RSTN low while VDD ramps and for 10 us after (the reference
-  settles within the ramp); release RSTN, then HOLD. HOLD must fall while RSTN is high: a hold
-  that ends during a reset is not followed by the blanking. E is within a few mV of VPOS after
-  the first integration at every corner (at most 1.1 mV, runs/r8_powerup_*).
-- **Overload.** At twice full scale the G clamp limits the integrator's transistor to about
-  200 nA; neighbours move by at most 0.34 mV, and the overloaded channel reads correctly again
-  from the second frame after the overload (its first read is 62 mV low in the high range at
-  tt, runs/r6_overload_*).
-- **Range change.** Applied to each row inside its reset; the frame read after a change still
-  holds the old range's data. The compensation switch moves G by about 0.5 mV, so at 1 % of
-  full scale the first low-range frame reads 4.5 % of its own signal off (0.004 % of full
-  scale), recovering with the lag's time constant (about 0.7 ms); at 50 % of full scale the
-  first frame is within 1.4 % (runs/r9_range_tt). While RSTN is low the rows follow the
-  RANGE pin, so a reset leaves them in the range asked for.
+![the model's transfer at three corners](plots/model_transfer.png)
 
-## Not yet characterised
+![the model's INL from 101 points a range](plots/model_inl.png)
 
-The channel model and its agreement with the transistors, the sequencer's self-checking bench
-and its synthesis and routing, and the noise of the clocked circuit beyond the .noise
-estimate (at 1 % and 10 % of full scale as well as at zero input).
+![CDS output settling, cds bench, tt](plots/cds_settling_tt.png)
 
-![frame bench, tt, high range](plots/frame_tt_high_range.png)
+![the frame bench's outputs, schematic, tt](plots/frame_tt_high_range.png)
 
-The plot (made by `make demo`, schematic, tt, high range) shows the four outputs around row 0's
-read in the third frame, with VALID and FRAME.
+## Logic
+
+SEQUENCER
+
+## Known limitations
+
+LIMITATIONS

@@ -127,3 +127,31 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
   the column blocks and the pixel, which that configuration listed as cells without layout.
   Fix: those are not listed there; the INL deck includes their netlists itself, so the row is
   judged on the extracted group.
+
+## Channel model and its bench
+
+- **Model's zero output 26 mV low** (tt, high range) against the whole chain, with its gain
+  within 0.7 %. Cause: the read-out block run drove INT through 1 kOhm, so it missed the kick
+  that INT takes when the follower turns on with SEL (the follower's gate charge on 100 fF);
+  the chain's signal sample sits that much lower. Fix: in the block run INT is the range's
+  capacitance set through a transmission gate that opens before SEL rises, each swing taken
+  from INT just before SEL, and the read-out's parameters are taken for each range: the zero
+  output now agrees within 2 mV.
+- **INT step at the reset's release** (21.7 mV in the high range at tt) read as a negative
+  leakage of 106 pA. Fix: the step is a parameter of its own, the leakage is taken from the
+  dark channel's slope after it.
+- **No INT floor in the low range**: at twice full scale INT still falls by 11 mV in the last
+  2 us of the integration, so the first test (INT flat within 2 mV) failed. Fix: a floor for
+  each range, accepted once the fall has slowed to a fifth of its start.
+- **Stimulus edges lost**: the read-out deck's PWL times printed with six digits merged edges
+  1 ps apart, and INT fell during some reads. Fix: each waveform is built in time order, nine
+  digits, and its times are checked to rise.
+- **Icarus**: a string parameter passed on to the model's typed string parameter did not bind
+  ("Unable to bind variable"), so the model's PARAMS is an untyped parameter; an automatic
+  function variable with an initialiser (`int stage = f / N;`) made vvp crash with a
+  segmentation fault in the full-frame testbench, so it is assigned on its own line.
+- **The compensation-switch fault is not caught at slow_cold**: with both gates of the
+  low-range compensation switch tied off, the loop's margin at full scale in the low range
+  falls to 36.9 deg at tt and 36.7 deg at fast_hot, but stays at 47.8 deg at slow_cold
+  (extracted). The fault stays in, caught at two corners; a second circuit fault, the range
+  switch's gate tied to VDD, is caught by electrode_shift at every corner (about 45 mV).
