@@ -1,38 +1,3 @@
-// mx_seq: row sequencer of one Mourix row group (32 rows, one real row group and 31 load rows
-// in the bench, the full array column in the product).
-//
-// Timing, in clocks of the 25.6 MHz bench clock (39.0625 ns):
-//   frame = 32 slots of 20 clocks = 640 clocks = 25 us; row r's slot starts at clock 20 r.
-//   slot clock 0      SEL[r] on, CLAMP on (the column steps to row r's signal level)
-//   slot clock 8      CLAMP off: the signal level is held on the CDS input capacitor
-//   slot clock 9      RSTB[r] low: INT and, in the low range, the 1 pF go back to VDD
-//   slot clock 10     RNG[r], COMP[r] take the range sampled at this frame's start
-//   slot clock 17     VALID high: OUT holds row r's sample
-//   slot clock 19     SEL[r] off, VALID low (break before the next row's SEL)
-//   RSTB[r] rises 127 clocks after it fell (clock 136 after row r's slot start), so every row
-//   integrates for 512 clocks (20 us) up to the clock-8 CLAMP release of its next slot.
-//
-// RSTN (asynchronous, active low) stops the sequencer: every row in reset, SEL off, CLAMP on,
-// VALID low. The regulation loops keep running, so the electrodes stay at VPOS and each G stays
-// at its working level. After RSTN rises the first frame is blanked, so the first VALID after a
-// reset is always row 0's, in the slot where FRAME is high.
-//
-// HOLD (active high) is the power-up electrode hold: EHOLD ties every electrode to VPOS at
-// once, without a clock. After HOLD falls, EHOLD opens 8 clocks before row 0's reset release
-// (at once while RSTN is low), and VALID stays low for HOLD_BLANK_FRAMES whole frames while
-// each G walks to its working level (the G-E charge lag of the regulation loop): 320 frames,
-// 8 ms, cover the 6.1 ms that G takes at 1% of full scale in the high range at slow_cold.
-//
-// HOLD must fall while RSTN is high. With RSTN low every register is held at its reset value,
-// so a hold that ends during a reset leaves no trace and is not followed by the blanking.
-//
-// RANGE is sampled once a frame, at its first clock, and applied to a row only at clock 10 of
-// that row's own slot, inside its reset, so both integration capacitors reset together and no
-// row integrates a frame in mixed ranges. Data read in frame f were integrated in the range
-// that the rows took in frame f-1. While the sequencer is stopped (RSTN low and the two clocks
-// after it) every row is in reset and RNG/COMP follow the RANGE pin itself, so the rows leave
-// the reset already in the range asked for.
-
 `timescale 1ns / 1ps
 
 module mx_seq #(
@@ -45,7 +10,7 @@ module mx_seq #(
     output logic [31:0] RSTB,
     output logic [31:0] SEL,
     output logic [31:0] RNG,
-    output logic [31:0] COMP,  // equal to RNG: the compensation follows each row's range
+    output logic [31:0] COMP,
     output logic        CLAMP,
     output logic        EHOLD,
     output logic        VALID,
@@ -55,29 +20,28 @@ module mx_seq #(
     localparam int SLOT = 20;
     localparam int RESET_ROWS = 6;  // reset ends 6 slots and 7 clocks after it starts (127 clocks)
 
-    // Reset synchroniser: asynchronous assertion, release on the third clock.
+    // reset synchroniser, released on the third clock
     logic [2:0] rst_q;
     always_ff @(posedge CLK or negedge RSTN)
         if (!RSTN) rst_q <= 3'b000;
         else       rst_q <= {rst_q[1:0], 1'b1};
     wire run = rst_q[2];
 
-    // Two-stage synchronisers for the asynchronous level inputs.
+    // input synchronisers
+    // RANGE's runs through a reset, so that a change made while RSTN is low is seen.
     logic [1:0] range_q, hold_q;
+    always_ff @(posedge CLK)
+        range_q <= {range_q[0], RANGE};
     always_ff @(posedge CLK or negedge RSTN)
-        if (!RSTN) begin
-            range_q <= 2'b00;
-            hold_q  <= 2'b00;
-        end else begin
-            range_q <= {range_q[0], RANGE};
-            hold_q  <= {hold_q[0], HOLD};
-        end
+        if (!RSTN) hold_q <= 2'b00;
+        else       hold_q <= {hold_q[0], HOLD};
 
-    // Slot clock (0..19) and one-hot row.
+    // slot clock and one-hot row
     logic [4:0]      slot;
     logic [ROWS-1:0] row;
-    wire slot_end  = (slot == 5'(SLOT - 1));
-    wire frame_end = slot_end && row[ROWS-1];
+    wire slot_end    = (slot == 5'(SLOT - 1));
+    wire frame_end   = slot_end && row[ROWS-1];
+    wire frame_start = row[0] && (slot == 5'd0);
     always_ff @(posedge CLK or negedge RSTN)
         if (!RSTN) begin
             slot <= '0;
@@ -87,13 +51,21 @@ module mx_seq #(
             if (slot_end) row <= {row[ROWS-2:0], row[ROWS-1]};
         end
 
-    // Range of this frame, taken at its first clock.
-    logic range_frame;
-    always_ff @(posedge CLK or negedge RSTN)
-        if (!RSTN)                                   range_frame <= 1'b0;
-        else if (!run || (row[0] && slot == 5'd0))   range_frame <= range_q[1];
+    // range the rows are in
+    // These two registers and the blanking counter have no reset, because RSTN must not end a
+    // blanking or hide a range change. After a power-up with HOLD the blanking covers whatever
+    // state they start in; the start values serve simulation only.
+    logic range_rows = 1'b0;
+    logic has_run = 1'b0;
+    wire  range_next = (!run || frame_start) ? range_q[1] : range_rows;
+    wire  range_step = has_run && (range_next != range_rows);
+    always_ff @(posedge CLK) begin
+        range_rows <= range_next;
+        has_run    <= has_run | run;
+    end
 
-    // Row controls, registered so that every switch sees one clean edge.
+    // row controls
+    wire [ROWS-1:0] reset_end = {row[RESET_ROWS-1:0], row[ROWS-1:RESET_ROWS]};
     logic [ROWS-1:0] rng_q;
     always_ff @(posedge CLK or negedge RSTN)
         if (!RSTN) begin
@@ -104,26 +76,18 @@ module mx_seq #(
         end else if (!run) begin
             RSTB  <= '0;
             SEL   <= '0;
-            rng_q <= {ROWS{range_q[1]}};  // ready when the sequencer starts
+            rng_q <= {ROWS{range_q[1]}};
             CLAMP <= 1'b1;
         end else begin
-            for (int r = 0; r < ROWS; r++) begin
-                SEL[r] <= row[r] && (slot <= 5'd18);
-                if (row[r] && slot == 5'd9)
-                    RSTB[r] <= 1'b0;
-                else if (row[(r + RESET_ROWS) % ROWS] && slot == 5'd16)
-                    RSTB[r] <= 1'b1;
-                if (row[r] && slot == 5'd10)
-                    rng_q[r] <= range_frame;
-            end
+            SEL   <= row & {ROWS{slot <= 5'd18}};
+            RSTB  <= (RSTB & ~(row & {ROWS{slot == 5'd9}})) | (reset_end & {ROWS{slot == 5'd16}});
+            if (slot == 5'd10) rng_q <= (rng_q & ~row) | (row & {ROWS{range_rows}});
             CLAMP <= (slot <= 5'd7);
         end
-    // Stopped: every row is in reset and follows the pin. The low-range compensation follows
-    // the range of each row.
     assign RNG  = run ? rng_q : {ROWS{RANGE}};
     assign COMP = RNG;
 
-    // Electrode hold: set at once by HOLD, released by the clock.
+    // electrode hold
     logic ehold_q;
     always_ff @(posedge CLK or negedge RSTN)
         if (!RSTN)                                     ehold_q <= 1'b0;
@@ -131,27 +95,29 @@ module mx_seq #(
         else if (!run || (row[6] && slot == 5'd8))     ehold_q <= 1'b0;  // clock 128 = 136 - 8
     assign EHOLD = HOLD | ehold_q;
 
-    // VALID blanking: the first frame after RSTN, and HOLD_BLANK_FRAMES frames after a hold.
-    localparam int BW = $clog2(HOLD_BLANK_FRAMES + 1);
-    logic          primed;
-    logic [BW-1:0] blank;
+    // VALID blanking, in frames
+    // HOLD falls while ehold_q still reloads the preset value or while the sequencer is stopped,
+    // so the preset's release never meets a count.
+    localparam int BLANK_LOAD = HOLD_BLANK_FRAMES + 1;  // the frame of the load, then the blanking
+    localparam int BW = $clog2(BLANK_LOAD + 1);
+    logic [BW-1:0] blank = '0;
+    always_ff @(posedge CLK or posedge HOLD)
+        if (HOLD)                                blank <= BW'(BLANK_LOAD);
+        else if (ehold_q || range_step)          blank <= BW'(BLANK_LOAD);
+        else if (run && frame_end && blank != 0) blank <= blank - 1'b1;
+
+    // the first frame after RSTN rises is blanked
+    logic primed;
     always_ff @(posedge CLK or negedge RSTN)
-        if (!RSTN) begin
-            primed <= 1'b0;
-            blank  <= '0;
-        end else if (EHOLD) begin
-            blank  <= BW'(HOLD_BLANK_FRAMES);
-        end else if (run && frame_end) begin
-            primed <= 1'b1;
-            if (blank != 0) blank <= blank - 1'b1;
-        end
+        if (!RSTN)                  primed <= 1'b0;
+        else if (run && frame_end)  primed <= 1'b1;
 
     always_ff @(posedge CLK or negedge RSTN)
         if (!RSTN) begin
             VALID <= 1'b0;
             FRAME <= 1'b0;
         end else begin
-            VALID <= run && primed && (blank == 0) && !EHOLD && (slot == 5'd17 || slot == 5'd18);
+            VALID <= run && primed && (blank == 0) && (slot == 5'd17 || slot == 5'd18);
             FRAME <= run && row[0] && (slot <= 5'd18);
         end
 endmodule
