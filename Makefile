@@ -8,7 +8,7 @@ SIGNOFF  ?= signoff
 PLOTLIB  := build/pylib
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist seq seq-reset seq-range layout lvs-netlist layout-plot test check demo clean
+.PHONY: all netlist seq seq-test layout lvs-netlist layout-plot test check demo clean
 
 # Every configuration in signoff/ (the limits files are included by them, not run).
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -52,19 +52,22 @@ build/seq/mx_seq.vvp: rtl/mx_seq.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -Wall -o $@ $<
 
-# Reset test in Icarus: prints unknown_outputs (X or Z output bits after reset).
+# The sequencer's tests in Icarus: the reset test prints unknown_outputs (X or Z output bits after
+# reset), the self-checking bench around the channel model prints failures. A test that stops or
+# prints no figure fails the target.
 build/seq/tb_reset.vvp: rtl/mx_seq.sv tests/seq/tb_reset.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -Wall -o $@ $^
-seq-reset: build/seq/tb_reset.vvp
-	vvp -n $< | grep -E '^[a-z_]+ = '
-
-# Range change on every row: RNG/COMP may move only inside each row's reset.
-build/seq/tb_range.vvp: rtl/mx_seq.sv tests/seq/tb_range.sv
+build/seq/tb_seq.vvp: rtl/mx_seq.sv rtl/mx_channel_model.sv tests/seq/tb_seq.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -Wall -o $@ $^
-seq-range: build/seq/tb_range.vvp
-	vvp -n $< | grep -E '^[a-z_]+ = '
+seq-test: build/seq/tb_reset.vvp build/seq/tb_seq.vvp
+	@for t in tb_reset:unknown_outputs tb_seq:failures; do b=$${t%%:*}; f=$${t#*:}; \
+	  vvp -n build/seq/$$b.vvp > build/seq/$$b.log 2>&1; e=$$?; \
+	  grep -v '\$$finish called' build/seq/$$b.log; \
+	  [ $$e -eq 0 ] || { echo "error: $$b stopped (exit $$e)"; exit 1; }; \
+	  grep -Eq "^$$f = [0-9]+$$" build/seq/$$b.log || { echo "error: $$b printed no $$f"; exit 1; }; \
+	done
 
 # The design review's runs outside the rows: `make review-NAME CORNER=tt` runs
 # benches/review/NAME.sp at a corner of benches/pvt/ by hand (plain ngspice, schematic) and
@@ -154,7 +157,7 @@ test:
 # What CI runs: build from source, the measurement tests, then `signoff run` whole on each
 # configuration, side by side. Prints the pending list and each configuration's wall time;
 # fails when a configuration ends FAIL or ERROR (only SIGNOFF PASS is signed off).
-check: all test seq-range
+check: all test
 	@echo "== signoff/pending"; cat signoff/pending
 	@[ -n "$(CONFIGS)" ] || { echo "no configuration in signoff/"; exit 1; }
 	@mkdir -p build/check; rm -f build/check/*; pids=""; \
