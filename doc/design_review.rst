@@ -109,7 +109,7 @@ above.
        (fast_hot), limit 10 mV: met; VALID kept low at that read at every corner: met.
        A first version released HOLD before RSTN: E was within 2.6 mV at every corner, but the
        sequencer's blanking, cleared by RSTN, did not follow that hold and VALID marked reads of
-       zero; HOLD must now fall while RSTN is high (sequencer header, datasheet)
+       zero. The blanking now outlasts RSTN (D4), so HOLD may fall before or after RSTN rises
    * - R9
      - Cc1's switched plate floats in the high range; a range change steps G for all channels
      - function fails for frames after each range change
@@ -122,8 +122,11 @@ above.
        compensation switch steps G (0.54 mV since the mean offset fell, 2.3 mV before: Cc1's
        far plate moves from VPOS to E, which sits at VPOS plus the loop's offset, and the
        switches' edges add to it), and G recovers only through the lag (about 0.7 ms at
-       330 pA). Open, listed in signoff/pending; candidate fixes: blank VALID for about 40
-       frames after a range change, or carry the step in the model
+       330 pA). The sequencer now keeps VALID low for 320 frames after every range change that
+       the rows take, counted from the first frame of the new range's data (tests/seq/tb_seq.sv:
+       VALID back exactly after them, for changes while running and inside a reset: met). This
+       run was made before that blanking and reads at VALID, so it must read by clock before it
+       is made again
    * - R10
      - passive row loads: benches saw only the fast rising step, and the sinks idled in 31 of
        32 slots
@@ -166,8 +169,10 @@ above.
      - function fails after a range change
      - RNG[31:0] and COMP[31:0], each bit changed only at clock 10 of its own row's slot,
        inside that row's reset
-     - ``make seq-range`` (Icarus, three changes landing in row 0's reset, in row 16's
-       integration and at a frame boundary): 96 changes seen, 0 outside a reset: met
+     - ``make seq-test`` (tests/seq/tb_seq.sv, Icarus: changes landing in row 0's reset, in
+       row 16's integration, at a frame boundary and inside resets): every RNG and COMP edge
+       inside its row's reset at clock 10 of its slot, every row in the new range within two
+       frames: 0 failed: met
    * - S3
      - the cds bench, following the slot timing, clamps on the falling step and never sees it
      - cds_settling under-tested
@@ -178,8 +183,8 @@ above.
      - user maps samples to the wrong rows
      - FRAME output, high in row 0's slot; the first frame after RSTN is blanked, so the first
        VALID after a reset is row 0's
-     - frame bench reads at the last VALID inside FRAME; the sequencer's self-checking bench
-       that checks the first VALID is not built yet (pending)
+     - frame bench reads at the last VALID inside FRAME; tests/seq/tb_seq.sv: the first VALID
+       after each of 11 releases is row 0's, with FRAME high: met
    * - S5
      - the VCL buffer's stability is never shown; it may ring after each CLAMP edge
      - function at risk
@@ -258,8 +263,12 @@ above.
    * - D4
      - RSTN clears the VALID blanking after HOLD
      - reads of the dark level marked valid
-     - comes with the sequencer's self-checking bench
-     - open: listed in signoff/pending
+     - the blanking counter has no reset: HOLD presets it and it counts only frames that the
+       sequencer runs, so RSTN neither ends nor shortens a blanking, and a hold that ends in a
+       reset is followed by the whole of it (doc/seq_timing.md)
+     - tests/seq/tb_seq.sv: HOLD falling before and after RSTN rises, a reset 40 frames into
+       the blanking, a hold that ends in a reset: VALID back exactly 320 frames after the frame
+       in which each blanking started: met
    * - D5
      - deleting the wire load estimates for LVS would leave every schematic run with no wiring
      - schematic runs mislead

@@ -42,8 +42,8 @@ slots of 20 clocks; in row r's slot, SEL and CLAMP on at clock 0, CLAMP off at 8
 VALID high at 17 to 19; each row integrates 512 clocks (20 us). FRAME is high in row 0's slot;
 the first VALID after RSTN is row 0's. RSTN holds every row in reset with the regulation loops
 running; HOLD ties the electrodes to VPOS at power-up, and VALID then stays low for 320 frames
-(8 ms). RANGE is sampled once a frame and applied to each row inside its own reset: data read
-in frame f were integrated in the range taken in frame f-1.
+(8 ms), as it does after every range change. RANGE is sampled once a frame and applied to each
+row inside its own reset: data read in frame f were integrated in the range taken in frame f-1.
 
 ## Layout
 
@@ -126,7 +126,8 @@ signoff/pending and each configuration's wall time:
 - xschem/ leaf cells (xschem schematics, netlisted by `make netlist` into build/xschem/)
 - spice/ levels above: mx_channel, mx_group, mx_column, mx_colload, mx_top
 - layout/ the row group's Magic script and the plot script
-- rtl/mx_seq.sv the sequencer; tests/seq/ its Icarus reset and range-change tests
+- rtl/mx_seq.sv the sequencer (timing in doc/seq_timing.md); tests/seq/ its Icarus reset test
+  and its self-checking bench around the channel model (`make seq-test`)
 - benches/ one ngspice deck per bench and the bench definitions (benches.toml, inl.toml);
   benches/schematic.toml, crossings.toml and mismatch.toml for the records; benches/review/ the
   design review's runs (results in runs/); benches/pvt/ corner headers for them
