@@ -331,19 +331,20 @@ module channel_group #(
     // The read that the model's own parameters give. The CDS pole settles from the zero level
     // after the reset step, and the hold drift reaches OUT through the same pole.
     function automatic real expected(input real current_in);
-        real dv, v, hold_time, tau, settle;
-        dv = (current_in + channel[0].model.i_leak[RANGE_IN]) * INTEGRATION_CLOCKS * CLOCK
-             / channel[0].model.c_int[RANGE_IN];
-        if (dv > channel[0].model.int_reset[RANGE_IN] - channel[0].model.int_min)
-            dv = channel[0].model.int_reset[RANGE_IN] - channel[0].model.int_min;
+        real v_sig, dv, v, hold_time, tau, settle;
+        v_sig = channel[0].model.int_reset[RANGE_IN] + channel[0].model.int_step[RANGE_IN]
+                - (current_in + channel[0].model.i_leak[RANGE_IN]) * INTEGRATION_CLOCKS * CLOCK
+                / channel[0].model.c_int[RANGE_IN];
+        if (v_sig < channel[0].model.int_min[RANGE_IN]) v_sig = channel[0].model.int_min[RANGE_IN];
+        dv = channel[0].model.int_reset[RANGE_IN] - v_sig;
         hold_time = HOLD_CLOCKS * CLOCK;
-        tau = channel[0].model.tau_cds;
+        tau = channel[0].model.tau_cds[RANGE_IN];
         settle = $exp(-hold_time / tau);
-        v = channel[0].model.gain1 * dv + channel[0].model.gain2 * dv * dv;
-        v = channel[0].model.out_zero + v * (1.0 - settle)
-            + channel[0].model.hold_rate * (hold_time - tau * (1.0 - settle));
-        if (v > channel[0].model.out_max) v = channel[0].model.out_max;
-        if (v < channel[0].model.out_min) v = channel[0].model.out_min;
+        v = channel[0].model.gain1[RANGE_IN] * dv + channel[0].model.gain2[RANGE_IN] * dv * dv;
+        v = channel[0].model.out_zero[RANGE_IN] + v * (1.0 - settle)
+            + channel[0].model.hold_rate[RANGE_IN] * (hold_time - tau * (1.0 - settle));
+        if (v > channel[0].model.out_max[RANGE_IN]) v = channel[0].model.out_max[RANGE_IN];
+        if (v < channel[0].model.out_min[RANGE_IN]) v = channel[0].model.out_min[RANGE_IN];
         return v;
     endfunction
 
