@@ -96,8 +96,9 @@ above.
      - inl fails if stepped; the model hides it
      - INL points each from their own operating point; Cc 0.15 pF (high range) and 0.64 pF
        (low range), below the plan's 0.5 / 1.5 pF; the lag goes into the model
-     - not yet run: the step bench compares transistors with the channel model, which is not
-       built (pending). The lag itself is measured after a hold (S1)
+     - ``runs/r7_step_model_tt`` (``make r7-step`` on the transistors with the group
+       extracted, ``make r7-model`` on the model; high range, tt): both sides' reads of ten
+       frames after the steps; see the note below. The lag after a hold: S1
    * - R8
      - power-up: E starts at 0, G runs to the rail, M9 charges 10 pF and overshoots; a
        zero-input electrode stays off VPOS for tens of ms
@@ -228,9 +229,11 @@ above.
      - leaf schematics are grids of devices tied by net labels; many files open with
        summaries of ports, timing or steps
      - a designer cannot read the circuits as drawn
-     - the files touched here lost their summaries (decks keep a title line and short label
-       comments); the redraw of the schematics with wires is not done
-     - open: listed in signoff/pending
+     - the seven leaf schematics redrawn with wires: supplies at top and bottom, signal left to
+       right, the size notes beside their devices, no opening summaries; the files' opening
+       summaries removed elsewhere
+     - ``runs/f4_netlist_compare.txt`` (``make netlist-compare BASE=1cb117c``): every cell's
+       .subckt line and device lines identical after sorting: met
    * - F5
      - the noise row is at zero input, where M9 is off; the op-amp's noise reaches INT through
        the 10 pF electrode once M9 conducts
@@ -241,31 +244,38 @@ above.
      - the model's integrator gain, taken from the schematic leaf, would integrate on the wrong
        capacitance once Cint is sized on the extraction
      - model_gain fails at every corner
-     - the model bench will take the integrator's gain and lag from one channel of the group
-       as the configuration gives it (extracted)
-     - open with the model (pending); the figure it must reproduce: INT sums 99.9 fF
-       extracted at tt (int_cap), 1099 fF in the low range
+     - the model bench takes the integrator's gain, lag, leakage and release step from a run of
+       the group as the configuration gives it (benches/model/integ.sp, extracted in
+       signoff/mourix.toml), the read-out's from the pixel, loaded column and CDS stage
+     - model_gain (``runs/model.txt``, ``make model-params``): -0.04 / +0.23 % (tt, high /
+       low range), -0.15 / +0.20 % (slow_cold), +0.81 / +0.33 % (fast_hot); limit 2 %: met
    * - D2
      - the model-moving circuit fault patched in a leaf schematic never reaches the extracted
        group, and the loop deck's inner probes are not top-cell labels
      - the fault is not caught
      - the loop bench instantiates mx_group and opens channel 0's loop between its E0 and INN0
-       ports, reading only those and VPOS; the fault itself comes with the model
-     - loop bench on the extracted group: 61.0 deg worst at tt; the fault is open (pending)
+       ports, reading only those and VPOS; the shift bench reads E0 and the group's ports.
+       Two circuit faults patch the layout script and mx_integ.sch together (LVS matches):
+       the low-range compensation switch's gates tied off, and the range switch's gate tied to
+       VDD
+     - compensation switch tied off: phase_margin at full scale, low range, 36.9 deg (tt) and
+       36.7 deg (fast_hot): caught; 47.8 deg at slow_cold: not caught there. Range switch tied
+       off: electrode_shift, low range, 45.5 / 45.4 / 46.1 mV (tt / slow_cold / fast_hot):
+       caught at every corner (signoff sim in patched copies; CI's faults check)
    * - D3
      - redrawing the schematics moves the lines that tests/faults/no_startup.patch touches
      - a fault silently lost
-     - no schematic was redrawn, so the patch applies as it was; the startup bench's new
-       release figure (SU at the end of the run) is kept defined by a 1 TOhm resistor where
-       the start-up devices are missing, so the fault still ends in a failing figure, not a
-       void run
+     - after the redraw (F4) no_startup.patch was made again against mx_ref.sch (it now takes
+       the start-up's wires too), and the two new circuit faults were made against the redrawn
+       mx_integ.sch; the startup bench's release figure is kept defined by a 1 TOhm resistor
+       where the start-up devices are missing, so the fault ends in a failing figure
      - CI's faults check: no_startup caught at every corner; no_cc0_via caught by lvs
    * - D4
      - RSTN clears the VALID blanking after HOLD
      - reads of the dark level marked valid
      - the blanking counter has no reset: HOLD presets it and it counts only frames that the
        sequencer runs, so RSTN neither ends nor shortens a blanking, and a hold that ends in a
-       reset is followed by the whole of it (doc/seq_timing.md)
+       reset is followed by the whole of it (datasheet, Logic)
      - tests/seq/tb_seq.sv: HOLD falling before and after RSTN rises, a reset 40 frames into
        the blanking, a hold that ends in a reset: VALID back exactly 320 frames after the frame
        in which each blanking started: met

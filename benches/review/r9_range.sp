@@ -4,7 +4,8 @@ r9_range: the whole chip in the high range, then RANGE 0 -> 1 before a frame sta
 * low (every row in reset, each loop holding its electrode with the input already flowing).
 * Channels 0 and 2 at 1%, channels 1 and 3 at 50% of the high range's full scale (3 nA), in both
 * ranges (the same currents: 30 pA and 1.5 nA; 0.09% and 4.5% of the low range's 33 nA).
-* RSTN rises at 100 ns. Row 0's reads (OUT at VALID's rise in the FRAME slot) in frames 1..4:
+* RSTN rises at 100 ns. Row 0's reads (OUT 17 clocks after FRAME rises, where VALID would rise;
+* VALID itself is blanked after the range change) in frames 1..4:
 * frame 1 reads the integration started in frame 0, high range; RANGE rises at trng = 45 us, so
 * frame 2 (starting about 50.2 us) samples it and row 0 takes the low range at clock 10 of its
 * slot, inside its reset: frame 2 still reads a high-range integration (with the range switching
@@ -99,7 +100,7 @@ let fr[0] = 0.01
 let fr[1] = 0.5
 let fr[2] = 0.01
 let fr[3] = 0.5
-* reads: OUT at the first VALID rise after the (f+1)th FRAME rise, frames 1..4
+* reads: OUT 17 clocks after the (f+1)th FRAME rise, frames 1..4
 let nfr = 4
 if rstartc > 0.5
   let nfr = 2
@@ -114,7 +115,7 @@ while f <= nfr
   let nfrise = f + 1
   meas tran tfr when v(frame)=vhalf rise=$&nfrise
   if tfr > 0
-    meas tran tva when v(valid)=vhalf rise=1 td=$&tfr
+    let tva = tfr + 17*39.0625n
   end
   if tva > tfr & tfr > 0
     let k = 0
@@ -132,7 +133,7 @@ while f <= nfr
     end
   else
     let ok = 0
-    echo "error: no VALID in row 0's slot of frame {$ff}"
+    echo "error: no FRAME rise for frame {$ff}"
   end
   let f = f + 1
 end

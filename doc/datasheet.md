@@ -93,11 +93,15 @@ at its working level. After RSTN rises, the first frame is blanked and the first
 **Power-up and hold.** Keep HOLD high and RSTN low while VDD ramps and for 10 us after it (the
 reference settles within the ramp), then release RSTN and HOLD in either order. HOLD ties
 every electrode to VPOS through EHOLD. When HOLD ends, EHOLD opens 8 clocks before row 0's next
-reset release, and VALID stays low for 320 frames (8 ms) while each G walks from the hold to
-its working level. A blanking in progress is not ended by RSTN, and a hold that ends while RSTN
-is low is followed by the same blanking.
+reset release, and VALID stays low in that frame and the 320 frames after it (8 ms) while each
+G walks from the hold to its working level. Frames are counted only while the sequencer runs,
+so RSTN never ends or shortens a blanking, and a hold that ends while RSTN is low is followed
+by the whole blanking after the release. A new hold or range change during a blanking starts
+it again.
 
-**Range change.** After a row has taken a new range, VALID stays low for 320 frames (8 ms).
+**Range change.** VALID stays low in the frame in which the rows take a new range and in the
+320 frames after it (8 ms), which are the first whose data come from the new range. A range
+change made while RSTN is low starts its blanking in the first frame after the release.
 The compensation switch steps G by about 0.5 mV, and G recovers with the loop's lag: without
 the blanking, a channel at 1 % of full scale reads its first low-range frame 4.5 % of its own
 signal off (0.004 % of full scale, tt; runs/r9_range_tt, schematic), with a time constant of
@@ -194,7 +198,38 @@ The integration capacitance here is the effective one over a full-scale integrat
 includes the charge that G takes as M9's drain falls (about 5 %), which the int_cap row
 (99.9 fF, from INT's drop early in the integration) leaves out.
 
-MODEL_RECORDS
+The model's dense sweep (101 points a range, read in the second frame as the transistors' inl
+bench reads its five points; `make model-sweep`, runs/model_sweep.txt) gives:
+
+| INL, model | high range, five points / all points | low range, five points / all points |
+|---|---|---|
+| slow_cold | 0.061 / 0.100 % FS | 0.011 / 0.021 % FS |
+| tt | 0.029 / 0.057 % FS | 0.063 / 0.086 % FS |
+| fast_hot | 0.081 / 0.127 % FS | 0.067 / 0.091 % FS |
+
+The model's INL comes from the read-out's curvature alone (a2); the transistors' five-point
+INL is 0.029 % (high) and 0.079 % (low range) at tt, extracted. Between the five points the
+model's bend adds about half again.
+
+Full frames (`make model-frames`, runs/model_frames_tt.txt: the sequencer and 32 rows of four
+channel models, high range, tt, 50 frames, currents stepped at row 0's frame boundaries) show
+the lag after each step, read by row 0:
+
+| step | first read after the step | within 1 % of the step |
+|---|---|---|
+| 0 to 25 % of full scale | 2 % of the step | fourth read |
+| 25 to 50 % | 89 % | second read |
+| 50 to 75 % | 97 % | second read |
+| 75 to 100 % | 99 % | first read |
+| 1 to 100 % | 76 % | second read |
+| 100 to 1 % | 14 % of the step left | 12th read (0.1 % of full scale left after 19) |
+
+A step from zero input is slow because G starts from its dark level, about 0.24 V below its
+full-scale level, and the whole charge Cc dG must come from the electrode. A step down to a
+small current is slow because the lag's time constant Cc n Vt / I grows as the current falls
+(about 0.2 ms at 1 % of full scale).
+
+R7_RECORD
 
 ![the model's transfer at three corners](plots/model_transfer.png)
 
@@ -206,8 +241,52 @@ MODEL_RECORDS
 
 ## Logic
 
-SEQUENCER
+The sequencer (rtl/mx_seq.sv) is taken through the kit's stock OpenROAD flow on sky130hd
+(`make flow`: Yosys with read_slang, slow and fast Liberty corners, a 5 % derate on every
+delay): 605 cells after synthesis, 6853 um2 of cells in a 20143 um2 die, routed with no DRC or
+antenna violation.
+
+| figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) | limit |
+|---|---|---|---|
+| setup slack at 25.6 MHz | 9.32 ns | 10.87 ns | 0 |
+| hold slack | 0.591 ns | 0.145 ns | 0 |
+
+Its self-checking bench (tests/seq/tb_seq.sv, Icarus) drives the channel models of row 0 with
+1, 10, 50 and 100 % of full scale in each range and checks, at every clock, each slot's SEL,
+CLAMP, RSTB, VALID and FRAME edges, break-before-make between rows, the first VALID after a
+release, RNG and COMP moving only inside their row's reset and at clock 10, the blanking's
+length after holds and range changes in every order with RSTN, and each read at VALID
+against the model (0.5 mV): 0 failures. The reset test (tests/seq/tb_reset.sv) sees no X or Z
+on any output after RSTN, in three power-up orders.
+
+| register | bits | reset | state at power-up |
+|---|---|---|---|
+| blanking counter | 9 | preset to 321 by HOLD | defined by HOLD |
+| range of the rows | 1 | none | covered by the hold's blanking |
+| sequencer has run | 1 | none | covered by the hold's blanking |
+
+These three registers have no reset, so that RSTN can neither end a blanking nor hide a range
+change. The RTL starts them at zero, which is the power-up that the simulations without HOLD
+(the frame bench, the reset test) see. In silicon, after a power-up without HOLD, their state
+is arbitrary and VALID can return in any frame from the second to the 512th after the
+release: HOLD is part of the power-up sequence. A HOLD pulse given while the sequencer runs
+must last at least three clocks.
 
 ## Known limitations
 
-LIMITATIONS
+- The row group is drawn and extracted; the reference, column sinks, CDS stages, row loads
+  and switch drivers are schematic cells with estimated wire loads.
+- The noise figures are estimates from .noise (ngspice has no periodic noise analysis, and
+  its devices are silent in transient).
+- The gain is not trimmed and follows the MIM capacitance over corners (-12 % to +12 %).
+- VALID stays low for 8 ms after a hold and after every range change. A faster recovery after
+  a hold needs a preset of G (listed in signoff/pending as hold_g_preset, a project
+  improvement, not a row of the specification).
+- The low-range compensation switch's planted fault is caught by phase_margin at tt and
+  fast_hot only; the range switch's fault is caught at every corner.
+- The channel model has no G clamp (overload beyond INT's floor is not modelled), no step of G
+  at a range change, and a single n Vt for M9 over each range.
+
+Open items (signoff/pending, printed by CI):
+
+PENDING
