@@ -105,9 +105,12 @@ change made while RSTN is low starts its blanking in the first frame after the r
 The compensation switch steps G by about 0.5 mV, and G recovers with the loop's lag: without
 the blanking, a channel at 1 % of full scale reads its first low-range frame 4.5 % of its own
 signal off (0.004 % of full scale, tt; runs/r9_range_tt, schematic), with a time constant of
-about 0.7 ms at tt. The 8 ms blanking was sized from the slowest lag measured at 1 % of full
-scale, after a hold: 0.64 ms at tt, 4.6 ms at slow_cold and 1.5 ms at fast_hot
-(runs/hold_release_*, schematic). A 50 % channel's first low-range frame is within 1.4 %.
+about 0.7 ms at tt. The 8 ms blanking was sized from runs: the lag's time constant Cc n Vt / I
+at 30 pA, with the low range's Cc and n Vt from the model bench at each corner, is 0.84 ms
+(tt), 0.92 ms (slow_cold) and 0.82 ms (fast_hot), so the blanking spans about nine time
+constants; and the slowest settling measured after a hold at 1 % of full scale, a far larger
+step of G, is 0.64 ms at tt, 4.6 ms at slow_cold and 1.5 ms at fast_hot (runs/hold_release_*,
+schematic). A 50 % channel's first low-range frame is within 1.4 % even without the blanking.
 
 **Current steps.** Cc runs from G to E, so a change of input current moves G by n Vt ln(I2/I1)
 and the charge Cc dG comes from the electrode rather than through the integrator. The first
