@@ -218,14 +218,14 @@ Full frames (`make model-frames`, runs/model_frames_tt.txt: the sequencer and 32
 channel models, high range, tt, 50 frames, currents stepped at row 0's frame boundaries) show
 the lag after each step, read by row 0:
 
-| step | first read after the step | within 1 % of the step |
+| step | first read after the step, share of the step | within 1 % of the step from |
 |---|---|---|
-| 0 to 25 % of full scale | 2 % of the step | fourth read |
+| 0 to 25 % of full scale | 2 % of the step | fifth read |
 | 25 to 50 % | 89 % | second read |
 | 50 to 75 % | 97 % | second read |
-| 75 to 100 % | 99 % | first read |
+| 75 to 100 % | 99 % | second read |
 | 1 to 100 % | 76 % | second read |
-| 100 to 1 % | 14 % of the step left | 12th read (0.1 % of full scale left after 19) |
+| 100 to 1 % | 86 % | seventh read (0.13 % of the step left after 19 reads) |
 
 A step from zero input is slow because G starts from its dark level, about 0.24 V below its
 full-scale level, and the whole charge Cc dG must come from the electrode. A step down to a
