@@ -115,10 +115,12 @@ schematic). A 50 % channel's first low-range frame is within 1.4 % even without 
 **Current steps.** Cc runs from G to E, so a change of input current moves G by n Vt ln(I2/I1)
 and the charge Cc dG comes from the electrode rather than through the integrator. The first
 frames after a step read low, with a time constant Cc n Vt / I. The channel model carries this
-lag; its parameters are in the model's table below. In the high range at tt a step from 25 % to
-50 % of full scale loses 29 % of the step in the first frame and is settled in the second; a
-step from zero input takes four frames, because G starts from its dark level
-(runs/r7_step_model_tt, model against transistors).
+lag; its parameters are in the model's table below. In the high range at tt, a step from 25 %
+to 50 % of full scale at the very start of an integration loses 29 % of the step in the first
+frame and is settled in the second, and a step from zero input needs four frames, because G
+starts from its dark level (runs/r7_step_model_tt, model beside the transistors). A step that
+comes during a row's reset is partly recovered before the integration starts (the full-frame
+record below).
 
 **Overload.** At twice full scale INT reaches its floor (about 0.9 V) and the G clamp holds M9
 to about 200 nA. Neighbours move by at most 0.34 mV, and the overloaded channel reads within
