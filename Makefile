@@ -1,4 +1,3 @@
-# Mourix build: leaf schematics to SPICE, the sequencer for ngspice's d_cosim, tests, sign-off.
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SCH      := $(wildcard xschem/*.sch)
@@ -10,14 +9,14 @@ export TMPDIR ?= /tmp
 
 .PHONY: all netlist seq seq-test layout lvs-netlist layout-plot test check demo clean
 
-# Every configuration in signoff/ (the limits files are included by them, not run).
+# sign-off configurations (limits files are only included)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: netlist seq layout lvs-netlist
 
 netlist: $(NETLISTS)
 
-# One leaf cell a file; xschem writes each as a .subckt with the pin order of the schematic.
+# leaf netlists, one .subckt a cell
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
@@ -25,10 +24,10 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@ || { cat build/xschem/$*.log; echo "netlist of $* not written"; exit 1; }
 	@! grep -qi "error" build/xschem/$*.log || { cat build/xschem/$*.log; exit 1; }
 
-# Netlists of a git ref (BASE, built in a worktree under build/compare) against the working
-# tree's. Each cell's .subckt line must match as it is, and its other lines once continuations
-# are joined and the lines sorted, so that a redrawn schematic passes while a changed device or
-# pin order fails. The result is written to runs/f4_netlist_compare.txt.
+# netlists of BASE against the working tree
+# A redrawn schematic reorders its netlist, so every line but .subckt is compared after
+# continuations are joined and the lines sorted. The .subckt line must match as it is, because
+# it holds the pin order.
 BASE ?= HEAD
 NETLIST_COMPARE := runs/f4_netlist_compare.txt
 JOIN_LINES := awk '/^\+/ { sub(/^\+ */, " "); line = line $$0; next } NR > 1 { print line } { line = $$0 } END { print line }'
@@ -62,7 +61,8 @@ netlist-compare: netlist
 	git worktree remove --force build/compare/base; \
 	cat $(NETLIST_COMPARE); exit $$rc
 
-# The drawn row group: Magic in batch, in a fresh folder (a stale .mag there would be loaded).
+# row group layout
+# Magic runs in a fresh folder, because it would load a stale .mag left there.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout: build/layout/mx_group.gds
 build/layout/mx_group.gds: layout/mx_group.tcl
@@ -71,32 +71,30 @@ build/layout/mx_group.gds: layout/mx_group.tcl
 	    || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "mx_group.gds not written"; exit 1; }
 
-# The group's LVS schematic: its leaves and the levels above without their wire load estimates.
+# LVS netlist of the group, without the wire load estimates
 GROUP_LEAVES := $(addprefix build/xschem/,mx_ota_nhalf.spice mx_ota_ihalf.spice mx_integ.spice mx_pixel.spice)
 lvs-netlist: build/lvs/mx_group.spice
 build/lvs/mx_group.spice: $(GROUP_LEAVES) spice/mx_channel.spice spice/mx_group.spice
 	@mkdir -p build/lvs
 	grep -hviE '^(cw_|\* wire load)' $(GROUP_LEAVES) spice/mx_channel.spice spice/mx_group.spice > $@
 
-# The layout plot for the datasheet (KLayout's Python module).
+# layout plot (KLayout's Python module)
 PYTHON_EXE ?= /opt/eda/bin/python
 layout-plot: build/layout/mx_group.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/plots/mx_group_layout.png
 
-# The sequencer as ngspice's d_cosim runs it (Icarus, simulation="ivlng").
+# sequencer for d_cosim
 seq: build/seq/mx_seq.vvp
 build/seq/mx_seq.vvp: rtl/mx_seq.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -Wall -o $@ $<
 
-# The sequencer through the kit's stock OpenROAD flow (flow/), from a clean build/flow/.
+# sequencer through OpenROAD
 .PHONY: flow
 flow:
 	flow/run.sh
 
-# The sequencer's tests in Icarus: the reset test prints unknown_outputs (X or Z output bits after
-# reset), the self-checking bench around the channel model prints failures. A test that stops or
-# prints no figure fails the target.
+# sequencer tests
 build/seq/tb_reset.vvp: rtl/mx_seq.sv tests/seq/tb_reset.sv
 	@mkdir -p build/seq
 	iverilog -g2012 -Wall -o $@ $^
@@ -111,12 +109,8 @@ seq-test: build/seq/tb_reset.vvp build/seq/tb_seq.vvp
 	  grep -Eq "^$$f = [0-9]+$$" build/seq/$$b.log || { echo "error: $$b printed no $$f"; exit 1; }; \
 	done
 
-# The design review's runs outside the rows: `make review-NAME CORNER=tt` runs
-# benches/review/NAME.sp at a corner of benches/pvt/ by hand (plain ngspice, schematic) and
-# records what it printed, failures too, in runs/NAME_CORNER.txt. In those decks $ROOT is the
-# project and $CORNER the corner; mx_top's d_cosim path is resolved the same way. Each run
-# folder gets the kit's ngspice start-up file (HSPICE-compatible reading of W and nf, as
-# sign-off runs the kit), so hand runs and sign-off simulate the same circuit.
+# design review runs (make review-NAME CORNER=tt)
+# Each run folder gets the kit's .spiceinit, so W and nf are read as sign-off reads them.
 SPINIT := $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit
 CORNER ?= tt
 build/review/mx_top.spice: spice/mx_top.spice
@@ -132,9 +126,7 @@ review-%: netlist seq build/review/mx_top.spice
 	  [ $$rc -eq 0 ] || grep -iE 'error' $$d/run.log | head -20; } > runs/$*_$(CORNER).txt; \
 	cat runs/$*_$(CORNER).txt; exit $$rc
 
-# The main job: the whole circuit (mx_top with its sequencer) at typical, two frames in the
-# high range (RANGE=1 for the low range), then the four outputs of row 0's last read and a
-# plot of them in build/demo/frame_tt.png.
+# whole circuit at typical (RANGE=1 for the low range)
 RANGE ?= 0
 demo: netlist seq build/review/mx_top.spice $(PLOTLIB)/.installed
 	@rm -rf build/demo; mkdir -p build/demo
@@ -150,16 +142,14 @@ demo: netlist seq build/review/mx_top.spice $(PLOTLIB)/.installed
 	    --valid 'v(valid)' --frame 'v(frame)' --fracs 0,0.333333333333,0.666666666667,1
 	PYTHONPATH=$(PLOTLIB) $(PYTHON) -m mourix.plot build/demo/frame.txt build/demo/frame_tt.png
 
-# matplotlib for the plots, installed into build/ (nothing on the machine provides it)
+# matplotlib, installed into build/ because the machine has none
 $(PLOTLIB)/.installed:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-warn-conflicts --root-user-action=ignore --target $(PLOTLIB) matplotlib
 	touch $@
 
-# Records outside CI, one file a case in runs/, failures too: each block's shortest bench at the
-# corner crossings (benches/crossings.toml), and 20 mismatch samples at typical where matching
-# matters (benches/mismatch.toml). A case that did not run (no figure printed, a row not
-# measured) fails the target after the others have run; a missed row is a result and is
-# recorded.
+# records outside CI, one file a case in runs/
+# A case that printed no figure or left a row unmeasured fails the target once the others have
+# run. A row that misses its limit is recorded as a result and does not fail the target.
 CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_rclow fast_rchigh
 CROSSING_BENCHES := startup loop cds vcl shift inl offset noise
 FRAME_CORNERS    := slow_hot fast_hot_low
@@ -187,16 +177,12 @@ mismatch: all
 	@$(RECORD); rc=0; \
 	for b in $(MISMATCH_BENCHES); do record mismatch_$$b benches/mismatch.toml $$b --corner tt || rc=1; done; \
 	exit $$rc
-# Every bench at the three corners on the schematics (benches/schematic.toml): the results'
-# schematic column.
+# every bench on the schematics
 schematic-record: all
 	@$(RECORD); record schematic benches/schematic.toml $(SCHEMATIC_BENCHES) --corner tt,slow_cold,fast_hot
 
-# Records on the channel model, outside CI, in runs/ (failures too). model-params runs the model
-# bench at the three corners and keeps its parameter files (typical's is also the sequencer
-# bench's, tests/seq/mx_channel_tt.params); the others run the model on them: the dense
-# linearity sweep at each corner, 50 full frames at typical, and the step of design review R7
-# beside the transistors' record (make r7-step).
+# channel model records outside CI
+# model-params also rewrites tests/seq/mx_channel_tt.params, which the sequencer bench reads.
 MODEL_CORNERS := tt slow_cold fast_hot
 MODEL_SIM     := build/records/model/spec/model
 MODEL_RTL     := rtl/mx_channel_model.sv
@@ -238,8 +224,7 @@ r7-model:
 	  $(PYTHON) -m mourix.sides runs/r7_step_tt.txt build/model/step_tt.txt --names transistors,model 2>&1; } > runs/r7_step_model_tt.txt; \
 	cat runs/r7_step_model_tt.txt; ! grep -q '^error' runs/r7_step_model_tt.txt
 
-# The datasheet's typical curves, drawn into doc/plots/ (each PNG names its generator): the
-# model's transfer and INL from make model-sweep, and the CDS settling from the cds bench at tt.
+# datasheet curves (after make model-sweep)
 .PHONY: plots
 plots: $(PLOTLIB)/.installed
 	@for c in $(MODEL_CORNERS); do test -s build/model/sweep_$$c.csv || { echo "no sweep at $$c (make model-sweep)"; exit 1; }; done
@@ -249,13 +234,12 @@ plots: $(PLOTLIB)/.installed
 	PYTHONPATH=$(PLOTLIB) $(PYTHON) -m mourix.curves inl doc/plots/model_inl.png $(foreach c,$(MODEL_CORNERS),build/model/sweep_$(c).csv)
 	PYTHONPATH=$(PLOTLIB) $(PYTHON) -m mourix.curves settling doc/plots/cds_settling_tt.png $$(find build/plots/cds -name cds_step.txt | head -1)
 
-# Measurement code's own tests.
+# measurement code tests
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-# What CI runs: build from source, the measurement tests, then `signoff run` whole on each
-# configuration, side by side. Prints the pending list and each configuration's wall time;
-# fails when a configuration ends FAIL or ERROR (only SIGNOFF PASS is signed off).
+# what CI runs, every configuration in parallel
+# SIGNOFF OPEN passes the target, although only SIGNOFF PASS is a sign-off.
 check: all test
 	@echo "== signoff/pending"; cat signoff/pending
 	@[ -n "$(CONFIGS)" ] || { echo "no configuration in signoff/"; exit 1; }
