@@ -1,4 +1,4 @@
-* mx_channel: inverting op-amp half, integrator and pixel of one channel
+* mx_channel: op-amp half, integrator and pixel
 .subckt mx_channel VDD VSS VPOS VGMAX VMIR VCOM E INN COL SEL SELB RSTB RNG RNGB COMP COMPB
 + EHOLD
 xota VDD VSS VMIR VCOM INN G VGMAX mx_ota_ihalf

@@ -1,16 +1,11 @@
-* mx_colload: the rest of one array column, as the row group's column sees it.
-*   31 mx_pixel instances (repeated, no m=): rows 2..31 idle (SEL low, SELB high, INT at VDD),
-*   and row 1, the driven load row (INT at VDD as a row at its reset level; SEL/SELB are the
-*   ports SELX/SELXB, selected whenever row 0 is not, R10), so that the column steps down from
-*   a reset level into row 0's slot and the column sink conducts in every slot.
-*   The column wire: the specification's 2 pF, an estimated load lumped at COL; the select
-*   junctions and overlaps of the 31 rows come on top of it from the pixels themselves.
-* Ports: VDD VSS COL SELX SELXB
-
+* mx_colload: the other 31 rows of a column
 .subckt mx_colload VDD VSS COL SELX SELXB
-* the driven load row
+* driven load row, at its reset level
+* It is selected whenever row 0 is not, so the sink conducts in every slot and COL steps down
+* from a reset level into row 0's slot.
 xp1  VDD VSS VDD SELX SELXB COL mx_pixel
-* idle rows: select off, INT at VDD
+* idle rows
+* Each row is its own instance, because copies made with m= share one mismatch draw.
 xp2  VDD VSS VDD VSS VDD COL mx_pixel
 xp3  VDD VSS VDD VSS VDD COL mx_pixel
 xp4  VDD VSS VDD VSS VDD COL mx_pixel
@@ -41,6 +36,6 @@ xp28 VDD VSS VDD VSS VDD COL mx_pixel
 xp29 VDD VSS VDD VSS VDD COL mx_pixel
 xp30 VDD VSS VDD VSS VDD COL mx_pixel
 xp31 VDD VSS VDD VSS VDD COL mx_pixel
-* estimated column wire, 2 pF to VSS
+* column wire estimate, on top of the pixels' own junctions
 cwire COL VSS 2p
 .ends mx_colload

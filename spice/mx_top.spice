@@ -1,8 +1,8 @@
-* mx_top: the row group with its reference, columns, row loads, sequencer and drivers
-* E0..E3 join the op-amp inputs INN0..INN3 here; mx_seq runs in Icarus through d_cosim.
+* mx_top: the whole circuit
 .subckt mx_top VDD VSS VPOS E0 E1 E2 E3 CLK RSTN RANGE HOLD OUT0 OUT1 OUT2 OUT3 VALID FRAME
 
 * analog blocks
+* E0..E3 double as the op-amp inputs INN0..INN3.
 xref  VDD VSS VPOS NB_TAIL NB_COL NB_CASC NB_CDS VCL VGMAX mx_ref
 xgrp  VDD VSS VPOS VGMAX NB_TAIL E0 E1 E2 E3 E0 E1 E2 E3 COL0 COL1 COL2 COL3 SEL SELB RSTB RNG RNGB
 +     COMP COMPB EHOLD mx_group
@@ -15,14 +15,13 @@ xld1  VDD VSS COL1 SELX SELXB mx_colload
 xld2  VDD VSS COL2 SELX SELXB mx_colload
 xld3  VDD VSS COL3 SELX SELXB mx_colload
 
-* sequencer
-* Input pins through kit buffers, then into the logic simulation (threshold at mid-supply of
-* the lowest corner).
+* sequencer in Icarus through d_cosim
 xiclk CLK   VSS VSS VDD VDD clk_i   sky130_fd_sc_hd__buf_1
 xirst RSTN  VSS VSS VDD VDD rstn_i  sky130_fd_sc_hd__buf_1
 xirng RANGE VSS VSS VDD VDD range_i sky130_fd_sc_hd__buf_1
 xihld HOLD  VSS VSS VDD VDD hold_i  sky130_fd_sc_hd__buf_1
 aadc [clk_i rstn_i range_i hold_i] [d_clk d_rstn d_range d_hold] mx_a2d
+* threshold at half the lowest corner's supply
 .model mx_a2d adc_bridge in_low=0.85 in_high=0.85
 
 aseq [d_clk d_rstn d_range d_hold]
@@ -41,8 +40,8 @@ aseq [d_clk d_rstn d_range d_hold]
 +   d_clamp d_ehold d_valid d_frame ] mx_seq_vvp
 .model mx_seq_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/mx_seq.vvp"]
 
-* Out of the logic simulation: the controls of row 0 (the group), the shared CLAMP, and the
-* selects of rows 1..31, which in this bench drive the one live load row of each column.
+* logic to analog
+* The selects of rows 1..31 drive only the live load row of each column.
 adac [d_rstb0 d_sel0 d_rng0 d_comp0 d_clamp d_ehold d_valid d_frame]
 +    [a_rstb0 a_sel0 a_rng0 a_comp0 a_clamp a_ehold a_valid a_frame] mx_d2a
 adacx [d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7 d_sel8 d_sel9 d_sel10 d_sel11 d_sel12
@@ -53,9 +52,7 @@ adacx [d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7 d_sel8 d_sel9 d_sel10 d_
 +      a_sel24 a_sel25 a_sel26 a_sel27 a_sel28 a_sel29 a_sel30 a_sel31] mx_d2a
 .model mx_d2a dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
-* drivers, kit standard cells on the analog supply
-* Row 0: SEL/SELB to the four pixels' select gates, RSTB to four reset switches, range and
-* compensation pairs to four channels, EHOLD to four electrode holds.
+* row 0 drivers, kit cells on the analog supply
 xdsel  a_sel0  VSS VSS VDD VDD SEL    sky130_fd_sc_hd__buf_2
 xdselb a_sel0  VSS VSS VDD VDD SELB   sky130_fd_sc_hd__inv_2
 xdrst  a_rstb0 VSS VSS VDD VDD RSTB   sky130_fd_sc_hd__buf_2
@@ -64,10 +61,10 @@ xdrngb a_rng0  VSS VSS VDD VDD RNGB   sky130_fd_sc_hd__inv_2
 xdcmp  a_comp0 VSS VSS VDD VDD COMP   sky130_fd_sc_hd__buf_2
 xdcmpb a_comp0 VSS VSS VDD VDD COMPB  sky130_fd_sc_hd__inv_2
 xdehd  a_ehold VSS VSS VDD VDD EHOLD  sky130_fd_sc_hd__buf_2
-* CLAMP/CLAMPB to the four CDS stages
+* CDS clamps
 xdclp  a_clamp VSS VSS VDD VDD CLAMP  sky130_fd_sc_hd__buf_4
 xdclpb a_clamp VSS VSS VDD VDD CLAMPB sky130_fd_sc_hd__inv_4
-* The live load row is selected whenever any of rows 1..31 is: an OR of their selects.
+* live load row, OR of rows 1..31
 xo1 a_sel1  a_sel2  a_sel3  a_sel4  VSS VSS VDD VDD selx1 sky130_fd_sc_hd__or4_1
 xo2 a_sel5  a_sel6  a_sel7  a_sel8  VSS VSS VDD VDD selx2 sky130_fd_sc_hd__or4_1
 xo3 a_sel9  a_sel10 a_sel11 a_sel12 VSS VSS VDD VDD selx3 sky130_fd_sc_hd__or4_1
@@ -81,7 +78,7 @@ xo10 selx5 selx6 selx7 selx8        VSS VSS VDD VDD selx10 sky130_fd_sc_hd__or4_
 xo11 selx9 selx10                   VSS VSS VDD VDD selx_a sky130_fd_sc_hd__or2_1
 xdslx  selx_a VSS VSS VDD VDD SELX  sky130_fd_sc_hd__buf_2
 xdslxb selx_a VSS VSS VDD VDD SELXB sky130_fd_sc_hd__inv_2
-* Digital outputs to the pins
+* digital outputs
 xdval  a_valid VSS VSS VDD VDD VALID  sky130_fd_sc_hd__buf_2
 xdfrm  a_frame VSS VSS VDD VDD FRAME  sky130_fd_sc_hd__buf_2
 .ends mx_top

@@ -1,5 +1,4 @@
-* Corner fast_hot of the locked limits: ff, 1.9 V, 70 C, res low, cap low. For the decks that make targets run
-* outside sign-off (the design review's runs); signoff supplies its own corner to the rows.
+* fast_hot corner for hand runs (ff, 1.9 V, 70 C, res and cap low)
 .param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
 .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_ff.spice
 .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_low.spice

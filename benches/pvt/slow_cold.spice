@@ -1,5 +1,4 @@
-* Corner slow_cold of the locked limits: ss, 1.7 V, 0 C, res high, cap high. For the decks that make targets run
-* outside sign-off (the design review's runs); signoff supplies its own corner to the rows.
+* slow_cold corner for hand runs (ss, 1.7 V, 0 C, res and cap high)
 .param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
 .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
 .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_high.spice

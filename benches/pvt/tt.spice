@@ -1,5 +1,4 @@
-* Corner tt of the locked limits: tt, 1.8 V, 27 C, res and cap typical. For the decks that make targets run
-* outside sign-off (the design review's runs); signoff supplies its own corner to the rows.
+* tt corner for hand runs (tt, 1.8 V, 27 C, res and cap typical)
 .param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
 .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
 .include $PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
