@@ -1,4 +1,4 @@
-cds: pixel follower, loaded column and CDS stage: settling of a 0.6 V step each way, and the CDS loop's phase margin
+cds: CDS settling and loop stability
 
 .param vdd=1.8
 .param t0=100n tclr=412.5n t1=450n t2=1450n tend=2450n tedge=2n
@@ -12,32 +12,31 @@ cds: pixel follower, loaded column and CDS stage: settling of a 0.6 V step each 
 .include $ROOT/spice/mx_column.spice
 .include $ROOT/spice/mx_colload.spice
 
-* supplies: VDD from {vdd}; VPOS 0.9 V through 100 Ohm
+* supplies
 vdd  vdd 0 {vdd}
 vpos vpos_s 0 0.9
 rpos vpos_s vpos 100
 
-* reference and its bias outputs
+* reference
 xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
 
-* row 0: the pixel under test; INT stepped through 1 kOhm from the step's control
+* pixel under test, INT stepped through 1 kOhm
 vint step 0 pwl(0 {vdd-0.6} {t1} {vdd-0.6} {t1+tedge} {vdd} {t2} {vdd} {t2+tedge} {vdd-0.6})
 rint step int 1k
 xpix vdd 0 int sel selb col mx_pixel
 
-* the column: sink and CDS stage; the other 31 rows and the wire; the next stage's 1 pF
-* visink reads the sink's current; C_C passes none once OUT has settled
+* column, its other rows and the next stage's 1 pF
+* visink also carries C_C's current, which is zero once OUT has settled.
 visink col colk 0
 xcol vdd 0 colk clamp clampb vcl nb_col nb_casc nb_cds out mx_column
 xld  vdd 0 col selx selxb mx_colload
 cload out 0 1p
 
-* Tian probe on mx_cds's net tie RLP (N to NG): series source from N (driver side) to NG, and a
-* current injected into N; both 0 in the transient
+* Tian probe at mx_cds's net tie RLP (N to NG), idle in the transient
 vlp xcol.xcds.n xcol.xcds.ng dc 0 ac 0
 ilp 0 xcol.xcds.n dc 0 ac 0
 
-* controls, through kit buffers (for .op/.ac the deck sets them to the amplifying phase)
+* controls through kit buffers
 vsel  sel_s  0 pwl(0 0 {t0} 0 {t0+1n} {vdd})
 rsel  sel_s  sel_i  1k
 vselx selx_s 0 pwl(0 {vdd} {t0-39n} {vdd} {t0-38n} 0)
@@ -84,7 +83,7 @@ if (vcl_avg gt -1) and (isink_avg gt -1)
 end
 let ok = (tx_up gt 0) and (tx_dn gt 0) and (vf_up gt -1) and (vf_dn gt -1)
 if ok
-  * last sample outside the 1 mV band, after each step and before the next
+  * last sample outside the 1 mV band
   let bad_up = (abs(v(out) - vf_up) gt 1m) and (time ge tx_up) and (time lt t2)
   let bad_dn = (abs(v(out) - vf_dn) gt 1m) and (time ge tx_dn) and (time lt tend)
   let tl_up = vecmax(bad_up * time)
@@ -95,7 +94,7 @@ if ok
   echo "settle_up_ns = $&s_up"
   echo "settle_down_ns = $&s_dn"
   echo "step_out_mv = $&swing"
-  * settled only if it did so well before the next step, and the step was really seen at OUT
+  * settled well before the next step, with the step seen at OUT
   let fine = (tl_up gt tx_up) and (tl_dn gt tx_dn) and (tl_up lt t2 - 100n) and (tl_dn lt tend - 100n) and (swing gt 300)
   if fine
     let settle = s_up
@@ -110,8 +109,7 @@ else
   echo "cds: a step edge or a final value was not found: no settle_ns"
 end
 
-* stability: amplifying phase, RLP opened, Tian's probe
-* row 0 selected, its INT at the low level, the load row off, CLAMP off
+* stability in the amplifying phase, RLP opened
 let vsel_on = @vdd[dc]
 alter @vsel[dc] = $&vsel_on
 alter @vselx[dc] = 0
@@ -121,8 +119,8 @@ alter r.xcol.xcds.rlp r=1e12
 save all
 op
 print v(out) v(xcol.xcds.x) v(xcol.xcds.n) v(xcol.xcds.t) v(col) v(vcl)
-* X and N float in this phase (their DC is set by leakage): the margin is measured only where
-* the operating point has OUT inside its range, VCL - 0.1 V to VCL + 0.75 V
+* X and N float in this phase, so their DC is set by leakage. The margin counts only with OUT
+* between VCL - 0.1 V and VCL + 0.75 V.
 let inrange = (v(out) gt v(vcl) - 0.1) and (v(out) lt v(vcl) + 0.75)
 save xcol.xcds.n vlp#branch
 alter @vlp[acmag] = 1

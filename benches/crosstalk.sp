@@ -1,4 +1,4 @@
-crosstalk: one channel overloaded at twice full scale, the largest move of a neighbour's electrode
+crosstalk: neighbours of an overloaded channel
 
 .param range=0
 .param fs={range > 0.5 ? 33n : 3n}
@@ -21,7 +21,7 @@ xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
 xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
 +    comp compb ehold mx_group
 
-* electrodes: 10 pF each, the input current leaving the node; channel 0 steps at trel
+* electrodes, channel 0 stepped at trel
 ce0 e0 0 10p
 ce1 e1 0 10p
 ce2 e2 0 10p
@@ -31,7 +31,7 @@ ie1 e1 0 {0.5*fs}
 ie2 e2 0 {0.5*fs}
 ie3 e3 0 {0.5*fs}
 
-* columns: sink and 2 pF on each
+* column sinks and loads
 xcs0 col0 nb_col nb_casc 0 mx_colsrc
 xcs1 col1 nb_col nb_casc 0 mx_colsrc
 xcs2 col2 nb_col nb_casc 0 mx_colsrc
@@ -41,7 +41,7 @@ ccl1 col1 0 2p
 ccl2 col2 0 2p
 ccl3 col3 0 2p
 
-* control sources (slot timing of row 0: frame edges at tf1 - 9 clocks and tf2 - 9 clocks)
+* row 0 controls (frame edges 9 clocks before tf1 and tf2)
 vrstb p_rstb 0 pwl(0 0 {trel} 0 {trel+1n} {vdd} {tf1+tclk} {vdd} {tf1+tclk+1n} 0
 +                 {tf1+128*tclk} 0 {tf1+128*tclk+1n} {vdd} {tf2+tclk} {vdd} {tf2+tclk+1n} 0)
 vsel  p_sel  0 pwl(0 0 {tf1-8*tclk} 0 {tf1-8*tclk+1n} {vdd} {tf1+11*tclk} {vdd} {tf1+11*tclk+1n} 0
@@ -64,12 +64,12 @@ xb_ehd  p_ehd  0 0 vdd vdd ehold sky130_fd_sc_hd__buf_2
 .csparam t2={tstop}
 .save v(e0) v(e1) v(e2) v(e3) v(xgrp.xch0.int) v(xgrp.xch0.g) v(vgmax)
 .control
-* run 1: the aggressor at 50% (reference)
+* reference run, aggressor at 50%
 alterparam agg=0.5
 reset
 tran 5n $&t2
 linearize v(e1) v(e2) v(e3)
-* run 2: the aggressor at 2 x full scale
+* aggressor at twice full scale
 alterparam agg=2.0
 reset
 tran 5n $&t2
@@ -78,7 +78,7 @@ meas tran g0max max v(xgrp.xch0.g)
 let gmargin = g0max - v(vgmax)[0]
 echo "crosstalk: aggressor INT0 min $&int0min V, G0 max $&g0max V ($&gmargin V above VGMAX)"
 linearize v(e1) v(e2) v(e3)
-* the two records on one grid (tran2 and tran4 are the linearized plots)
+* tran2 and tran4 are the linearized records
 let n = length(tran2.v(e1))
 let m = length(tran4.v(e1))
 let i1 = floor(t1/5n)

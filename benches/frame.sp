@@ -1,4 +1,4 @@
-frame: the whole row group with its sequencer, two frames, four channels at 0, 1/3, 2/3 and full scale
+frame: whole circuit, two frames
 .param range=0 frac=1
 .param fs={range > 0.5 ? 33n : 3n}
 .option num_threads=1
@@ -12,12 +12,12 @@ frame: the whole row group with its sequencer, two frames, four channels at 0, 1
 .include $ROOT/spice/mx_column.spice
 .include $ROOT/spice/mx_top.spice
 
-* supplies: the analog supply (measured), VPOS from a 0.9 V reference through 100 Ohm
+* supplies
 vdd  vdd 0 {vdd}
 vpos vpos_s 0 0.9
 rpos vpos_s vpos 100
 
-* electrodes: 10 pF each, the input current leaving the node (anodic)
+* electrodes at 0, 1/3, 2/3 and full scale
 ce0 e0 0 10p
 ce1 e1 0 10p
 ce2 e2 0 10p
@@ -27,7 +27,7 @@ ie1 e1 0 {fs/3}
 ie2 e2 0 {2*fs/3}
 ie3 e3 0 {fs}
 
-* digital inputs through 1 kOhm with 1 ns edges: 25.6 MHz clock, RSTN released at 100 ns
+* digital inputs, 25.6 MHz clock
 vclk clk_s 0 pulse(0 {vdd} 19.53125n 1n 1n 18.53125n 39.0625n)
 rclk clk_s clk 1k
 vrst rst_s 0 pwl(0 0 100n 0 101n {vdd})
@@ -39,7 +39,7 @@ rhld hld_s hold 1k
 
 xtop vdd 0 vpos e0 e1 e2 e3 clk rstn range hold out0 out1 out2 out3 valid frame mx_top
 
-* loads: 1 pF on each CDS output, 50 fF on the digital outputs
+* output loads
 cl0 out0 0 1p
 cl1 out1 0 1p
 cl2 out2 0 1p
@@ -55,7 +55,7 @@ set wr_vecnames
 set wr_singlescale
 run
 let vhalf = 0.5 * vddc
-* the record starts at 24 us, inside frame 0: its first two FRAME edges bound frame 1
+* the record starts inside frame 0, so its first two FRAME edges bound frame 1
 meas tran tf1 when v(frame)=vhalf rise=1
 meas tran tf2 when v(frame)=vhalf rise=2
 if tf2 > tf1
@@ -65,7 +65,7 @@ if tf2 > tf1
 else
   echo "error: no full frame between FRAME edges; idd_ua not measured"
 end
-* the range of this run goes with the record, for the post script
+* range column for the post script
 let range_pin = 0 * v(frame) + rangec
 wrdata frame.txt v(out0) v(out1) v(out2) v(out3) v(valid) v(frame) range_pin
 .endc

@@ -1,4 +1,4 @@
-inl: five-point linearity of the row group and its columns, the read taken in each point's second frame
+inl: five-point linearity
 .param range=0 frac=0
 .param fs={range > 0.5 ? 33n : 3n}
 .param tclk=39.0625n trel=0.5u
@@ -40,7 +40,7 @@ cl1 out1 0 1p
 cl2 out2 0 1p
 cl3 out3 0 1p
 
-* electrodes: 10 pF each, the input current leaving the node
+* electrodes
 ce0 e0 0 10p
 ce1 e1 0 10p
 ce2 e2 0 10p
@@ -50,9 +50,9 @@ ie1 e1 0 {frac*fs}
 ie2 e2 0 {frac*fs}
 ie3 e3 0 {frac*fs}
 
-* controls on the slot timing: row 0 read at ts and at ts2
-* The read is the second frame's, so that the previous frame's integration and reset leave
-* their trace on G (the lag of its charge Cc dG), as in the whole chip.
+* row 0 read at ts and ts2
+* The second frame's read is used, so that the previous frame leaves its trace on G (the lag
+* of its charge Cc dG) as in the whole chip.
 vrstb p_rstb 0 pwl(0 0 {trel} 0 {trel+1n} {vdd} {ts+9*tclk} {vdd} {ts+9*tclk+1n} 0
 +                 {ts+136*tclk} 0 {ts+136*tclk+1n} {vdd} {ts2+9*tclk} {vdd} {ts2+9*tclk+1n} 0)
 vsel  p_sel  0 pwl(0 0 {ts} 0 {ts+1n} {vdd} {ts+19*tclk} {vdd} {ts+19*tclk+1n} 0
@@ -82,7 +82,7 @@ xbslxb p_selx 0 0 vdd vdd selxb  sky130_fd_sc_hd__inv_2
 .control
 set wr_vecnames
 set wr_singlescale
-* one record a point: inl_0 .. inl_4
+* one record a point (inl_0 to inl_4)
 set idx = 0
 foreach f 0 0.25 0.5 0.75 1.0
   alterparam frac = $f
@@ -94,7 +94,7 @@ foreach f 0 0.25 0.5 0.75 1.0
   let k = $idx + 1
   set idx = "$&k"
 end
-* design review R2: the full-scale channel's INT recharged to VDD by the read
+* full-scale INT recharged to VDD by the read
 let vrst = -1
 meas tran vrst find v(xgrp.xch0.int) at=tstrobe
 if vrst gt 0
@@ -103,8 +103,7 @@ if vrst gt 0
 else
   echo "error: INT0 not found at the read; int_reset_mv not measured"
 end
-* design review R4: in the low range, the range capacitor's plate against INT at the end of the
-* full-scale integration (CLAMP release), the range switch's drop
+* range switch drop at CLAMP release, low range
 if lowrange > 0.5
   let vint = -1
   let vplate = -1

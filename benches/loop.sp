@@ -1,4 +1,4 @@
-loop: regulation-loop phase margin of channel 0, loop opened between E0 and INN0
+loop: phase margin of channel 0's regulation loop
 .param range=0 frac=1.0
 .param fs={range > 0.5 ? 33n : 3n}
 .param isel=0
@@ -16,7 +16,7 @@ xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
 xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 inn0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
 +    comp compb ehold mx_group
 
-* probe between the electrode and the op-amp input: voltage, then current injection
+* Middlebrook probe between E0 and INN0
 vprb inn0 e0 dc 0 ac {1-isel}
 iprb 0 e0 dc 0 ac {isel}
 
@@ -40,7 +40,7 @@ ccl1 col1 0 2p
 ccl2 col2 0 2p
 ccl3 col3 0 2p
 
-* controls: reset held, row idle, the range's compensation
+* reset held, row idle
 vrstb p_rstb 0 pwl(0 0 1u 0)
 vsel  p_sel  0 pwl(0 0 1u 0)
 vselb p_selb 0 pwl(0 {vdd} 1u {vdd})
@@ -58,7 +58,7 @@ xb_ehd  p_ehd  0 0 vdd vdd ehold sky130_fd_sc_hd__buf_2
 
 .control
 op
-* the .ac means something only with the electrode regulated
+* the .ac is void unless E0 is regulated
 let e_off = v(e0) - v(vpos)
 echo "loop: E0 - VPOS = $&e_off V"
 if abs(e_off) > 0.05

@@ -1,9 +1,9 @@
-noise: input-referred current noise of the high range at zero input, an estimate from .noise
-* No KLU here: it breaks .noise.
+noise: input-referred current noise
 
 .param range=0 frac=0
 .param fs={range > 0.5 ? 33n : 3n}
 .param rstlev=0
+* KLU is left out, because it breaks .noise
 .option num_threads=1
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -18,7 +18,7 @@ xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
 xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
 +    comp compb ehold mx_group
 
-* electrodes: 10 pF each, the input current leaving the node (zero here)
+* electrodes
 ce0 e0 0 10p
 ce1 e1 0 10p
 ce2 e2 0 10p
@@ -28,7 +28,7 @@ ie1 e1 0 {frac*fs}
 ie2 e2 0 {frac*fs}
 ie3 e3 0 {frac*fs}
 
-* columns: sink and 2 pF on each
+* column sinks and loads
 xcs0 col0 nb_col nb_casc 0 mx_colsrc
 xcs1 col1 nb_col nb_casc 0 mx_colsrc
 xcs2 col2 nb_col nb_casc 0 mx_colsrc
@@ -38,7 +38,7 @@ ccl1 col1 0 2p
 ccl2 col2 0 2p
 ccl3 col3 0 2p
 
-* control lines through kit buffers: RSTB by rstlev (1 integrating, 0 reset), row selected
+* row selected, RSTB from rstlev (0 holds the reset)
 vrstb p_rstb 0 pwl(0 {rstlev*vdd} 1u {rstlev*vdd})
 vsel  p_sel  0 pwl(0 {vdd} 1u {vdd})
 vselb p_selb 0 pwl(0 0 1u 0)
@@ -62,13 +62,13 @@ let g0 = v(xgrp.xch0.g)
 let e_off = v(e0) - v(vpos)
 echo "noise: reset held at zero input: INT0 $&v(xgrp.xch0.int) V, COL0 $&v(col0) V, E0 - VPOS $&e_off V, G0 $&g0 V"
 set eoff_s = "$&e_off"
-* the follower's gain: VDD moves INT one for one through the closed reset switch
+* follower gain, VDD moving INT one for one through the closed reset switch
 tf v(col0) vdd
 let gsf = transfer_function
 set gsf_s = "$&gsf"
-* the reset switch's noise on INT alone (kT/C)
+* reset switch noise on INT (kT/C)
 noise v(xgrp.xch0.int) vpos dec 100 1 10g
-* noise leaves its totals plot current; the spectrum is the one before it
+* noise leaves its totals plot current, and the spectrum is the plot before it
 setplot previous
 let f = frequency
 let sr = onoise_spectrum^2
@@ -76,7 +76,7 @@ let nr = length(f)
 let dfr = f[1,nr-1] - f[0,nr-2]
 let vb = mean(0.5*(sr[0,nr-2] + sr[1,nr-1])*dfr)*(nr-1)
 set vb_s = "$&vb"
-* the column, weighted by the CDS difference over the window
+* column noise, weighted by the CDS difference
 noise v(col0) vpos dec 200 1 10g
 setplot previous
 let f = frequency

@@ -1,9 +1,9 @@
-offset: electrode offset of channel 0 from VPOS, one mismatch sample of the whole group
-* Run by hand (.lib tt) the models carry no mismatch, and the deck prints the systematic offset.
+offset: electrode offset of channel 0
 
 .param range=0 frac=0.5
 .param fs={range > 0.5 ? 33n : 3n}
 .option num_threads=1
+* by hand, .lib tt has no mismatch and the deck prints the systematic offset
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/mx_channel.spice
@@ -17,7 +17,7 @@ xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
 xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
 +    comp compb ehold mx_group
 
-* electrodes: 10 pF each, the input current leaving the node
+* electrodes
 ce0 e0 0 10p
 ce1 e1 0 10p
 ce2 e2 0 10p
@@ -27,7 +27,7 @@ ie1 e1 0 {frac*fs}
 ie2 e2 0 {frac*fs}
 ie3 e3 0 {frac*fs}
 
-* columns: sink and 2 pF on each
+* column sinks and loads
 xcs0 col0 nb_col nb_casc 0 mx_colsrc
 xcs1 col1 nb_col nb_casc 0 mx_colsrc
 xcs2 col2 nb_col nb_casc 0 mx_colsrc
@@ -37,7 +37,7 @@ ccl1 col1 0 2p
 ccl2 col2 0 2p
 ccl3 col3 0 2p
 
-* control lines through kit buffers: reset held, row not selected, the range's compensation
+* reset held, row not selected
 vrstb p_rstb 0 pwl(0 0 1u 0)
 vsel  p_sel  0 pwl(0 0 1u 0)
 vselb p_selb 0 pwl(0 {vdd} 1u {vdd})

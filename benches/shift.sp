@@ -1,4 +1,4 @@
-shift: electrode shift of channel 0 between 1% and 100% of full scale over one integration
+shift: electrode shift of channel 0
 .param range=0
 .param fs={range > 0.5 ? 33n : 3n}
 .param frac=0.01
@@ -18,7 +18,7 @@ xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
 xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
 +    comp compb ehold mx_group
 
-* electrodes: 10 pF each, the input current leaving the node
+* electrodes
 ce0 e0 0 10p
 ce1 e1 0 10p
 ce2 e2 0 10p
@@ -28,7 +28,7 @@ ie1 e1 0 {frac*fs}
 ie2 e2 0 {frac*fs}
 ie3 e3 0 {frac*fs}
 
-* columns: sink and 2 pF on each
+* column sinks and loads
 xcs0 col0 nb_col nb_casc 0 mx_colsrc
 xcs1 col1 nb_col nb_casc 0 mx_colsrc
 xcs2 col2 nb_col nb_casc 0 mx_colsrc
@@ -38,7 +38,7 @@ ccl1 col1 0 2p
 ccl2 col2 0 2p
 ccl3 col3 0 2p
 
-* control sources (slot timing) into kit buffers
+* slot timing
 vrstb p_rstb 0 pwl(0 0 {trel} 0 {trel+1n} {vdd} {tend+tclk} {vdd} {tend+tclk+1n} 0)
 vsel  p_sel  0 pwl(0 0 {tend-8*tclk} 0 {tend-8*tclk+1n} {vdd})
 vselb p_selb 0 pwl(0 {vdd} {tend-8*tclk} {vdd} {tend-8*tclk+1n} 0)
@@ -61,19 +61,19 @@ xb_ehd  p_ehd  0 0 vdd vdd ehold sky130_fd_sc_hd__buf_2
 .csparam lowrange={range}
 .save v(e0) v(vpos) v(xgrp.xch0.int)
 .control
-* run 1: 1% of full scale
+* 1% of full scale
 alterparam frac=0.01
 reset
 tran 5n 21u
 linearize v(e0) v(xgrp.xch0.int)
 let int1 = v(xgrp.xch0.int)[floor(t2/5n)]
-* run 2: 100% of full scale
+* full scale
 alterparam frac=1.0
 reset
 tran 5n 21u
 linearize v(e0) v(xgrp.xch0.int)
 let int2 = v(xgrp.xch0.int)[floor(t2/5n)]
-* the two records on one grid (tran2 and tran4 are the linearized plots)
+* tran2 and tran4 are the linearized records
 let n = length(tran2.v(e0))
 let m = length(tran4.v(e0))
 let i1 = floor(t1/5n)
@@ -88,7 +88,7 @@ if n > i2 & m > i2 & dint > 0.3
   let e2m = 1000*(mean(tran4.v(e0)[i1,i2]) - 0.9)
   echo "shift: mean E0 - 0.9 V over the window: 1% $&e1m mV, 100% $&e2m mV"
   echo "shift_mv = $&sh"
-  * integration capacitance at INT0 from the two runs' drops; offsets and feedthrough cancel
+  * INT0 capacitance from the difference of the two drops, in which offsets and feedthrough cancel
   let cint = 1e15*0.99*fsc*(t2 - t0)/dint
   if lowrange > 0.5
     echo "int_low_ff = $&cint"

@@ -1,4 +1,4 @@
-* mourix startup: mx_ref with its real bias loads, supply ramped from zero
+startup: reference start-up from a supply ramp
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -6,7 +6,7 @@
 .include $ROOT/build/xschem/mx_colsrc.spice
 .param vdd=1.8
 
-* supplies: 0 -> vdd in 10 us; mx_ref has its own branch so that its current is seen
+* supplies ramped in 10 us, mx_ref on its own branch to measure its current
 vsup vdd 0 pwl(0 0 10u {vdd})
 vref_i vdd vddr 0
 vpos0 vpos0 0 pwl(0 0 10u 0.9)
@@ -14,7 +14,7 @@ rpos vpos0 vpos 100
 
 xref vddr 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
 
-* NB_TAIL: shared op-amp tail (5 units)
+* NB_TAIL: op-amp tail (5 units)
 xmt3 vdd nb_tail 0 0 sky130_fd_pr__nfet_01v8 W=20 L=2 nf=5 ad=2.9 as=3.48 pd=23.16 ps=27.48
 * NB_COL, NB_CASC: four column sinks
 xcs0 vdd nb_col nb_casc 0 mx_colsrc
@@ -26,14 +26,14 @@ xtc0 vdd nb_cds 0 0 sky130_fd_pr__nfet_01v8 W=20 L=2 nf=5 ad=2.9 as=3.48 pd=23.1
 xtc1 vdd nb_cds 0 0 sky130_fd_pr__nfet_01v8 W=20 L=2 nf=5 ad=2.9 as=3.48 pd=23.16 ps=27.48
 xtc2 vdd nb_cds 0 0 sky130_fd_pr__nfet_01v8 W=20 L=2 nf=5 ad=2.9 as=3.48 pd=23.16 ps=27.48
 xtc3 vdd nb_cds 0 0 sky130_fd_pr__nfet_01v8 W=20 L=2 nf=5 ad=2.9 as=3.48 pd=23.16 ps=27.48
-* VGMAX: four G clamps (gate on VGMAX, source VPOS)
+* VGMAX: four G clamps
 xgc0 vdd vgmax vpos 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgc1 vdd vgmax vpos 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgc2 vdd vgmax vpos 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgc3 vdd vgmax vpos 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* VCL: CLAMP high through a kit buffer; four clamp switches, each to its 1.2 pF input node
-* The caps return to VSS in place of the column, a low-impedance node; the vcl bench carries
-* the real CDS stages.
+* VCL: four clamp switches, CLAMP held high
+* The caps return to VSS in place of the column, a low-impedance node. The vcl bench has the
+* real CDS stages.
 xbclamp vdd 0 0 vdd vdd clamp sky130_fd_sc_hd__buf_2
 xsw0 vcl clamp x0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw1 vcl clamp x1 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,6 +1,4 @@
-* mourix vcl: stability of mx_ref's VCL buffer, loop broken with Tian's probe, CLAMP on and off
-* RFB, a metal-1 net tie from VCL to the buffer's input VFB, is opened (1e12 Ohm) for each .ac,
-* and Tian's probe closes the loop again from VCL, with every load, to xref.vfb.
+vcl: VCL buffer stability, CLAMP on and off
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -19,12 +17,11 @@ vpos0 vpos0 0 0.9
 rpos vpos0 vpos 100
 xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
 
-* the group's bias loads (only their gates matter here): op-amp tail, G clamp replica
+* group bias loads (op-amp tail, G clamp replica)
 xmt3 vdd nb_tail 0 0 sky130_fd_pr__nfet_01v8 W=20 L=2 nf=5 ad=2.9 as=3.48 pd=23.16 ps=27.48
 xgc vdd vgmax vpos 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* controls through kit buffers, each from a source with a real impedance: row 0 selected,
-* the load row off, CLAMP as the state says
+* row 0 selected, load row off, CLAMP set by the state
 vselin sin0 0 {vdd}
 rselin sin0 sin 1k
 xbsel  sin 0 0 vdd vdd sel  sky130_fd_sc_hd__buf_2
@@ -38,14 +35,14 @@ rclampin cin0 cin 1k
 xbclamp  cin 0 0 vdd vdd clmp  sky130_fd_sc_hd__buf_4
 xbclampb cin 0 0 vdd vdd clmpb sky130_fd_sc_hd__inv_4
 
-* row 0's INT of each column at the reset level through 1 kOhm
+* row 0's INT at the reset level
 vint int_s 0 {vdd}
 rint0 int_s int0 1k
 rint1 int_s int1 1k
 rint2 int_s int2 1k
 rint3 int_s int3 1k
 
-* the VCL line's wire estimate, then four columns: pixel, column (sink + CDS), the other rows
+* VCL wire estimate and four columns
 cwire vcl 0 50f
 xpix0 vdd 0 int0 sel selb col0 mx_pixel
 xpix1 vdd 0 int1 sel selb col1 mx_pixel
@@ -59,13 +56,14 @@ xld0 vdd 0 col0 selx selxb mx_colload
 xld1 vdd 0 col1 selx selxb mx_colload
 xld2 vdd 0 col2 selx selxb mx_colload
 xld3 vdd 0 col3 selx selxb mx_colload
-* the next stage's 1 pF on each CDS output
+* next stage's 1 pF
 cl0 out0 0 1p
 cl1 out1 0 1p
 cl2 out2 0 1p
 cl3 out3 0 1p
 
-* Tian's probe: series source from VCL to the buffer's input net, shunt source into VCL
+* Tian probe from VCL to the buffer input VFB
+* It is the loop's only path once RFB, a metal-1 net tie from VCL to VFB, is opened for each .ac.
 vtian xref.vfb vcl dc 0 ac {1-inj}
 itian 0 vcl dc 0 ac {inj}
 
