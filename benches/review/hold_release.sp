@@ -1,4 +1,4 @@
-hold_release: each G's walk to its working level after the electrode hold opens (second review, case 1; R7, R8)
+hold_release: G settling after the electrode hold opens
 
 .include $ROOT/benches/pvt/$CORNER.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -27,7 +27,7 @@ xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
 xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
 +    comp compb ehold mx_group
 
-* electrodes: 10 pF each, the input current leaving the node
+* electrodes
 ce0 e0 0 10p
 ce1 e1 0 10p
 ce2 e2 0 10p
@@ -37,7 +37,7 @@ ie1 e1 0 {scale*2*fs/3}
 ie2 e2 0 {scale*fs}
 ie3 e3 0 {scale*0.01*fs}
 
-* columns: sink and 2 pF on each (pixels deselected)
+* column sinks and loads, pixels deselected
 xcs0 col0 nb_col nb_casc 0 mx_colsrc
 xcs1 col1 nb_col nb_casc 0 mx_colsrc
 xcs2 col2 nb_col nb_casc 0 mx_colsrc
@@ -47,7 +47,7 @@ ccl1 col1 0 2p
 ccl2 col2 0 2p
 ccl3 col3 0 2p
 
-* controls: reset held, select off, high range; EHOLD high until trel when hold = 1
+* reset held, high range, EHOLD high until trel when hold = 1
 vrstb p_rstb 0 pwl(0 0 1 0)
 vsel  p_sel  0 pwl(0 0 1 0)
 vrng  p_rng  0 pwl(0 0 1 0)
@@ -65,8 +65,8 @@ xb_ehd  p_ehd  0 0 vdd vdd ehold sky130_fd_sc_hd__buf_2
 + v(xgrp.xch0.g) v(xgrp.xch1.g) v(xgrp.xch2.g) v(xgrp.xch3.g)
 
 .control
-* 1. working levels, no hold (kept in variables across the analyses, in mV above 1 V so that
-*    six digits resolve 1 uV)
+* working levels without the hold
+* They are kept as strings in mV above 1 V, so that six digits resolve 1 uV.
 alterparam hold=0
 alterparam scale=1
 reset
@@ -79,7 +79,7 @@ let tmp = 1000 * (v(xgrp.xch2.g) - 1)
 set gw2 = "$&tmp"
 let tmp = 1000 * (v(xgrp.xch3.g) - 1)
 set gw3 = "$&tmp"
-* 2. the same with every input x 1.01
+* every input x 1.01
 alterparam scale=1.01
 reset
 op
@@ -91,7 +91,7 @@ let tmp = 1000 * (v(xgrp.xch2.g) - 1)
 set gx2 = "$&tmp"
 let tmp = 1000 * (v(xgrp.xch3.g) - 1)
 set gx3 = "$&tmp"
-* 3. the hold, released at trel
+* hold released at trel
 alterparam hold=1
 alterparam scale=1
 reset

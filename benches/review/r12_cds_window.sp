@@ -1,28 +1,4 @@
-r12_cds_window: design review R12: the CDS stage's input window, X swept from VCL to VCL + 0.5 V
-* Run: make review-r12_cds_window CORNER=slow_cold; writes runs/r12_cds_window_CORNER.txt.
-*
-* Circuit: mx_ref (VCL from its replica and buffer, NB_CDS, the column biases) and one column as
-* in the array: mx_column (cascoded sink and mx_cds) with the next stage's 1 pF on OUT and
-* mx_colload (30 idle rows, the driven load row deselected, the 2 pF wire). COL is driven from a
-* PWL source through 1 kOhm (standing for the selected pixel's follower) so that it can reach
-* past the pixel's own window. CLAMP/CLAMPB from buf_4/inv_4 fed through 1 kOhm.
-* Transient: CLAMP on until 300 ns with COL at 0.35 V (X clamped at VCL, OUT auto-zeroed), off
-* at 300 ns; COL ramps 0.35 V -> 1.05 V from 1 us to 41 us, so X rises by alpha x 0.7 V ~ 0.62 V
-* at ~15 mV/us: the amplifier's lag behind the ramp (rate x its ~14 ns loop time constant,
-* ~0.2 mV) is constant over the window and leaves the fit below. The window: from the
-* ramp's start (X at VCL less the clamp's charge injection) to the moment X reaches VCL + 0.5 V.
-* Figures over the window (the OTA in its amplifying phase: M1 on X, M2 on N, M3/M4 the lvt
-* PMOS mirror, M5 the tail):
-*   tail_vds_min_v      M5's Vds = V(T), its least value (R12: >= 0.15 V)
-*   vds_vdsat_min_mv_M1..M5   each device's least Vds - Vdsat (the kit model's vdsat; for the
-*                       PMOS |Vds| - |Vdsat|), and vds_vdsat_min_mv the least of them (>= 50 mV)
-*   follower_err_mv     the amplifier's tracking error: the largest deviation of N - X from its
-*                       best straight line against X (the nonlinear part, input-referred;
-*                       R12: <= 1 mV). The straight part is the finite loop gain's gain error,
-*                       which G_cds already counts (mx_cds's C_B note): printed as
-*                       nx_slope_mv_per_v with the span of N - X, nx_span_mv
-*   out_line_dev_mv     OUT's largest deviation from its best line against X (output-referred
-*                       nonlinearity), gain_out_x that line's slope, out_max_v OUT at the top
+r12_cds_window: CDS input window, X from VCL to VCL + 0.5 V
 
 .include $ROOT/benches/pvt/$CORNER.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -38,12 +14,12 @@ vsup vdd 0 {vdd}
 vpos0 vpos0 0 0.9
 rpos vpos0 vpos 100
 xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
-* the group's bias loads: op-amp tail (5 units), G clamp replica
+* group bias loads (op-amp tail, G clamp replica)
 xmt3 vdd nb_tail 0 0 sky130_fd_pr__nfet_01v8 W=20 L=2 nf=5 ad=2.9 as=3.48 pd=23.16 ps=27.48
 xgc vdd vgmax vpos 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwire vcl 0 50f
 
-* CLAMP through kit buffers; the load row off
+* CLAMP released at 300 ns, load row off
 vclp clp_s 0 pwl(0 {vdd} 300n {vdd} 301n 0)
 rclp clp_s clp_i 1k
 xbclp   clp_i  0 0 vdd vdd clamp  sky130_fd_sc_hd__buf_4
@@ -53,7 +29,9 @@ rselx selx_s selx_i 1k
 xbselx  selx_i 0 0 vdd vdd selx   sky130_fd_sc_hd__buf_2
 xbselxb selx_i 0 0 vdd vdd selxb  sky130_fd_sc_hd__inv_2
 
-* COL ramped through 1 kOhm; the column and its other rows
+* COL ramped through 1 kOhm in place of the pixel, so that X can go past the pixel's window
+* X rises at about 15 mV/us, so the amplifier lags it by a constant 0.2 mV that the line fit
+* removes.
 vcol cols 0 pwl(0 0.35 1u 0.35 41u 1.05)
 rcol cols col 1k
 xcol vdd 0 col clamp clampb vcl nb_col nb_casc nb_cds out mx_column
@@ -62,8 +40,6 @@ cl out 0 1p
 
 .control
 set num_threads=1
-* the kit's ss bins of long devices (mx_ref's start-up PMOS, L = 20) fail BSIM4's parameter
-* check in plain ngspice; signoff's runs skip it the same way
 set numdgt=10
 set noaskquit
 save out vcl xcol.xcds.x xcol.xcds.n xcol.xcds.t xcol.xcds.d1
@@ -81,6 +57,7 @@ if vclv gt 0
 end
 if (vclv gt 0) and (ttop gt 1u)
   let xv = v(xcol.xcds.x)
+  * window from the ramp's start to X at VCL + 0.5 V
   let w = (time ge 1u) and (time le ttop)
   let big = 10*(1 - w)
   let m1 = v(xcol.xcds.d1) - v(xcol.xcds.t) - @m.xcol.xcds.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
@@ -107,7 +84,9 @@ if (vclv gt 0) and (ttop gt 1u)
   if a5 lt amin
     let amin = a5
   end
-  * least-squares lines against X over the window (means weighted by the window)
+  * least-squares lines against X over the window
+  * The straight part of N - X is the loop gain's gain error, which G_cds already counts, so
+  * only the rest is the follower error.
   let sw = mean(w)
   let mx = mean(xv*w)/sw
   let vxx = mean((xv - mx)*(xv - mx)*w)

@@ -1,39 +1,4 @@
-r1_vcl_share: design review R1 at column level: VCL and X at CLAMP release, OUT0 at the read, four channels at FS against channel 0 alone
-* Run: make review-r1_vcl_share CORNER=tt (and slow_cold); writes runs/r1_vcl_share_CORNER.txt.
-*
-* Circuit: mx_ref (VCL buffer and biases) and four columns as in mx_top, no sequencer: each
-* column an mx_column (cascoded sink, mx_cds) with the next stage's 1 pF on OUT, its mx_colload
-* (30 idle rows, the driven load row, 2 pF wire) and the selected row-0 pixel (mx_pixel), whose
-* INT is driven from a PWL source through 1 kOhm with the slot's steps: the signal level
-* (VDD - 0.6 V x frac) until clock 9, then the reset level VDD (2 ns edge). The group's bias
-* loads on NB_TAIL and VGMAX stand in as unit devices (as in benches/vcl.sp).
-* Controls: PWL sources with 1 ns edges through 1 kOhm into kit buffers, as mx_top drives them:
-* SEL/SELB and SELX/SELXB from buf_2/inv_2, CLAMP/CLAMPB from buf_4/inv_4.
-* Timing, 25.6 MHz clock (tck = 39.0625 ns): the record starts in the previous row's slot, CLAMP
-* on and that row (the driven load row, INT at VDD) holding every column at its reset level;
-* CLAMP off at its clock 8, the load row off at its clock 19. Row 0's slot starts at t0 = 20 tck:
-* SEL and CLAMP on at clock 0 (the columns step down to their signal levels and C_C's charge is
-* returned through the clamps by the VCL buffer), CLAMP off at clock 8, reset step at clock 9,
-* read at clock 17; the record ends at clock 19.
-* Two runs (alterparam fsall, reset): fsall=1, all four columns at full scale (frac 1);
-* fsall=0, column 0 at full scale and columns 1..3 at zero signal (INT at VDD throughout).
-* Figures, each run (suffix _fs4 / _fs1), in mV against VCL's settled value (its mean over the
-* clock before t0):
-*   vcl_rel_mv   VCL at CLAMP release: at clock 8, where the release's control edge starts and
-*                the switches are still fully on (clamp_edge_ns: the buffered edge's first
-*                crossing, CLAMPB up through 10% of VDD or CLAMP down through 90%, after clock 8)
-*   x0_rel_mv    X of column 0 (xcol0.xcds.x) at that instant
-*   x0_hold_mv   X of column 0 held on C_C after the release (at clock 9, just before the reset
-*                step): the clamp's level plus the switches' charge injection and feedthrough
-*   vcl_edge_mv  VCL at CLAMP's 50% crossing, and vcl_kick_mv its largest deviation in the
-*                20 ns after clock 8: the release edge's own feedthrough and channel charge, the
-*                same in every run (information)
-*   vcl_sag_mv   VCL's largest deviation during the clamp phase (information)
-*   out0_read_v  OUT0 at the read (clock 17)
-* and between the runs: dvcl_rel_mv, dx0_rel_mv, dx0_hold_mv, dout0_mv (fs4 - fs1).
-* Checks (review R1): |vcl_rel_mv|, |x0_rel_mv| < 1 in each run; |dx0_hold_mv|, |dout0_mv| < 1.
-* (X0 held sits ~2 mV below VCL in every run: the switches' charge injection, a fixed offset
-* at OUT that is the same with one channel or four.)
+r1_vcl_share: VCL and X at CLAMP release, four channels at full scale against one
 
 .include $ROOT/benches/pvt/$CORNER.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -51,18 +16,20 @@ r1_vcl_share: design review R1 at column level: VCL and X at CLAMP release, OUT0
 .csparam tckc={tck}
 .csparam t0c={t0}
 
-* supplies: VDD from {vdd}; VPOS 0.9 V through 100 Ohm
+* supplies
 vsup vdd 0 {vdd}
 vpos0 vpos0 0 0.9
 rpos vpos0 vpos 100
 xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
-* the group's bias loads: op-amp tail (5 units), G clamp replica
+* group bias loads (op-amp tail, G clamp replica)
 xmt3 vdd nb_tail 0 0 sky130_fd_pr__nfet_01v8 W=20 L=2 nf=5 ad=2.9 as=3.48 pd=23.16 ps=27.48
 xgc vdd vgmax vpos 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* the VCL line's wire estimate
+* VCL wire estimate
 cwire vcl 0 50f
 
-* controls: PWL sources through 1 kOhm into kit buffers
+* controls through kit buffers
+* The record starts in the previous row's slot, where the load row holds every column at its
+* reset level. Row 0's slot starts at t0.
 vsel sel_s 0 pwl(0 0 {t0} 0 {t0+tedge} {vdd})
 rsel sel_s sel_i 1k
 vselx selx_s 0 pwl(0 {vdd} {t0-tck} {vdd} {t0-tck+tedge} 0)
@@ -76,7 +43,7 @@ xbselxb selx_i 0 0 vdd vdd selxb  sky130_fd_sc_hd__inv_2
 xbclp   clp_i  0 0 vdd vdd clamp  sky130_fd_sc_hd__buf_4
 xbclpb  clp_i  0 0 vdd vdd clampb sky130_fd_sc_hd__inv_4
 
-* row 0's INT of each column: signal level, then the reset level at clock 9, through 1 kOhm
+* row 0's INT, signal level until clock 9, then the reset level
 vint0 ints0 0 pwl(0 {vdd-0.6*frac0} {t0+9*tck} {vdd-0.6*frac0} {t0+9*tck+2n} {vdd})
 vint1 ints1 0 pwl(0 {vdd-0.6*frac1} {t0+9*tck} {vdd-0.6*frac1} {t0+9*tck+2n} {vdd})
 vint2 ints2 0 pwl(0 {vdd-0.6*frac2} {t0+9*tck} {vdd-0.6*frac2} {t0+9*tck+2n} {vdd})
@@ -86,7 +53,7 @@ rint1 ints1 int1 1k
 rint2 ints2 int2 1k
 rint3 ints3 int3 1k
 
-* four columns: row-0 pixel, sink + CDS stage, the other 31 rows, the next stage's 1 pF
+* four columns
 xpix0 vdd 0 int0 sel selb col0 mx_pixel
 xpix1 vdd 0 int1 sel selb col1 mx_pixel
 xpix2 vdd 0 int2 sel selb col2 mx_pixel
@@ -106,11 +73,10 @@ cl3 out3 0 1p
 
 .control
 set num_threads=1
-* the kit's ss bins of long devices (mx_ref's start-up PMOS, L = 20) fail BSIM4's parameter
-* check in plain ngspice; signoff's runs skip it the same way
 set numdgt=10
 set noaskquit
 set nmeas = 0
+* four channels at full scale (fs4), then channel 0 alone (fs1)
 foreach fs 1 0
   if $fs = 1
     set run = fs4
@@ -123,6 +89,7 @@ foreach fs 1 0
   tran 0.1n 1523.4375n 0 0.2n
   let vv = @vsup[dc]
   let tstart = t0c - tckc
+  * CLAMP release at clock 8, where its edge starts and the switches are still fully on
   let trel = t0c + 8*tckc
   let tkick = trel + 20n
   let tread = t0c + 17*tckc
@@ -131,7 +98,7 @@ foreach fs 1 0
   let v90 = 0.9*vv
   let v10 = 0.1*vv
   let v50 = 0.5*vv
-  * each measure starts from a sentinel and is checked before use
+  * sentinels, because a failed meas keeps its old value
   let vset = -99
   let tn = -1
   let tp = -1
@@ -166,6 +133,7 @@ foreach fs 1 0
       end
       let vcl_rel = 1000*(vclr - vset)
       let x0_rel = 1000*(x0r - vset)
+      * X0 held sits about 2 mV below VCL in every run, from the switches' charge injection
       let x0_hold = 1000*(x0h - vset)
       let vcl_edge = 1000*(vcle - vset)
       let sag = 1000*(vmin - vset)
@@ -199,7 +167,7 @@ foreach fs 1 0
       else
         echo "check: R1 X0 at CLAMP release, $run: $&x0_rel mV, limit 1 mV: FAIL"
       end
-      * this run's figures kept as strings for the comparison
+      * kept as strings for the comparison
       set vcl_{$run} = "$&vcl_rel"
       set x0_{$run} = "$&x0_rel"
       set x0h_{$run} = "$&x0_hold"

@@ -1,19 +1,4 @@
-r3_follower: design review R3: DC sweep of INT through the pixel follower and select into the loaded column
-* Run: make review-r3_follower CORNER=slow_cold (and tt); writes runs/r3_follower_CORNER.txt.
-*
-* Circuit: the row-0 pixel (mx_pixel: lvt follower, lvt transmission-gate select) selected, SEL
-* and SELB from kit buffers fed through 1 kOhm; its column as in the array: mx_column (the
-* cascoded sink biased by the real mx_ref, and mx_cds on COL with its clamp on and 1 pF on OUT)
-* and mx_colload (30 idle rows, the driven load row deselected as in row 0's slot, the 2 pF
-* wire). INT is driven from a DC source through 1 kOhm and swept from 1.0 V to VDD in 1 mV.
-* Figures:
-*   dcol_dint_at_vdd   dCOL/dINT at INT = VDD, from the last two points of the sweep (R3: >= 0.8)
-*   dcol_dint_min      its least value over the full-scale window, INT = VDD - 0.6 V to VDD
-*   col_at_vdd_v, col_at_fs_v   COL at INT = VDD (the reset level) and at VDD - 0.6 V
-*   gsf_fs             (COL at VDD - COL at VDD - 0.6 V)/0.6 V, the follower's mean gain over the window
-*   sel_drop_max_mv    the select's largest drop, V(follower source) - V(COL), over the whole sweep
-*                      (the plan's figure for R3: <= 10 mV)
-*   isink_ua           the column sink's current at INT = VDD
+r3_follower: pixel follower and select into the loaded column, INT swept
 
 .include $ROOT/benches/pvt/$CORNER.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -29,11 +14,11 @@ vsup vdd 0 {vdd}
 vpos0 vpos0 0 0.9
 rpos vpos0 vpos 100
 xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
-* the group's bias loads: op-amp tail (5 units), G clamp replica
+* group bias loads (op-amp tail, G clamp replica)
 xmt3 vdd nb_tail 0 0 sky130_fd_pr__nfet_01v8 W=20 L=2 nf=5 ad=2.9 as=3.48 pd=23.16 ps=27.48
 xgc vdd vgmax vpos 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* controls through kit buffers: row 0 selected, the load row off, CLAMP on
+* row 0 selected, load row off, CLAMP on
 vsel sel_s 0 {vdd}
 rsel sel_s sel_i 1k
 vselx selx_s 0 0
@@ -47,7 +32,7 @@ xbselxb selx_i 0 0 vdd vdd selxb  sky130_fd_sc_hd__inv_2
 xbclp   clp_i  0 0 vdd vdd clamp  sky130_fd_sc_hd__buf_4
 xbclpb  clp_i  0 0 vdd vdd clampb sky130_fd_sc_hd__inv_4
 
-* INT through 1 kOhm; the pixel, the column and its other rows
+* INT swept through 1 kOhm
 vint ints 0 1.8
 rint ints int 1k
 xpix vdd 0 int sel selb col mx_pixel
@@ -57,8 +42,6 @@ cl out 0 1p
 
 .control
 set num_threads=1
-* the kit's ss bins of long devices (mx_ref's start-up PMOS, L = 20) fail BSIM4's parameter
-* check in plain ngspice; signoff's runs skip it the same way
 set numdgt=10
 set noaskquit
 let vv = @vsup[dc]
@@ -67,11 +50,11 @@ dc vint 1.0 $&vv 0.001
 let n = length(v(col))
 let vi = v(int)
 let vc = v(col)
-* the sweep must end at VDD (the last point within 1 mV of it) and hold the full-scale window
+* sweep reaching VDD and covering the full-scale window
 if (n gt 601) and (abs(vi[n-1] - vv) lt 1m)
   let dtop = (vc[n-1] - vc[n-2])/(vi[n-1] - vi[n-2])
   let g = deriv(vc)
-  * the full-scale window: INT from VDD - 0.6 V up
+  * full-scale window
   let wfs = vi ge (vv - 0.6 - 0.5m)
   let gmin = vecmin(g + 10*(1 - wfs))
   let ctop = vc[n-1]

@@ -1,4 +1,4 @@
-r6_overload: a 3-frame record of the electrodes, VCOM, VMIR and the aggressor's output after an overload (design review R6)
+r6_overload: electrodes and outputs after a one-frame overload
 
 .include $ROOT/benches/pvt/$CORNER.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -48,8 +48,7 @@ cl1 out1 0 1p
 cl2 out2 0 1p
 cl3 out3 0 1p
 
-* electrodes: 10 pF each, the input current leaving the node; the aggressor at agg x FS for one
-* frame from trel
+* electrodes, the aggressor at agg x FS for one frame from trel
 ce0 e0 0 10p
 ce1 e1 0 10p
 ce2 e2 0 10p
@@ -60,9 +59,7 @@ ie1 e1 0 {0.5*fs}
 ie2 e2 0 {0.5*fs}
 ie3 e3 0 {0.5*fs}
 
-* control sources (row 0's slot timing) into kit buffers: RSTB low from clock 9 to clock 136,
-* SEL on from clock 0 to clock 19, CLAMP off from clock 8 to clock 20, SELX off from clock -1 to
-* clock 20, in each of the four slots ts1..ts4
+* row 0's slots at ts1 to ts4
 .param c9={9*tclk} c136={136*tclk} c19={19*tclk} c8={8*tclk} c20={20*tclk} c17={17*tclk}
 vrstb p_rstb 0 pwl(0 0 {trel} 0 {trel+1n} {vdd}
 + {ts1+c9} {vdd} {ts1+c9+1n} 0 {ts1+c136} 0 {ts1+c136+1n} {vdd}
@@ -103,17 +100,17 @@ xbslxb p_selx 0 0 vdd vdd selxb  sky130_fd_sc_hd__inv_2
 + v(xgrp.xch0.g) v(xgrp.xch0.int) v(vgmax)
 
 .control
-* both ranges, two runs each (reference, overload); each record put on a 5 ns grid
+* both ranges, reference and overload runs on a 5 ns grid
 foreach r 0 1
 set rr = "$r"
 alterparam range=$r
-* run 1: the aggressor at 50% throughout (reference)
+* reference run, aggressor at 50%
 alterparam agg=0.5
 reset
 tran 5n $&tstopc 0 20n
 linearize v(e0) v(e1) v(e2) v(e3) v(xgrp.vcom) v(xgrp.vmir) v(out0) v(out1) v(out2) v(out3)
 set pr = "$curplot"
-* run 2: the aggressor at 2 x FS for one frame
+* aggressor at twice full scale for one frame
 alterparam agg=2.0
 reset
 tran 5n $&tstopc 0 20n
@@ -156,7 +153,7 @@ if n > nend & m > nend & ovl < 1.0
     let ea = 1000 * vecmax(abs({$po}.v(e0)[i1,i2] - {$pr}.v(e0)[i1,i2]))
     let dc = 1000 * vecmax(abs({$po}.v(xgrp.vcom)[i1,i2] - {$pr}.v(xgrp.vcom)[i1,i2]))
     let dm = 1000 * vecmax(abs({$po}.v(xgrp.vmir)[i1,i2] - {$pr}.v(xgrp.vmir)[i1,i2]))
-    * the read: slot clock 17 of the slot that ends frame f's integration
+    * read at slot clock 17 of the slot that ends frame f's integration
     let ir = floor((ts1c + (f - 1) * tfrc + 17 * tclkc) / 5n)
     let o0 = 1000 * ({$po}.v(out0)[ir] - {$pr}.v(out0)[ir])
     let o1 = abs({$po}.v(out1)[ir] - {$pr}.v(out1)[ir])

@@ -1,22 +1,4 @@
-r8_powerup: the whole chip powered up from zero, electrodes after the first integration (design review R8)
-* Circuit: mx_top as in benches/frame.sp (reference, row group, four columns with their 31 row
-* loads, the sequencer in Icarus through kit standard cells), every node at 0 V (uic).
-* Supply VDD ramps 0 -> vdd in 10 us; VPOS's own 0.9 V source ramps with it (through 100 Ohm),
-* as in benches/startup.sp. HOLD is tied to the supply during the ramp (high); RSTN is low until
-* trstn = 20 us, when the reference has settled (startup.settle_us); HOLD is released after it,
-* at thold = 22 us, in the order that the sequencer asks for. The clock starts at the ramp's end. The electrodes: 10 pF each with their input
-* current to ground from t = 0: channel 0 at 0, channel 1 at 1%, channel 2 at 100%, channel 3
-* at 50% of full scale, high range.
-* The sequencer opens EHOLD 8 clocks before row 0's first reset release after HOLD falls, so
-* each G walks from where the hold left it during row 0's first integration, which ends at the
-* CLAMP release in row 0's next slot (the second FRAME after RSTN); VALID is blanked for the
-* 320 frames after the hold, so that read must not be marked valid.
-* Printed for each channel k: ek_end_mv = E - VPOS at that CLAMP release, ek_max_mv = the largest
-* |E - VPOS| over that first integration, gk_end = G at its end, gk_hold = G when HOLD falls; from
-* the first read (slot clock 17 of that slot): rdk_pct = (OUT_k - OUT_0) as % of the nominal
-* frac x 0.6 V (channel 0, at zero input, is the zero level), and valid_f1 = 1 when VALID rises
-* in that slot (0 when the sequencer blanks it). checks: |E - VPOS| at the end < 10 mV, each
-* channel; where VALID marks the first read, the 50% and 100% channels within 2% of nominal.
+r8_powerup: whole chip powered up from zero, electrodes after the first integration
 
 .include $ROOT/benches/pvt/$CORNER.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -35,6 +17,7 @@ r8_powerup: the whole chip powered up from zero, electrodes after the first inte
 .option num_threads=1
 
 .param fs=3n tclk=39.0625n
+* RSTN rises once the reference has settled, and HOLD falls after it
 .param tramp=10u trstn=20u thold=22u
 .param tstop={trstn + 26.2u}
 .csparam tstopc={tstop}
@@ -43,12 +26,12 @@ r8_powerup: the whole chip powered up from zero, electrodes after the first inte
 .csparam vddc={vdd}
 .csparam tclkc={tclk}
 
-* supplies: VDD ramped from 0; VPOS from a 0.9 V reference that ramps with it, 100 Ohm
+* supplies ramped from zero
 vdd  vdd 0 pwl(0 0 {tramp} {vdd})
 vpos vpos_s 0 pwl(0 0 {tramp} 0.9)
 rpos vpos_s vpos 100
 
-* electrodes: 10 pF each, the input current leaving the node (anodic), from t = 0
+* electrodes at 0, 1%, 100% and 50% of full scale from t = 0
 ce0 e0 0 10p
 ce1 e1 0 10p
 ce2 e2 0 10p
@@ -58,8 +41,7 @@ ie1 e1 0 {0.01*fs}
 ie2 e2 0 {fs}
 ie3 e3 0 {0.5*fs}
 
-* digital inputs through 1 kOhm with 1 ns edges: the clock from the ramp's end; RSTN low until
-* trstn; HOLD tied to the supply until thold; RANGE low (high range)
+* digital inputs, clock from the ramp's end, HOLD high until thold
 vclk clk_s 0 pulse(0 {vdd} {tramp+19.53125n} 1n 1n 18.53125n 39.0625n)
 rclk clk_s clk 1k
 vhld hld_s 0 pwl(0 0 {tramp} {vdd} {thold} {vdd} {thold+1n} 0)
@@ -71,7 +53,7 @@ rrng rng_s range 1k
 
 xtop vdd 0 vpos e0 e1 e2 e3 clk rstn range hold out0 out1 out2 out3 valid frame mx_top
 
-* loads: 1 pF on each CDS output, 50 fF on the digital outputs
+* output loads
 cl0 out0 0 1p
 cl1 out1 0 1p
 cl2 out2 0 1p
@@ -86,8 +68,8 @@ clf frame 0 50f
 .control
 tran 10n $&tstopc 0 20n uic
 let vhalf = 0.5 * vddc
-* the first integration after RSTN: row 0's reset release (RSTB rise after trstn) to the CLAMP
-* release in row 0's next slot (the first CLAMP fall after the second FRAME rise)
+* first integration after RSTN, from row 0's reset release to the CLAMP fall after the second
+* FRAME rise
 let tint0 = -1
 let tf2 = -1
 let tend = -1
@@ -140,7 +122,8 @@ if tend > tf2 & tint0 > trstnc & tf2 > trstnc
   echo "rd1_pct = $&rd1"
   echo "rd2_pct = $&rd2"
   echo "rd3_pct = $&rd3"
-  * does the sequencer mark that read valid?
+  * VALID at the first read
+  * VALID is blanked for 320 frames after the hold, so this read must not be marked valid.
   let vmax = -1
   let twin = tend + 12 * tclkc
   meas tran vmax max v(valid) from=$&tend to=$&twin
@@ -175,7 +158,7 @@ else
   echo "error: no first integration found after RSTN (reset release or FRAME edges missing)"
   echo "check: ch0_abs_e_minus_vpos_mv_after_first_integration nan 10 missed"
 end
-* G when the hold opened, for the record
+* G when the hold opened
 let k = 0
 while k < 4
   set kk = "$&k"

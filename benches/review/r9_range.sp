@@ -1,30 +1,4 @@
-r9_range: the whole chip in the high range, then RANGE 0 -> 1 before a frame start (design review R9)
-* Circuit: mx_top as in benches/frame.sp (reference, row group, four columns with their 31 row
-* loads, the sequencer in Icarus through kit standard cells), from its operating point with RSTN
-* low (every row in reset, each loop holding its electrode with the input already flowing).
-* Channels 0 and 2 at 1%, channels 1 and 3 at 50% of the high range's full scale (3 nA), in both
-* ranges (the same currents: 30 pA and 1.5 nA; 0.09% and 4.5% of the low range's 33 nA).
-* RSTN rises at 100 ns. Row 0's reads (OUT 17 clocks after FRAME rises, where VALID would rise;
-* VALID itself is blanked after the range change) in frames 1..4:
-* frame 1 reads the integration started in frame 0, high range; RANGE rises at trng = 45 us, so
-* frame 2 (starting about 50.2 us) samples it and row 0 takes the low range at clock 10 of its
-* slot, inside its reset: frame 2 still reads a high-range integration (with the range switching
-* between its two samples), frame 3 reads the first whole low-range integration, frame 4 the
-* second. Data read in frame f were integrated in the range taken in frame f-1 (rtl/mx_seq.sv).
-* Printed: outk_fN (V), each channel k's output in frame N; lowk_first_err_pct, frame 3 against
-* frame 4 (the steady low-range value) as % of the channel's own nominal signal in the low range
-* (frac x 3 nA x 20 us / 1.1 pF), and lowk_first_err_fs_pct as % of the low range's 0.6 V;
-* highk_f2_err_pct, frame 2 against frame 1 as % of the channel's high-range signal; ek_max_mv,
-* the largest |E - VPOS| from the RANGE edge to the end; ek_pre_mv, the same over the high-range
-* frames before it (reset released, 1 us on). checks: |E - VPOS| < 5 mV after the change, first
-* low-range frame within 2% of steady. The steady value is frame 4 here: that holds for the 50%
-* channels (their lag, tau = Cc nVt / I = 15 us, is spent in a frame), not for the 1% channels
-* (tau about 0.7 ms): for those the deck also prints dgk_range_mv, G at row 0's reset release
-* before the first low-range integration against one frame earlier, and lagk_first_low_pct =
-* exp(dG / nVt) - 1, the error of M9's current through that frame, with its check.
-* rstart = 1 runs the same deck with RANGE high from the start; the sequencer holds RNG low while
-* RSTN is low, so that run too changes range, in frame 0: there is no whole-chip run that starts
-* in the low range.
+r9_range: whole chip through a change from the high to the low range
 
 .include $ROOT/benches/pvt/$CORNER.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -45,6 +19,7 @@ r9_range: the whole chip in the high range, then RANGE 0 -> 1 before a frame sta
 .param fs=3n rstart=0 trng=45u
 * nVt of M9 at 30 pA, tt (hold_release: 0.301 mV = nVt ln 1.01)
 .param nvt=30.2m
+* rstart = 1 keeps RANGE high from the start
 .param tstop={rstart > 0.5 ? 51.2u : 101.2u}
 .csparam tstopc={tstop}
 .csparam trngc={trng}
@@ -52,12 +27,12 @@ r9_range: the whole chip in the high range, then RANGE 0 -> 1 before a frame sta
 .csparam rstartc={rstart}
 .csparam nvtc={nvt}
 
-* supplies: the analog supply; VPOS from a 0.9 V reference through 100 Ohm
+* supplies
 vdd  vdd 0 {vdd}
 vpos vpos_s 0 0.9
 rpos vpos_s vpos 100
 
-* electrodes: 10 pF each, the input current leaving the node (anodic)
+* electrodes at 1% and 50% of the high range's full scale, in both ranges
 ce0 e0 0 10p
 ce1 e1 0 10p
 ce2 e2 0 10p
@@ -67,8 +42,9 @@ ie1 e1 0 {0.5*fs}
 ie2 e2 0 {0.01*fs}
 ie3 e3 0 {0.5*fs}
 
-* digital inputs through 1 kOhm with 1 ns edges: 25.6 MHz clock, RSTN released at 100 ns,
-* RANGE 0 -> 1 at trng (or 1 from the start when rstart = 1), HOLD low
+* digital inputs, RANGE rising at trng
+* Row 0 takes the low range inside its reset in frame 2, so frame 3 reads the first whole
+* low-range integration.
 vclk clk_s 0 pulse(0 {vdd} 19.53125n 1n 1n 18.53125n 39.0625n)
 rclk clk_s clk 1k
 vrst rst_s 0 pwl(0 0 100n 0 101n {vdd})
@@ -80,7 +56,7 @@ rhld hld_s hold 1k
 
 xtop vdd 0 vpos e0 e1 e2 e3 clk rstn range hold out0 out1 out2 out3 valid frame mx_top
 
-* loads: 1 pF on each CDS output, 50 fF on the digital outputs
+* output loads
 cl0 out0 0 1p
 cl1 out1 0 1p
 cl2 out2 0 1p
@@ -100,7 +76,7 @@ let fr[0] = 0.01
 let fr[1] = 0.5
 let fr[2] = 0.01
 let fr[3] = 0.5
-* reads: OUT 17 clocks after the (f+1)th FRAME rise, frames 1..4
+* reads 17 clocks after the (f+1)th FRAME rise
 let nfr = 4
 if rstartc > 0.5
   let nfr = 2
@@ -143,6 +119,7 @@ if rstartc < 0.5
   if trng1 > 0
     echo "note: row 0 took the low range at $&trng1 s"
   end
+  * first low-range frame against frame 4, which is steady for the 50% channels only
   if ok > 0.5
     let k = 0
     while k < 4
@@ -165,10 +142,10 @@ if rstartc < 0.5
   else
     echo "check: ch0_first_low_frame_err_pct_of_own_signal nan 2 missed"
   end
-  * the lag at the range change: G at row 0's reset release (INT at VDD) before the first
-  * low-range integration (third RSTB rise) against the one before it (second), for the 1%
-  * channels, whose lag (tau = Cc nVt / I, about 0.7 ms) outlasts this run. M9 then passes
-  * I exp(dG / nVt) through the first low-range frame.
+  * lag of the 1% channels at the range change
+  * Their lag (tau = Cc nVt / I, about 0.7 ms) outlasts this run, so G at the third reset release
+  * is compared with G at the second. M9 then passes I exp(dG / nVt) through the first low-range
+  * frame.
   let tr2 = -1
   let tr3 = -1
   meas tran tr2 when v(xtop.rstb)=vhalf rise=2
@@ -199,7 +176,7 @@ if rstartc < 0.5
     echo "error: reset releases not found; the lag at the range change not measured"
   end
 end
-* electrodes: |E - VPOS| after the RANGE edge, and over the high-range frames before it
+* |E - VPOS| after the RANGE edge and before it
 let k = 0
 while k < 4
   set kk = "$&k"
