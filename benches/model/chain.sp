@@ -1,4 +1,4 @@
-model chain: the row group and its columns at zero and full scale, each from its own operating point, read in the second frame
+model chain: group and columns at zero and full scale
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -40,7 +40,7 @@ ie1 e1 0 {frac*fs}
 ie2 e2 0 {frac*fs}
 ie3 e3 0 {frac*fs}
 
-* row 0's slots at ts and ts2; the model's testbench drives the same edges
+* row 0's slots at ts and ts2, the same edges as in the model's testbench
 vrstb p_rstb 0 pwl(0 0 {trel} 0 {trel+1n} {vdd} {ts+9*tclk} {vdd} {ts+9*tclk+1n} 0
 +                 {ts+136*tclk} 0 {ts+136*tclk+1n} {vdd} {ts2+9*tclk} {vdd} {ts2+9*tclk+1n} 0)
 vsel  p_sel  0 pwl(0 0 {ts} 0 {ts+1n} {vdd} {ts+19*tclk} {vdd} {ts+19*tclk+1n} 0

@@ -1,4 +1,4 @@
-model integ: one row group, its four channels at full scale, zero, a quarter stepped to a half, and twice full scale
+model integ: one integration of the group
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -25,7 +25,7 @@ ccol1 col1 0 2p
 ccol2 col2 0 2p
 ccol3 col3 0 2p
 
-* electrodes; channel 2 steps from a quarter to a half of full scale as the reset ends
+* electrodes, channel 2 stepped from a quarter to a half of full scale as the reset ends
 ce0 e0 0 10p
 ce1 e1 0 10p
 ce2 e2 0 10p
@@ -35,7 +35,7 @@ ie1 e1 0 0
 ie2 e2 0 pwl(0 {0.25*fs} {trel} {0.25*fs} {trel+1n} {0.5*fs})
 ie3 e3 0 {2*fs}
 
-* reset until trel, one integration of 512 clocks, reset again 9 clocks after its end
+* one integration of 512 clocks from trel
 vrstb p_rstb 0 pwl(0 0 {trel} 0 {trel+1n} {vdd} {tend+tclk} {vdd} {tend+tclk+1n} 0)
 vrng  p_rng  0 {range*vdd}
 vsel  p_sel  0 0

@@ -1,4 +1,4 @@
-model readout: pixel follower, loaded column and CDS stage, one read a slot at stepped INT swings
+model readout: follower and CDS at stepped INT swings
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -12,9 +12,9 @@ vpos vpos_s 0 0.9
 rpos vpos_s vpos 100
 xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
 
-* row 0's INT: the integration capacitance of the range, set through a transmission gate (the
-* bench's driver; the channel resets through its PMOS), floating from before SEL rises until the
-* reset of each slot, so that the follower's turn-on kicks it as in the channel
+* row 0's INT on the range's capacitance, set through a transmission gate
+* INT floats from before SEL rises until each slot's reset, so that the follower's turn-on kicks
+* it as in the channel.
 vint p_int 0 pwl($INT_PWL)
 xmrstp int rstb p_int vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrstn int rst  p_int 0   sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

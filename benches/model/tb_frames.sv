@@ -27,8 +27,7 @@ module tb_frames;
         end
     end
 
-    // channel 0 a staircase of quarters, channel 1 a step from 1% to full scale and back,
-    // channels 2 and 3 steady at 50% and 1%
+    // channel 0 in quarter steps, channel 1 from 1% to full scale and back, 2 and 3 steady
     function automatic real level(input int k, input int f);
         int stage;
         stage = f / STEP_FRAMES;
@@ -45,8 +44,7 @@ module tb_frames;
             for (int k = 0; k < 4; k++) current[4 * r + k] = level(k, f);
     endtask
 
-    // the read: each row's outputs half a clock into VALID's first clock (slot clock 17), whether
-    // VALID is up or not
+    // read half a clock into slot clock 17, whether VALID is up or not
     int slot_clock[ROWS];
     always @(negedge clk) begin
         for (int r = 0; r < ROWS; r++) begin
@@ -57,7 +55,7 @@ module tb_frames;
         end
     end
 
-    // the input steps at row 0's frame boundary
+    // inputs step at row 0's frame boundary
     always @(posedge frame) begin
         frame_count++;
         apply(frame_count);

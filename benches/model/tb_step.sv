@@ -16,8 +16,7 @@ module tb_step;
                                                            .SEL(sel), .CLAMP(clamp), .OUT(out[k]));
     end
 
-    // row 0's slot in every frame: SEL at clocks 0..18, CLAMP 0..7 (every slot), RSTB low 9..135;
-    // channels 0 and 1 step at the reset release of frame 1
+    // row 0's slot every frame, channels 0 and 1 stepped at frame 1's reset release
     initial begin
         if (RANGE != 0 && RANGE != 1) $fatal(1, "tb_step: RANGE must be 0 or 1");
         full_scale = RANGE ? 33e-9 : 3e-9;

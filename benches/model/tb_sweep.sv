@@ -13,8 +13,7 @@ module tb_sweep;
     wire rng = (RANGE == 1);
     real current[POINTS], out[POINTS];
 
-    // one channel a point, each from its own operating point, read in its second frame as the
-    // transistors' linearity run reads it
+    // one channel a point, read in its second frame as the inl bench reads it
     for (genvar p = 0; p < POINTS; p++) begin : point
         mx_channel_model #(.PARAMS(PARAMETER_FILE)) channel (.IIN(current[p]), .RSTB(rstb), .RNG(rng),
                                                              .SEL(sel), .CLAMP(clamp), .OUT(out[p]));
