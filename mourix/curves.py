@@ -1,10 +1,4 @@
-"""The datasheet's typical curves (needs matplotlib): the model's transfer and INL from its
-dense sweeps, and the CDS settling from the cds bench's record.
-
-    python3 -m mourix.curves transfer OUT.PNG SWEEP.CSV ...
-    python3 -m mourix.curves inl OUT.PNG SWEEP.CSV ...
-    python3 -m mourix.curves settling OUT.PNG CDS_STEP.TXT
-"""
+"""The datasheet's typical curves (needs matplotlib)."""
 import argparse
 import csv
 import os

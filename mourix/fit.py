@@ -1,5 +1,4 @@
-"""Least-squares line through measured points, and the figures taken from it:
-integral nonlinearity as a share of the line's span over full scale, and gain error."""
+"""Least-squares line, integral nonlinearity and gain error."""
 from . import MeasureError
 
 

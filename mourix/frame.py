@@ -1,14 +1,4 @@
-"""Gain of the whole circuit from the frame bench: four channels at known input currents, the
-CDS outputs of row 0 in the last frame, a least-squares line through the four, its slope
-against the nominal transimpedance of the range.
-
-    python3 -m mourix.frame FILE --outs V0,V1,V2,V3 --valid VALID --frame FRAME
-                            --fracs 0,0.3333333,0.6666667,1 [--range 0|1]
-
-The range comes from --range, $SIGNOFF_RANGE (the bench's parameter) or the record's range_pin
-column; without any it fails, and where they disagree it fails. Prints gain_err_pct and, for the record, each output (out<k>_v), the line's offset,
-and out_hold_mv: the largest move of an output from the read to VALID's fall (slot clock 19).
-"""
+"""Gain of the whole circuit from the frame bench's read of row 0."""
 import argparse
 import os
 import sys
@@ -86,6 +76,7 @@ def main(argv=None):
     print(f"read_time_us = {t0 * 1e6:.4f}")
     for k, vk in enumerate(v):
         print(f"out{k}_v = {vk:.5f}")
+    # largest move of an output from the read to VALID's fall
     print(f"out_hold_mv = {1000 * max(abs(b - c) for b, c in zip(v, v_end)):.3f}")
     print(f"gain_mohm = {slope * 1e-6:.3f}")
     print(f"offset_v = {icpt:.5f}")

@@ -1,11 +1,4 @@
-"""Integral nonlinearity from five points, each a separate run from its own operating point:
-every file holds one run at one input fraction; each channel's CDS output is taken at the
-last rising edge of the strobe; a least-squares line through each channel's five points; the
-largest distance from it as % of its span over full scale; the worst channel is printed.
-
-    python3 -m mourix.inl FILE0 ... FILE4 --fracs 0,0.25,0.5,0.75,1 --outs V0,V1,V2,V3
-                          --strobe STROBE [--range 0|1]
-"""
+"""Integral nonlinearity of the worst channel from five runs, one a point."""
 import argparse
 import os
 import sys

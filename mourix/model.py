@@ -1,11 +1,4 @@
-"""The channel model's bench at one corner and range: the model's parameters from block runs,
-then the model in Icarus against a whole-chain transistor run on the same stimulus.
-
-    python3 -m mourix.model [--range 0|1]      (signoff's command bench; SIGNOFF_* set)
-
-prints the model's parameters as figures and gain_err_pct, the model's gain against the
-transistors' in the range asked for.
-"""
+"""Channel model bench: parameters from block runs, then the model against the transistors."""
 import argparse
 import math
 import os
@@ -23,8 +16,8 @@ TREL = 0.5e-6
 INTEGRATION_CLOCKS = 512
 RANGE_NAMES = ("high", "low")
 
-# readout block run: INT swings of the slots, volts (reset level minus signal level); the last
-# two drive the CDS output into its limits
+# readout run's INT swings, reset level minus signal level
+# HIGH_SWING and LOW_SWING drive the CDS output into its limits.
 LINEAR_SWINGS = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7)
 HIGH_SWING = 1.2
 LOW_SWING = -0.5
@@ -67,7 +60,7 @@ def fit_lag(i1, i2, ta, tb, charge):
     return math.sqrt(lo * hi)
 
 
-# integrator and loop, from one run of the group
+# integrator and loop
 
 def integrator(tab, rng):
     """Parameters of one range from the group run (benches/model/integ.sp): channel 0 at full
@@ -123,7 +116,7 @@ def integrator(tab, rng):
     }
 
 
-# follower and CDS, from one run of the pixel, column and CDS stage
+# follower and CDS
 
 def readout_slots(v_reset):
     """Each slot's (signal level, read level) of INT: a positive swing falls from the reset

@@ -1,8 +1,4 @@
-"""Draw the frame bench's record: the four CDS outputs with VALID and FRAME, around the last
-read of row 0 (needs matplotlib).
-
-    python3 -m mourix.plot FRAME.TXT OUT.PNG [--title TEXT]
-"""
+"""Plot of the frame bench's outputs around row 0's last read (needs matplotlib)."""
 import argparse
 import sys
 

@@ -1,5 +1,4 @@
-"""The CDS outputs as the user reads them: each OUT at the last rising edge of a strobe
-(VALID), optionally only where a second control (FRAME: row 0's slot) is high."""
+"""CDS outputs at the read, the last rising edge of a strobe."""
 from . import MeasureError
 from .wrdata import logic_edges, value_at
 

@@ -1,10 +1,4 @@
-"""Settling time of a stepped output: the time after each step of a control until the output
-stays within a tolerance of its final value (its value at the end of that step's window).
-
-    python3 -m mourix.settle FILE --out V(OUT) --step V(STEP) [--tol 1e-3] [--name settle_ns]
-
-prints one line `NAME = N` (the worse direction, in ns) and one line a step direction.
-"""
+"""Settling time of an output after each edge of a step control."""
 import argparse
 import os
 import sys

@@ -1,8 +1,4 @@
-"""Two records of the same figures side by side: each `name = value` line of the first with its
-match in the second and their difference.
-
-    python3 -m mourix.sides FIRST SECOND [--names A,B]
-"""
+"""Two records of the same figures side by side."""
 import argparse
 import sys
 

@@ -1,8 +1,4 @@
-"""Dense linearity sweep of the channel model: each range's transfer from zero to full scale
-at one corner's parameters, with its INL from the five-point fit and from every point.
-
-    python3 -m mourix.sweep PARAMS --corner NAME [--points 101] [--csv FILE]
-"""
+"""Dense linearity sweep of the channel model."""
 import argparse
 import os
 import sys

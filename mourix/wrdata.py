@@ -1,5 +1,4 @@
-"""ngspice wrdata files, written with `set wr_vecnames` and `set wr_singlescale`:
-one header line of vector names, then one row of numbers a time point."""
+"""ngspice wrdata files, written with wr_vecnames and wr_singlescale set."""
 import math
 from bisect import bisect_left
 
