@@ -1,5 +1,4 @@
-"""Tests of the measurement code: signals with known answers, worst picks in both orders,
-and missing or garbled inputs that must fail."""
+"""Tests of the measurement code."""
 import io
 import math
 import os

@@ -1,5 +1,4 @@
-"""Tests of the channel model's parameter fits: known answers, both orders where a sign or a
-worst is taken, and missing or garbled inputs that must fail."""
+"""Tests of the channel model's parameter fits."""
 import io
 import math
 import os

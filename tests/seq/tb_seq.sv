@@ -410,8 +410,8 @@ module tb_seq;
             low.run();
             begin
                 fork
-                    // power-up as the datasheet gives it: HOLD falls, then RSTN rises; a reset 40
-                    // frames (1 ms) into the blanking; later a range change inside a reset
+                    // HOLD falls before RSTN rises, a reset 40 frames (1 ms) into the blanking,
+                    // later a range change inside a reset
                     begin
                         ordered.hold = 1'b1;
                         ordered.clocks(20);
@@ -433,7 +433,7 @@ module tb_seq;
                         ordered.frames(2);
                     end
 
-                    // RSTN rises first; later a hold that ends inside a reset
+                    // RSTN rises first, later a hold that ends inside a reset
                     begin
                         released.hold = 1'b1;
                         released.clocks(20);
