@@ -1,6 +1,3 @@
-# mx_group: the row group, drawn with the kit's device generators
-# Run by `make layout` in a fresh build/layout (Magic loads a stale .mag with load -force).
-
 proc u {x} { return "[format %.3f $x]um" }
 
 proc boxum {x1 y1 x2 y2} {
@@ -12,8 +9,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# an instance of a drawn cell, its origin at x y; orient as getcell takes it
-# (for example "" or "h" for a mirror about the vertical axis)
+# instance of a drawn cell at x y, orient as getcell takes it ("h" mirrors about the y axis)
 proc place {cell name x y {orient ""}} {
     box 0 0 0 0
     if {$orient eq ""} {
@@ -129,6 +125,7 @@ proc draw_core {} {
     set yd5end [expr {[lindex $yd5 3] + 0.15}]
     set yshieldend [expr {$ynmos + 6.85}]
 
+    # load -force would pick up a stale .mag, so the script must run in a fresh folder
     load mx_core -force
     box 0 0 0 0
 
