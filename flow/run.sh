@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# Every figure is read before any is printed, so a run that fails prints none. Each corner's
-# setup_slack_ns and hold_slack_ns follow violations, the slow corner first.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 export TMPDIR=/tmp
@@ -53,4 +51,5 @@ for corner in slow:ss_100C_1v60 fast:ff_n40C_1v95; do
     done
 done
 
+# printed only once every figure is read, so a failed run prints none
 printf '%s\n' "${figures[@]}"
