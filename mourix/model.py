@@ -243,13 +243,13 @@ def ngspice(folder, deck, outputs):
             raise MeasureError(f"ngspice {deck} wrote no {name} (log {log})")
 
 
-def icarus(folder, root, params, rng, points=2):
+def icarus(folder, root, params, rng, points=2, read_frame=1):
     """The model on the linearity run's stimulus (benches/model/tb_sweep.sv): each point's
-    current from zero to full scale and its output, read in the second frame."""
-    vvp = os.path.abspath(os.path.join(folder, f"tb_sweep_{rng}_{points}.vvp"))
+    current from zero to full scale and its output, read in the frame asked for."""
+    vvp = os.path.abspath(os.path.join(folder, f"tb_sweep_{rng}_{points}_{read_frame}.vvp"))
     cmd = ["iverilog", "-g2012", "-Wall", f"-Ptb_sweep.PARAMETER_FILE=\"{params}\"", f"-Ptb_sweep.RANGE={rng}",
-           f"-Ptb_sweep.POINTS={points}", "-o", vvp, os.path.join(root, "rtl/mx_channel_model.sv"),
-           os.path.join(root, "benches/model/tb_sweep.sv")]
+           f"-Ptb_sweep.POINTS={points}", f"-Ptb_sweep.READ_FRAME={read_frame}", "-o", vvp,
+           os.path.join(root, "rtl/mx_channel_model.sv"), os.path.join(root, "benches/model/tb_sweep.sv")]
     built = subprocess.run(cmd, capture_output=True, text=True)
     if built.returncode != 0:
         raise MeasureError(f"iverilog failed: {built.stderr.strip()}")

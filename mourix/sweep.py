@@ -43,7 +43,7 @@ def main(argv=None):
         results = {}
         with tempfile.TemporaryDirectory() as folder:
             for rng in (0, 1):
-                results[rng] = icarus(folder, root, os.path.abspath(a.params), rng, a.points)
+                results[rng] = icarus(folder, root, os.path.abspath(a.params), rng, a.points, read_frame=2)
     except MeasureError as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

@@ -8,7 +8,6 @@ model chain: group and columns at zero and full scale
 .param fs={range > 0.5 ? 33n : 3n}
 .param tclk=39.0625n trel=0.5u
 .param ts={trel + 512*tclk - 8*tclk}
-.param ts2={ts + 640*tclk}
 .option num_threads=1
 
 vdd  vdd 0 {vdd}
@@ -40,18 +39,14 @@ ie1 e1 0 {frac*fs}
 ie2 e2 0 {frac*fs}
 ie3 e3 0 {frac*fs}
 
-* row 0's slots at ts and ts2, the same edges as in the model's testbench
-vrstb p_rstb 0 pwl(0 0 {trel} 0 {trel+1n} {vdd} {ts+9*tclk} {vdd} {ts+9*tclk+1n} 0
-+                 {ts+136*tclk} 0 {ts+136*tclk+1n} {vdd} {ts2+9*tclk} {vdd} {ts2+9*tclk+1n} 0)
-vsel  p_sel  0 pwl(0 0 {ts} 0 {ts+1n} {vdd} {ts+19*tclk} {vdd} {ts+19*tclk+1n} 0
-+                 {ts2} 0 {ts2+1n} {vdd} {ts2+19*tclk} {vdd} {ts2+19*tclk+1n} 0)
-vselx p_selx 0 pwl(0 {vdd} {ts-tclk} {vdd} {ts-tclk+1n} 0 {ts+20*tclk} 0 {ts+20*tclk+1n} {vdd}
-+                 {ts2-tclk} {vdd} {ts2-tclk+1n} 0)
-vclmp p_clmp 0 pwl(0 {vdd} {ts+8*tclk} {vdd} {ts+8*tclk+1n} 0 {ts+20*tclk} 0 {ts+20*tclk+1n} {vdd}
-+                 {ts2+8*tclk} {vdd} {ts2+8*tclk+1n} 0)
+* row 0's slot at ts, the same edges as in the model's testbench
+vrstb p_rstb 0 pwl(0 0 {trel} 0 {trel+1n} {vdd} {ts+9*tclk} {vdd} {ts+9*tclk+1n} 0)
+vsel  p_sel  0 pwl(0 0 {ts} 0 {ts+1n} {vdd} {ts+19*tclk} {vdd} {ts+19*tclk+1n} 0)
+vselx p_selx 0 pwl(0 {vdd} {ts-tclk} {vdd} {ts-tclk+1n} 0)
+vclmp p_clmp 0 pwl(0 {vdd} {ts+8*tclk} {vdd} {ts+8*tclk+1n} 0)
 vrng  p_rng  0 {range*vdd}
 vehd  p_ehd  0 0
-vstb  strobe 0 pwl(0 0 {ts2+17*tclk} 0 {ts2+17*tclk+1n} {vdd})
+vstb  strobe 0 pwl(0 0 {ts+17*tclk} 0 {ts+17*tclk+1n} {vdd})
 xbsel  p_sel  0 0 vdd vdd sel    sky130_fd_sc_hd__buf_2
 xbselb p_sel  0 0 vdd vdd selb   sky130_fd_sc_hd__inv_2
 xbrst  p_rstb 0 0 vdd vdd rstb   sky130_fd_sc_hd__buf_2
@@ -72,11 +67,11 @@ set wr_vecnames
 set wr_singlescale
 alterparam frac = 0
 reset
-tran 2n 46.3u 45.4u
+tran 2n 21.2u 20.3u
 wrdata chain_zero.txt v(out0) v(out1) v(out2) v(out3) v(strobe)
 alterparam frac = 1
 reset
-tran 2n 46.3u 45.4u
+tran 2n 21.2u 20.3u
 wrdata chain_full.txt v(out0) v(out1) v(out2) v(out3) v(strobe)
 .endc
 .end
