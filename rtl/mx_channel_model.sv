@@ -20,7 +20,7 @@ module mx_channel_model #(
     real cc[2], n_vt[2], i_fs[2], g_fs[2], g_dark[2];
     real out_zero[2], gain1[2], gain2[2], out_min[2], out_max[2], tau_cds[2], hold_rate[2];
 
-    // one "name value" a line; lines starting with # are notes
+    // one "name value" a line; blank lines and lines starting with # are notes
     function automatic real take(input string name);
         int fd, n;
         string line, key;
@@ -30,10 +30,13 @@ module mx_channel_model #(
         if (fd == 0) $fatal(1, "mx_channel_model: no parameter file '%s'", PARAMS);
         seen = 0;
         while ($fgets(line, fd)) begin
-            if (line.len() == 0 || line[0] == "#" || line == "\n") continue;
+            key = "";
+            n = $sscanf(line, "%s", key);
+            if (n != 1 || key.len() == 0 || key[0] == "#") continue;
             n = $sscanf(line, "%s %f", key, value);
             if (n != 2) $fatal(1, "mx_channel_model: unreadable line in '%s': %s", PARAMS, line);
             if (key == name) begin
+                if (seen) $fatal(1, "mx_channel_model: '%s' gives %s twice", PARAMS, name);
                 found = value;
                 seen = 1;
             end
