@@ -1,9 +1,10 @@
-noise: input-referred current noise of the high range at zero input, an estimate from .noise
+noise: input-referred current noise of the high range, at zero input or at frac of full scale, an estimate from .noise
 * No KLU here: it breaks .noise.
 
 .param range=0 frac=0
 .param fs={range > 0.5 ? 33n : 3n}
 .param rstlev=0
+.csparam frac_run={frac}
 .option num_threads=1
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -60,7 +61,11 @@ let fx = 2meg
 op
 let g0 = v(xgrp.xch0.g)
 let e_off = v(e0) - v(vpos)
-echo "noise: reset held at zero input: INT0 $&v(xgrp.xch0.int) V, COL0 $&v(col0) V, E0 - VPOS $&e_off V, G0 $&g0 V"
+if frac_run = 0
+  echo "noise: reset held at zero input: INT0 $&v(xgrp.xch0.int) V, COL0 $&v(col0) V, E0 - VPOS $&e_off V, G0 $&g0 V"
+else
+  echo "noise: reset held at frac $&frac_run of full scale: INT0 $&v(xgrp.xch0.int) V, COL0 $&v(col0) V, E0 - VPOS $&e_off V, G0 $&g0 V"
+end
 set eoff_s = "$&e_off"
 * the follower's gain: VDD moves INT one for one through the closed reset switch
 tf v(col0) vdd
@@ -101,10 +106,62 @@ let ina = 1e12*vint/200meg
 let inb = 1e12*sqrt(2*vb)/200meg
 let inp = sqrt(ina^2 + inb^2)
 echo "noise: follower gain $&gsf; (a) CDS-weighted column noise at INT $&vint V rms, $&ina pA; (b) kT/C twice, $&inb pA"
-if gsf > 0.5 & gsf < 1.05 & vb > 0 & abs(eoff) < 0.05
-  echo "inoise_pa = $&inp"
+if frac_run = 0
+  if gsf > 0.5 & gsf < 1.05 & vb > 0 & abs(eoff) < 0.05
+    echo "inoise_pa = $&inp"
+  else
+    echo "error: follower gain ($&gsf) or operating point implausible; inoise_pa not measured"
+  end
 else
-  echo "error: follower gain ($&gsf) or operating point implausible; inoise_pa not measured"
+  set plausible_s = "0"
+  if gsf > 0.5 & gsf < 1.05 & vb > 0 & abs(eoff) < 0.05
+    set plausible_s = "1"
+  end
+  set ina_s = "$&ina"
+  set inb_s = "$&inb"
+
+* op-amp noise at E, M9 conducting
+* With M9 carrying frac of full scale, INT integrates the input current plus Ce dVE/dt, so the
+* charge noise over the window is Ce times E's noise under the same CDS weight.
+* The zero-input run leaves this out because M9 is off there, so the loop is open and no E noise reaches INT.
+* Where M9's gm is small against omega times the G-E capacitance (above a few kHz at 10% of full
+* scale), G drives E through that capacitance and its current never reaches INT, so this term reads high.
+  tf v(e0) vpos
+  let gain_e = transfer_function
+  set gain_e_s = "$&gain_e"
+  noise v(e0) vpos dec 200 1 10g
+  setplot previous
+  let f = frequency
+  let se = onoise_spectrum^2
+  let w = 4*sin(pi*f*tw)^2
+  let nf = length(f)
+  let k = 0
+  while k < nf
+    if f[k] > fx
+      let w[k] = 2
+    end
+    let k = k + 1
+  end
+  let y = se*w
+  let dfr = f[1,nf-1] - f[0,nf-2]
+  let ve2 = mean(0.5*(y[0,nf-2] + y[1,nf-1])*dfr)*(nf-1)
+  let gain_e = $gain_e_s
+  let ina = $ina_s
+  let inb = $inb_s
+  let plausible = $plausible_s
+  let ce = 10p
+  if ve2 > 0
+    let ve = sqrt(ve2)
+    let ine = 1e12*ce*ve/tw
+    let inp = sqrt(ina^2 + inb^2 + ine^2)
+    echo "noise: frac $&frac_run, E's DC gain from VPOS $&gain_e; CDS-weighted E noise $&ve V rms, $&ine pA"
+  end
+  if ve2 > 0 & plausible > 0.5 & gain_e > 0.9 & gain_e < 1.1
+    echo "inoise_e_pa = $&ine"
+    echo "inoise_pa = $&inp"
+  else
+    echo "error: E noise ($&ve2 V2), E's DC gain ($&gain_e) or operating point implausible; inoise_e_pa and inoise_pa not measured"
+  end
 end
 .endc
 .end
