@@ -152,6 +152,12 @@ mismatch: all
 schematic-record: all
 	@$(RECORD); record schematic benches/schematic.toml $(SCHEMATIC_BENCHES) --corner tt,slow_cold,fast_hot
 
+# The input noise at zero input and with M9 conducting (1% and 10% of full scale, where the
+# op-amp's noise at E reaches INT through the electrode), at three corners.
+.PHONY: noise-in-use
+noise-in-use: all
+	@$(RECORD); record noise_in_use signoff/mourix.toml noise --corner tt,slow_cold,fast_hot --at frac=0,0.01,0.1
+
 # Measurement code's own tests.
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
