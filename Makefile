@@ -158,6 +158,11 @@ schematic-record: all
 noise-in-use: all
 	@$(RECORD); record noise_in_use signoff/mourix.toml noise --corner tt,slow_cold,fast_hot --at frac=0,0.01,0.1
 
+# The step of channels 0 and 1 through the transistor chain at typical, read in frames 1 to 10.
+.PHONY: r7-step
+r7-step: all
+	@$(RECORD); record r7_step_tt benches/records.toml r7_step --corner tt
+
 # Measurement code's own tests.
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
