@@ -130,7 +130,7 @@ RECORD := record() { name=$$1; shift; log=build/records/$$name.log; mkdir -p bui
   { echo "\# signoff sim $$*: exit $$e, $$(( $$(date +%s) - start )) s, $$(date -u +%F), sources $$sources"; \
     echo "\# $$(tail -n 1 $$log)"; grep -E '^row |=' $$log; } > runs/$$name.txt; \
   echo "runs/$$name.txt: exit $$e"; \
-  [ $$e -le 1 ] && grep -qE '^[a-z_]+ [a-z_,]+[^:]*: [a-z_0-9]+=' $$log && ! grep -q '^row .*not measured' $$log; }
+  [ $$e -le 1 ] && grep -qE '^[a-z0-9_]+ [a-z_,]+[^:]*: [a-z_0-9]+=' $$log && ! grep -q '^row .*not measured' $$log; }
 
 SCHEMATIC_BENCHES := frame inl shift offset loop crosstalk cds startup noise vcl
 
@@ -159,9 +159,12 @@ noise-in-use: all
 	@$(RECORD); record noise_in_use signoff/mourix.toml noise --corner tt,slow_cold,fast_hot --at frac=0,0.01,0.1
 
 # The step of channels 0 and 1 through the transistor chain at typical, read in frames 1 to 10.
+# signoff's summary shortens a long list of figures, so the deck's own lines follow it.
 .PHONY: r7-step
 r7-step: all
-	@$(RECORD); record r7_step_tt benches/records.toml r7_step --corner tt
+	@$(RECORD); record r7_step_tt benches/records.toml r7_step --corner tt; e=$$?; \
+	grep -hE '^out[0-3]_f[0-9]+ = ' build/records/r7_step_tt/spec/r7_step/tt/run.log >> runs/r7_step_tt.txt; \
+	exit $$e
 
 # Measurement code's own tests.
 test:

@@ -4,6 +4,9 @@ r7_step: the row group with four columns, channels 0 and 1 stepped at frame 1's 
 .param tclk=39.0625n
 .param tchange={776*tclk}
 .option num_threads=1
+* At the default reltol the kick of each reset release on INT wandered by 0.9 mV from frame to
+* frame, as much as the late settling that this run records.
+.option reltol=1e-4
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/mx_channel.spice
@@ -41,9 +44,9 @@ ie1 e1 0 pwl(0 {0.25*fs} {tchange} {0.25*fs} {tchange+1n} {0.5*fs})
 ie2 e2 0 {0.25*fs}
 ie3 e3 0 {0.5*fs}
 
-* slot timing, one frame of 640 clocks repeated
-* Each PWL repeats from its first edge (r=) so that the op sees frame 0's levels at t = 0:
-* reset held, row 0 selected, CLAMP high.
+* slot timing: RSTB, SEL and SELX repeat every frame, CLAMP every slot
+* Each PWL repeats from its first edge (r=), so the op sees frame 0's levels at t = 0 with the
+* reset held, row 0 selected and CLAMP high.
 vrstb p_rstb 0 pwl(0 0 {136*tclk} 0 {136*tclk+1n} {vdd} {649*tclk} {vdd} {649*tclk+1n} 0 {776*tclk} 0)
 +                r={136*tclk}
 vsel  p_sel  0 pwl(0 {vdd} {19*tclk} {vdd} {19*tclk+1n} 0 {640*tclk} 0 {640*tclk+1n} {vdd} {659*tclk} {vdd})
@@ -85,7 +88,7 @@ while n < frames
   let k = 0
   while k < 4
     let reading = 1e30
-    meas tran reading find v(out{$&k}) at=$&tread
+    meas tran reading find v(out{$&k}) at=$&tread > /dev/null
     if reading < 1e29
       echo "out{$&k}_f{$&n} = $&reading"
     end
