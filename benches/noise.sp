@@ -124,8 +124,8 @@ else
 * With M9 carrying frac of full scale, INT integrates the input current plus Ce dVE/dt, so the
 * charge noise over the window is Ce times E's noise under the same CDS weight.
 * The zero-input run leaves this out because M9 is off there, so the loop is open and no E noise reaches INT.
-* Where M9's gm is small against omega times the G-E capacitance (above a few kHz at 10% of full
-* scale), G drives E through that capacitance and its current never reaches INT, so this term reads high.
+* Where M9's gm is small against omega Cc (above a few kHz at 10% of full scale), G drives E
+* through Cc and that current never reaches INT, so this term reads high.
   tf v(e0) vpos
   let gain_e = transfer_function
   set gain_e_s = "$&gain_e"

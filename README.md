@@ -104,7 +104,10 @@ met or not built yet is in signoff/pending, which CI prints. The design review's
 their runs: doc/design_review.rst. Datasheet: doc/datasheet.md. Design failures met on the
 way: doc/failures.md. Records outside CI: the corner crossings (`make crossings`,
 runs/crossings_*), 20-sample mismatch runs of the start-up, CDS and VCL benches (`make
-mismatch`, runs/mismatch_*) and the design review's runs (`make review-NAME CORNER=...`).
+mismatch`, runs/mismatch_*), the design review's runs (`make review-NAME CORNER=...`), the
+input noise with M9 conducting at 1% and 10% of full scale (`make noise-in-use`,
+runs/noise_in_use.txt) and the step of two channels through the extracted group and its
+columns over ten reads (`make r7-step`, runs/r7_step_tt.txt).
 
 ## Use
 
@@ -137,7 +140,8 @@ signoff/pending and each configuration's wall time:
 - layout/ the row group's Magic script and the plot script
 - rtl/mx_seq.sv the sequencer; tests/seq/ its Icarus reset and range-change tests
 - benches/ one ngspice deck per bench and the bench definitions (benches.toml, inl.toml);
-  benches/schematic.toml, crossings.toml and mismatch.toml for the records; benches/review/ the
+  benches/schematic.toml, crossings.toml, mismatch.toml and records.toml for the records;
+  benches/records/ the decks run on the extracted group for records; benches/review/ the
   design review's runs (results in runs/); benches/pvt/ corner headers for them
 - mourix/ measurement code (wrdata reading, five-point fit, gain, settling time) used by the
   benches' post scripts; tests/ its tests (`make test`) and the planted faults
