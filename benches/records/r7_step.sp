@@ -4,9 +4,9 @@ r7_step: the row group with four columns, channels 0 and 1 stepped at frame 1's 
 .param tclk=39.0625n
 .param tchange={776*tclk}
 .option num_threads=1
-* At the default reltol the kick of each reset release on INT wandered by 0.9 mV from frame to
-* frame, as much as the late settling that this run records.
-.option reltol=1e-4
+* The kick of each reset release on INT wanders from frame to frame with the tolerance, by 0.9 mV
+* at the default reltol and 9 uV at 1e-4, against tens of uV of late settling recorded here.
+.option reltol=1e-5
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/mx_channel.spice
