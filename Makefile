@@ -160,7 +160,7 @@ RECORD := record() { name=$$1; shift; log=build/records/$$name.log; mkdir -p bui
   { echo "\# signoff sim $$*: exit $$e, $$(( $$(date +%s) - start )) s, $$(date -u +%F), sources $$sources"; \
     echo "\# $$(tail -n 1 $$log)"; grep -E '^row |=' $$log; } > runs/$$name.txt; \
   echo "runs/$$name.txt: exit $$e"; \
-  [ $$e -le 1 ] && grep -qE '^[a-z_]+ [a-z_,]+[^:]*: [a-z_0-9]+=' $$log && ! grep -q '^row .*not measured' $$log; }
+  [ $$e -le 1 ] && grep -qE '^[a-z0-9_]+ [a-z_,]+[^:]*: [a-z_0-9]+=' $$log && ! grep -q '^row .*not measured' $$log; }
 
 SCHEMATIC_BENCHES := frame inl shift offset loop crosstalk cds startup noise vcl
 
@@ -233,6 +233,19 @@ plots: $(PLOTLIB)/.installed
 	PYTHONPATH=$(PLOTLIB) $(PYTHON) -m mourix.curves transfer doc/plots/model_transfer.png $(foreach c,$(MODEL_CORNERS),build/model/sweep_$(c).csv)
 	PYTHONPATH=$(PLOTLIB) $(PYTHON) -m mourix.curves inl doc/plots/model_inl.png $(foreach c,$(MODEL_CORNERS),build/model/sweep_$(c).csv)
 	PYTHONPATH=$(PLOTLIB) $(PYTHON) -m mourix.curves settling doc/plots/cds_settling_tt.png $$(find build/plots/cds -name cds_step.txt | head -1)
+
+# input noise in use
+.PHONY: noise-in-use
+noise-in-use: all
+	@$(RECORD); record noise_in_use signoff/mourix.toml noise --corner tt,slow_cold,fast_hot --at frac=0,0.01,0.1
+
+# step record on the transistors
+# signoff's summary shortens a long list of figures, so the deck's own lines follow it.
+.PHONY: r7-step
+r7-step: all
+	@$(RECORD); record r7_step_tt benches/records.toml r7_step --corner tt; e=$$?; \
+	grep -hE '^out[0-3]_f[0-9]+ = ' build/records/r7_step_tt/spec/r7_step/tt/run.log >> runs/r7_step_tt.txt; \
+	exit $$e
 
 # measurement code tests
 test:

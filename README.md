@@ -154,7 +154,8 @@ signoff/pending and each configuration's wall time:
 - benches/ one ngspice deck per bench and the bench definitions (benches.toml, inl.toml);
   benches/model/ the model bench's block decks and its Icarus testbenches;
   benches/schematic.toml, crossings.toml, mismatch.toml and records.toml for the records;
-  benches/review/ the design review's runs (results in runs/); benches/pvt/ corner headers
+  benches/records/ decks run on the extracted group for records; benches/review/ the design
+  review's runs (results in runs/); benches/pvt/ corner headers
 - mourix/ measurement code (wrdata reading, five-point fit, gain, settling time, the model's
   parameter fits and its bench, the sweep, the datasheet's curves) used by the benches and the
   records; tests/ its tests (`make test`) and the planted faults
