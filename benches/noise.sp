@@ -5,6 +5,7 @@ noise: input-referred current noise
 .param rstlev=0
 * KLU is left out, because it breaks .noise
 .csparam frac_run={frac}
+.csparam fs_run={fs}
 .option num_threads=1
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -125,7 +126,26 @@ else
 * charge noise over the window is Ce times E's noise under the same CDS weight.
 * The zero-input run leaves this out because M9 is off there, so the loop is open and no E noise reaches INT.
 * Where M9's gm is small against omega Cc (above a few kHz at 10% of full scale), G drives E
-* through Cc and that current never reaches INT, so this term reads high.
+* through Cc and that current never reaches INT, so this term reads high. The deck also weights
+* it by M9's share of the electrode's current, gm9 (vG - vE) / (omega Ce vE), with gm9 from two
+* operating points and vG / vE from an .ac run (E's own current law sets that ratio wherever
+* the noise starts).
+  let i_run = frac_run*fs_run
+  let i_up = 1.05*i_run
+  set i_run_s = "$&i_run"
+  set i_up_s = "$&i_up"
+  op
+  let g_a = v(xgrp.xch0.g)
+  set g_a_s = "$&g_a"
+  alter @ie0[dc] = $i_up_s
+  op
+  let g_b = v(xgrp.xch0.g)
+  let g_a = $g_a_s
+  let i_run = $i_run_s
+  let gm9 = 0.05*i_run/(g_b - g_a)
+  set gm9_s = "$&gm9"
+  alter @ie0[dc] = $i_run_s
+  op
   tf v(e0) vpos
   let gain_e = transfer_function
   set gain_e_s = "$&gain_e"
@@ -145,22 +165,38 @@ else
   let y = se*w
   let dfr = f[1,nf-1] - f[0,nf-2]
   let ve2 = mean(0.5*(y[0,nf-2] + y[1,nf-1])*dfr)*(nf-1)
+  set noise_plot = "$curplot"
+  ac dec 200 1 10g
+  set ac_plot = "$curplot"
+  let h = mag(v(xgrp.xch0.g) - v(e0))/mag(v(e0))
+  setplot $noise_plot
+  let h = {$ac_plot}.h
+  let gm9 = $gm9_s
+  let ce = 10p
+  let ym2 = 0
+  if length(h) = nf
+    let share2 = (gm9*h/(2*pi*f*ce))^2
+    let ym = y*share2
+    let ym2 = mean(0.5*(ym[0,nf-2] + ym[1,nf-1])*dfr)*(nf-1)
+  end
   let gain_e = $gain_e_s
   let ina = $ina_s
   let inb = $inb_s
   let plausible = $plausible_s
   let ce = 10p
-  if ve2 > 0
+  if ve2 > 0 & ym2 > 0
     let ve = sqrt(ve2)
     let ine = 1e12*ce*ve/tw
-    let inp = sqrt(ina^2 + inb^2 + ine^2)
-    echo "noise: frac $&frac_run, E's DC gain from VPOS $&gain_e; CDS-weighted E noise $&ve V rms, $&ine pA"
+    let inm = 1e12*ce*sqrt(ym2)/tw
+    let inp = sqrt(ina^2 + inb^2 + inm^2)
+    echo "noise: frac $&frac_run, E's DC gain from VPOS $&gain_e, gm9 $&gm9 S; CDS-weighted E noise $&ve V rms, $&ine pA all through M9, $&inm pA by M9's share"
   end
-  if ve2 > 0 & plausible > 0.5 & gain_e > 0.9 & gain_e < 1.1
+  if ve2 > 0 & ym2 > 0 & plausible > 0.5 & gain_e > 0.9 & gain_e < 1.1 & gm9 > 0
     echo "inoise_e_pa = $&ine"
+    echo "inoise_m9_pa = $&inm"
     echo "inoise_pa = $&inp"
   else
-    echo "error: E noise ($&ve2 V2), E's DC gain ($&gain_e) or operating point implausible; inoise_e_pa and inoise_pa not measured"
+    echo "error: E noise ($&ve2 V2), M9's share ($&ym2), E's DC gain ($&gain_e) or operating point implausible; inoise_e_pa, inoise_m9_pa and inoise_pa not measured"
   end
 end
 .endc
