@@ -238,8 +238,14 @@ above.
      - the noise row is at zero input, where M9 is off; the op-amp's noise reaches INT through
        the 10 pF electrode once M9 conducts
      - the datasheet would understate the noise in use
-     - the noise at 1 % and 10 % of full scale comes with the datasheet
-     - open: listed in signoff/pending
+     - the noise bench at 1 % and 10 % of full scale adds E's CDS-weighted noise, weighted by
+       M9's share of the electrode's current (gm9 from two operating points, vG / vE from an
+       .ac run); the unweighted figure is printed as an upper bound. The datasheet gives both
+       beside the row's figure
+     - ``runs/noise_in_use.txt`` (``make noise-in-use``, extracted group): 2.00 pA at 1 % and
+       5.97 pA at 10 % of full scale at tt (1.83 to 2.19 and 5.62 to 6.27 pA over the corners),
+       against 1.75 pA at zero input; upper bound 18.4 and 19.1 pA at tt. Estimates from
+       .noise
    * - D1
      - the model's integrator gain, taken from the schematic leaf, would integrate on the wrong
        capacitance once Cint is sized on the extraction
