@@ -253,8 +253,8 @@ above.
      - the model bench takes the integrator's gain, lag, leakage and release step from a run of
        the group as the configuration gives it (benches/model/integ.sp, extracted in
        signoff/mourix.toml), the read-out's from the pixel, loaded column and CDS stage
-     - model_gain (``runs/model.txt``, ``make model-params``): -0.04 / +0.23 % (tt, high /
-       low range), -0.15 / +0.20 % (slow_cold), +0.81 / +0.33 % (fast_hot); limit 2 %: met
+     - model_gain (``runs/model.txt``, ``make model-params``): -0.30 / +0.22 % (tt, high /
+       low range), -0.37 / +0.20 % (slow_cold), +0.57 / +0.33 % (fast_hot); limit 2 %: met
    * - D2
      - the model-moving circuit fault patched in a leaf schematic never reaches the extracted
        group, and the loop deck's inner probes are not top-cell labels

@@ -91,7 +91,7 @@ slow_cold and fast_hot that comes nearer the limit.
 | flow_violations, routed sequencer, DRC and antennas | 0 | | 0 | | flow (OpenROAD) |
 | flow_setup_slack, slow / fast Liberty | >= 0 ns | | 9.32 / 10.87 ns | | flow (OpenROAD) |
 | flow_hold_slack, slow / fast Liberty | >= 0 ns | | 0.591 / 0.145 ns | | flow (OpenROAD) |
-| model_gain, high / low range | within 2 % | | -0.04 / +0.23 % | +0.81 / +0.33 % (fast_hot) | model |
+| model_gain, high / low range | within 2 % | | -0.30 / +0.22 % | +0.57 / +0.33 % (fast_hot) | model |
 | sequencer_bench | 0 failures | | 0 | | seq (Icarus) |
 
 The supply current and function_typical rows hold at typical only; int_cap (a project row) is

@@ -159,8 +159,8 @@ from the model bench in the same run (`make model-params` records them in runs/m
 | reference start-up after a 10 us supply ramp | startup bench | 0 | 0 | 0 | us | 10 | schematic |
 | integration capacitance at INT, high range | shift bench, tt | | 99.9 | | fF | 98 to 102 | extracted |
 | input noise, high range, zero input | 20 us CDS window, estimate from .noise | 1.61 | 1.75 | 1.95 | pA rms | 5 (stretch) | extracted |
-| model against transistors, high range | model bench | -0.15 | -0.04 | +0.81 | % | 2 | model and extracted |
-| model against transistors, low range | model bench | +0.20 | +0.23 | +0.33 | % | 2 | model and extracted |
+| model against transistors, high range | model bench | -0.37 | -0.30 | +0.57 | % | 2 | model and extracted |
+| model against transistors, low range | model bench | +0.20 | +0.22 | +0.33 | % | 2 | model and extracted |
 
 The gain follows the MIM capacitance (-13 % to +15 % over its corners) and is not trimmed.
 The CDS and VCL figures come from benches that hold no part of the drawn group.
@@ -215,7 +215,7 @@ values.
 | read-out gain a1 | high | 1.010 | 1.009 | 1.011 | V/V |
 | output at zero swing OUT0 | high | 0.820 | 0.829 | 0.853 | V |
 | CDS time constant | high | 21.9 | 18.8 | 15.6 | ns |
-| model's transimpedance / transistors' | high | 175.8 / 176.1 | 199.0 / 199.0 | 225.6 / 223.8 | MOhm |
+| model's transimpedance / transistors' | high | 175.8 / 176.5 | 199.0 / 199.6 | 225.6 / 224.3 | MOhm |
 | model's transimpedance / transistors' | low | 16.30 / 16.26 | 18.19 / 18.15 | 20.32 / 20.25 | MOhm |
 
 The integration capacitance here is the effective one over a full-scale integration: it
