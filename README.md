@@ -83,6 +83,7 @@ slow_cold and fast_hot that comes nearer the limit.
 | cds_stability (no group in the bench) | >= 45 deg | 84.3 deg | 84.3 deg | 83.6 deg (fast_hot) | cds |
 | reference_startup (no group in the bench) | <= 10 us | 0 us | 0 us | 0 us (both) | startup |
 | input_noise (stretch; an estimate from .noise) | <= 5 pA rms | 1.75 pA | 1.75 pA | 1.95 pA (fast_hot) | noise |
+| input noise in use, 1 % / 10 % of full scale (record, estimate with M9's share) | | | 2.00 / 5.97 pA | 2.19 / 6.27 pA (fast_hot) | noise, `make noise-in-use` |
 | vcl_stability (project row), CLAMP on / off | >= 45 deg | 82.4 / 77.7 deg | 82.4 / 77.7 deg | 80.4 / 76.7 deg (fast_hot) | vcl |
 | int_cap (project row), INT capacitance | 98 to 102 fF at tt | 99.2 fF | 99.9 fF | (tt only) | shift |
 | sequencer_reset | 0 unknown outputs | | 0 | | seq (Icarus) |
