@@ -295,6 +295,47 @@ above.
      - INT at tt: 99.2 fF (schematic) against 99.9 fF (extracted); low range 1101 against
        1099 fF; both columns side by side in the README
 
+The sequencer's changes (the blanking without reset, the blanking after a range change) went
+to one more reader who had no part in them, by reading only (E1..E4):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - E1
+     - RSTN falling just before a clock edge changes the inputs of the registers without reset
+       (range of the rows, has run, blanking counter) through the asynchronously cleared slot,
+       row and run: a reset can lose a range change's blanking or capture any count
+     - reads before G recovers marked valid
+     - slot and row are cleared synchronously and every register without reset sees RSTN only
+       through live, a clocked copy of the released reset; the outputs still stop at once
+     - tests/seq/tb_seq.sv and the reset test on the changed RTL: 0 failures, 0 unknown outputs;
+       the hazard itself needs a gate-level run with delays, which is not made
+   * - E2
+     - an RSTN glitch that reaches only part of the row ring leaves two rows or none selected
+       until the next reset
+     - lasting silent corruption
+     - the ring has no asynchronous reset any more (E1's change)
+     - by construction; no glitch run is made
+   * - E3
+     - the registers without reset start at zero in the RTL, which synthesis drops: the reset
+       test without HOLD sees a power-up that the silicon does not have
+     - results describe another power-up
+     - kept and stated: the datasheet's power-up uses HOLD, and names the start values and the
+       range of frames (2 to 512) in which VALID can return without it
+     - open as a limitation (datasheet, Logic)
+   * - E4
+     - the datasheet said that EHOLD opens 8 clocks before row 0's reset release also after a
+       hold that ends in a reset, where it follows HOLD
+     - wording
+     - datasheet corrected
+     - tests/seq/tb_seq.sv checks the EHOLD edges as the RTL makes them
+
 Notes
 -----
 

@@ -21,11 +21,17 @@ module mx_seq #(
     localparam int RESET_ROWS = 6;  // reset ends 6 slots and 7 clocks after it starts (127 clocks)
 
     // reset synchroniser, released on the third clock
-    logic [2:0] rst_q;
+    // live is run taken by the clock with no reset of its own, so that RSTN falling reaches the
+    // counters and the registers without reset only at a clock edge; go also stops the
+    // outputs at once.
+    logic [1:0] rst_q;
+    logic       live;
     always_ff @(posedge CLK or negedge RSTN)
-        if (!RSTN) rst_q <= 3'b000;
-        else       rst_q <= {rst_q[1:0], 1'b1};
-    wire run = rst_q[2];
+        if (!RSTN) rst_q <= 2'b00;
+        else       rst_q <= {rst_q[0], 1'b1};
+    always_ff @(posedge CLK)
+        live <= rst_q[1];
+    wire go = rst_q[1] && live;
 
     // input synchronisers
     // RANGE's runs through a reset, so that a change made while RSTN is low is seen.
@@ -42,11 +48,11 @@ module mx_seq #(
     wire slot_end    = (slot == 5'(SLOT - 1));
     wire frame_end   = slot_end && row[ROWS-1];
     wire frame_start = row[0] && (slot == 5'd0);
-    always_ff @(posedge CLK or negedge RSTN)
-        if (!RSTN) begin
+    always_ff @(posedge CLK)
+        if (!live) begin
             slot <= '0;
             row  <= ROWS'(1);
-        end else if (run) begin
+        end else begin
             slot <= slot_end ? '0 : slot + 5'd1;
             if (slot_end) row <= {row[ROWS-2:0], row[ROWS-1]};
         end
@@ -57,11 +63,11 @@ module mx_seq #(
     // state they start in; the start values serve simulation only.
     logic range_rows = 1'b0;
     logic has_run = 1'b0;
-    wire  range_next = (!run || frame_start) ? range_q[1] : range_rows;
+    wire  range_next = (!live || frame_start) ? range_q[1] : range_rows;
     wire  range_step = has_run && (range_next != range_rows);
     always_ff @(posedge CLK) begin
         range_rows <= range_next;
-        has_run    <= has_run | run;
+        has_run    <= has_run | live;
     end
 
     // row controls
@@ -73,7 +79,7 @@ module mx_seq #(
             SEL   <= '0;
             rng_q <= '0;
             CLAMP <= 1'b1;
-        end else if (!run) begin
+        end else if (!go) begin
             RSTB  <= '0;
             SEL   <= '0;
             rng_q <= {ROWS{range_q[1]}};
@@ -84,7 +90,7 @@ module mx_seq #(
             if (slot == 5'd10) rng_q <= (rng_q & ~row) | (row & {ROWS{range_rows}});
             CLAMP <= (slot <= 5'd7);
         end
-    assign RNG  = run ? rng_q : {ROWS{RANGE}};
+    assign RNG  = go ? rng_q : {ROWS{RANGE}};
     assign COMP = RNG;
 
     // electrode hold
@@ -92,7 +98,7 @@ module mx_seq #(
     always_ff @(posedge CLK or negedge RSTN)
         if (!RSTN)                                     ehold_q <= 1'b0;
         else if (hold_q[1])                            ehold_q <= 1'b1;
-        else if (!run || (row[6] && slot == 5'd8))     ehold_q <= 1'b0;  // clock 128 = 136 - 8
+        else if (!go || (row[6] && slot == 5'd8))      ehold_q <= 1'b0;  // clock 128 = 136 - 8
     assign EHOLD = HOLD | ehold_q;
 
     // VALID blanking, in frames
@@ -104,20 +110,20 @@ module mx_seq #(
     always_ff @(posedge CLK or posedge HOLD)
         if (HOLD)                                blank <= BW'(BLANK_LOAD);
         else if (ehold_q || range_step)          blank <= BW'(BLANK_LOAD);
-        else if (run && frame_end && blank != 0) blank <= blank - 1'b1;
+        else if (live && frame_end && blank != 0) blank <= blank - 1'b1;
 
     // the first frame after RSTN rises is blanked
     logic primed;
     always_ff @(posedge CLK or negedge RSTN)
         if (!RSTN)                  primed <= 1'b0;
-        else if (run && frame_end)  primed <= 1'b1;
+        else if (go && frame_end)   primed <= 1'b1;
 
     always_ff @(posedge CLK or negedge RSTN)
         if (!RSTN) begin
             VALID <= 1'b0;
             FRAME <= 1'b0;
         end else begin
-            VALID <= run && primed && (blank == 0) && (slot == 5'd17 || slot == 5'd18);
-            FRAME <= run && row[0] && (slot <= 5'd18);
+            VALID <= go && primed && (blank == 0) && (slot == 5'd17 || slot == 5'd18);
+            FRAME <= go && row[0] && (slot <= 5'd18);
         end
 endmodule
