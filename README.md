@@ -90,8 +90,8 @@ slow_cold and fast_hot that comes nearer the limit.
 | mx_group: DRC, LVS, inl on the extraction | 0 errors, match, <= 1 % FS | | clean, match, 0.028 % | 0.182 % (slow_cold, low range) | signoff/mx_group.toml |
 | mx_group.area_um2 (figure) | | | 7843 um2 (96 x 81.7 um) | | signoff/mx_group.toml |
 | flow_violations, routed sequencer, DRC and antennas | 0 | | 0 | | flow (OpenROAD) |
-| flow_setup_slack, slow / fast Liberty | >= 0 ns | | 9.32 / 10.87 ns | | flow (OpenROAD) |
-| flow_hold_slack, slow / fast Liberty | >= 0 ns | | 0.591 / 0.145 ns | | flow (OpenROAD) |
+| flow_setup_slack, slow / fast Liberty | >= 0 ns | | 9.01 / 10.77 ns | | flow (OpenROAD) |
+| flow_hold_slack, slow / fast Liberty | >= 0 ns | | 0.596 / 0.147 ns | | flow (OpenROAD) |
 | model_gain, high / low range | within 2 % | | -0.30 / +0.22 % | +0.57 / +0.33 % (fast_hot) | model |
 | sequencer_bench | 0 failures | | 0 | | seq (Icarus) |
 

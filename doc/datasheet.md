@@ -288,8 +288,8 @@ antenna violation.
 
 | figure | slow (ss_100C_1v60) | fast (ff_n40C_1v95) | limit |
 |---|---|---|---|
-| setup slack at 25.6 MHz | 9.32 ns | 10.87 ns | 0 |
-| hold slack | 0.591 ns | 0.145 ns | 0 |
+| setup slack at 25.6 MHz | 9.01 ns | 10.77 ns | 0 |
+| hold slack | 0.596 ns | 0.147 ns | 0 |
 
 Its self-checking bench (tests/seq/tb_seq.sv, Icarus) drives the channel models of row 0 with
 1, 10, 50 and 100 % of full scale in each range and checks, at every clock, each slot's SEL,
