@@ -93,9 +93,9 @@ at its working level. After RSTN rises, the first frame is blanked and the first
 **Power-up and hold.** Keep HOLD high and RSTN low while VDD ramps and for 10 us after it (the
 reference settles within the ramp), then release RSTN and HOLD in either order. HOLD ties
 every electrode to VPOS through EHOLD. When HOLD ends while the sequencer runs, EHOLD opens
-at clock 128 of the frame, 8 clocks before row 0's reset release; while RSTN is low EHOLD
-follows HOLD itself, and VALID stays low in that frame and the 320 frames after it (8 ms) while each
-G walks from the hold to its working level. Frames are counted only while the sequencer runs,
+at clock 128 of the frame, 8 clocks before row 0's reset release. While RSTN is low, EHOLD
+follows HOLD itself. VALID stays low in the frame in which EHOLD opens and in the 320 frames
+after it (8 ms), while each G walks from the hold to its working level. Frames are counted only while the sequencer runs,
 so RSTN never ends or shortens a blanking, and a hold that ends while RSTN is low is followed
 by the whole blanking after the release. A new hold or range change during a blanking starts
 it again.
@@ -307,9 +307,10 @@ on any output after RSTN, in three power-up orders.
 
 These three registers have no reset, so that RSTN can neither end a blanking nor hide a range
 change. RSTN reaches their inputs, and the slot and row counters, only through a clocked copy of
-the released reset (live), so a reset that falls just before a clock edge cannot leave them a
-half-made decision, and a glitch on RSTN cannot break the one-hot row ring. The RTL starts them at zero, which is the power-up that the simulations without HOLD
-(the frame bench, the reset test) see. In silicon, after a power-up without HOLD, their state
+the released reset (live). A reset that falls just before a clock edge therefore cannot leave
+them a half-made decision, and a glitch on RSTN cannot break the one-hot row ring. The RTL
+starts them at zero, which is the power-up that the simulations without HOLD (the frame
+bench, the reset test) see. In silicon, after a power-up without HOLD, their state
 is arbitrary and VALID can return in any frame from the second to the 512th after the
 release: HOLD is part of the power-up sequence. A HOLD pulse given while the sequencer runs
 must last at least three clocks.
