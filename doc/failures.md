@@ -155,3 +155,8 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
   falls to 36.9 deg at tt and 36.7 deg at fast_hot, but stays at 47.8 deg at slow_cold
   (extracted). The fault stays in, caught at two corners; a second circuit fault, the range
   switch's gate tied to VDD, is caught by electrode_shift at every corner (about 45 mV).
+- **A reset could corrupt the blanking** (found by reading, not in a run): RSTN cleared slot, row
+  and run at once, and they fed the registers without reset, so a reset falling just before a
+  clock edge could lose a range change's blanking or capture any count. Fix: slot and row are
+  cleared by the clock, and those registers see RSTN only through live, a clocked copy of the
+  released reset; the sequencer bench and reset test pass unchanged.
