@@ -247,6 +247,26 @@ r7-step: all
 	grep -hE '^out[0-3]_f[0-9]+ = ' build/records/r7_step_tt/spec/r7_step/tt/run.log >> runs/r7_step_tt.txt; \
 	exit $$e
 
+# CPU time of every job of every configuration at tt, one at a time (make cpu-time LABEL=...)
+# Each section is appended to runs/cpu_time.txt, so a change's record stands beside the last.
+# Runs at the other corners and fault reruns are counted from the tt runs.
+CPU_TIME := runs/cpu_time.txt
+LABEL    ?= $(SOURCES)
+.PHONY: cpu-time
+cpu-time: all
+	@rm -rf build/cpu; mkdir -p build/cpu runs; rc=0; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  for b in $$($(PYTHON) -m mourix.cputime jobs $$c); do \
+	    if [ $$b = layout ]; then what="run $$c --only drc,lvs,pex"; else what="sim $$c $$b --corner tt"; fi; \
+	    /usr/bin/time -f '%U %S %e' -o build/cpu/$$n.$$b.time $(SIGNOFF) $$what -j 1 --out build/cpu/$$n.$$b \
+	        > build/cpu/$$n.$$b.log 2>&1 || { echo "$$n $$b: signoff stopped (build/cpu/$$n.$$b.log)"; rc=1; }; \
+	    echo "$$n $$b: $$(tail -n 1 build/cpu/$$n.$$b.time)"; \
+	  done; \
+	done; [ $$rc -eq 0 ] || exit 1; \
+	{ echo; $(PYTHON) -m mourix.cputime table build/cpu $(CONFIGS) --label "$(LABEL)" --sources $(SOURCES); } > build/cpu/table.txt \
+	    || { cat build/cpu/table.txt; exit 1; }; \
+	cat build/cpu/table.txt >> $(CPU_TIME); cat build/cpu/table.txt
+
 # measurement code tests
 test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
