@@ -8,6 +8,7 @@ cds: CDS settling and loop stability
 .include $ROOT/build/xschem/mx_ref.spice
 .include $ROOT/build/xschem/mx_colsrc.spice
 .include $ROOT/build/xschem/mx_pixel.spice
+.include $ROOT/build/xschem/mx_pixel_x30.spice
 .include $ROOT/build/xschem/mx_cds.spice
 .include $ROOT/spice/mx_column.spice
 .include $ROOT/spice/mx_colload.spice

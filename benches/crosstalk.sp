@@ -7,7 +7,7 @@ crosstalk: neighbours of an overloaded channel
 .param tf1={trel + 512*tclk}
 .param tf2={tf1 + 640*tclk}
 .param tstop={trel + 45u}
-.option num_threads=1
+.option num_threads=1 reltol=1e-4 klu
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/mx_channel.spice
@@ -67,12 +67,12 @@ xb_ehd  p_ehd  0 0 vdd vdd ehold sky130_fd_sc_hd__buf_2
 * reference run, aggressor at 50%
 alterparam agg=0.5
 reset
-tran 5n $&t2
+tran 5n $&t2 0 50n
 linearize v(e1) v(e2) v(e3)
 * aggressor at twice full scale
 alterparam agg=2.0
 reset
-tran 5n $&t2
+tran 5n $&t2 0 50n
 meas tran int0min min v(xgrp.xch0.int)
 meas tran g0max max v(xgrp.xch0.g)
 let gmargin = g0max - v(vgmax)[0]

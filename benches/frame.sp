@@ -1,7 +1,7 @@
 frame: whole circuit, two frames
 .param range=0 frac=1
 .param fs={range > 0.5 ? 33n : 3n}
-.option num_threads=1
+.option num_threads=1 klu
 .csparam vddc={vdd}
 .csparam rangec={range}
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt

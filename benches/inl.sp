@@ -4,7 +4,8 @@ inl: five-point linearity
 .param tclk=39.0625n trel=0.5u
 .param ts={trel + 512*tclk - 8*tclk}
 .param ts2={ts + 640*tclk}
-.option num_threads=1
+* reltol and the 50 ns cap from a convergence run, steps otherwise cut at the sources' corners
+.option num_threads=1 reltol=1e-4 klu
 .csparam tsample={ts2+8*tclk}
 .csparam tstrobe={ts2+17*tclk}
 .csparam vddc={vdd}
@@ -15,6 +16,7 @@ inl: five-point linearity
 .include $ROOT/build/xschem/mx_colsrc.spice
 .include $ROOT/build/xschem/mx_cds.spice
 .include $ROOT/build/xschem/mx_pixel.spice
+.include $ROOT/build/xschem/mx_pixel_x30.spice
 .include $ROOT/spice/mx_channel.spice
 .include $ROOT/spice/mx_group.spice
 .include $ROOT/spice/mx_colload.spice
@@ -87,7 +89,7 @@ set idx = 0
 foreach f 0 0.25 0.5 0.75 1.0
   alterparam frac = $f
   reset
-  tran 2n 46.3u 45.4u
+  tran 2n 46.3u 45.4u 50n
   set fn = inl_
   set fn = "$fn$idx"
   wrdata $fn v(out0) v(out1) v(out2) v(out3) v(strobe)

@@ -4,7 +4,7 @@ shift: electrode shift of channel 0
 .param frac=0.01
 .param tclk=39.0625n trel=0.5u
 .param tend={trel + 512*tclk}
-.option num_threads=1
+.option num_threads=1 reltol=1e-4 klu
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/mx_channel.spice
@@ -64,13 +64,13 @@ xb_ehd  p_ehd  0 0 vdd vdd ehold sky130_fd_sc_hd__buf_2
 * 1% of full scale
 alterparam frac=0.01
 reset
-tran 5n 21u
+tran 5n 21u 0 50n
 linearize v(e0) v(xgrp.xch0.int)
 let int1 = v(xgrp.xch0.int)[floor(t2/5n)]
 * full scale
 alterparam frac=1.0
 reset
-tran 5n 21u
+tran 5n 21u 0 50n
 linearize v(e0) v(xgrp.xch0.int)
 let int2 = v(xgrp.xch0.int)[floor(t2/5n)]
 * tran2 and tran4 are the linearized records

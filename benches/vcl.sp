@@ -5,6 +5,7 @@ vcl: VCL buffer stability, CLAMP on and off
 .include $ROOT/build/xschem/mx_ref.spice
 .include $ROOT/build/xschem/mx_colsrc.spice
 .include $ROOT/build/xschem/mx_pixel.spice
+.include $ROOT/build/xschem/mx_pixel_x30.spice
 .include $ROOT/build/xschem/mx_cds.spice
 .include $ROOT/spice/mx_column.spice
 .include $ROOT/spice/mx_colload.spice

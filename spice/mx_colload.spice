@@ -5,37 +5,7 @@
 * from a reset level into row 0's slot.
 xp1  VDD VSS VDD SELX SELXB COL mx_pixel
 * idle rows
-* Each row is its own instance, because copies made with m= share one mismatch draw.
-xp2  VDD VSS VDD VSS VDD COL mx_pixel
-xp3  VDD VSS VDD VSS VDD COL mx_pixel
-xp4  VDD VSS VDD VSS VDD COL mx_pixel
-xp5  VDD VSS VDD VSS VDD COL mx_pixel
-xp6  VDD VSS VDD VSS VDD COL mx_pixel
-xp7  VDD VSS VDD VSS VDD COL mx_pixel
-xp8  VDD VSS VDD VSS VDD COL mx_pixel
-xp9  VDD VSS VDD VSS VDD COL mx_pixel
-xp10 VDD VSS VDD VSS VDD COL mx_pixel
-xp11 VDD VSS VDD VSS VDD COL mx_pixel
-xp12 VDD VSS VDD VSS VDD COL mx_pixel
-xp13 VDD VSS VDD VSS VDD COL mx_pixel
-xp14 VDD VSS VDD VSS VDD COL mx_pixel
-xp15 VDD VSS VDD VSS VDD COL mx_pixel
-xp16 VDD VSS VDD VSS VDD COL mx_pixel
-xp17 VDD VSS VDD VSS VDD COL mx_pixel
-xp18 VDD VSS VDD VSS VDD COL mx_pixel
-xp19 VDD VSS VDD VSS VDD COL mx_pixel
-xp20 VDD VSS VDD VSS VDD COL mx_pixel
-xp21 VDD VSS VDD VSS VDD COL mx_pixel
-xp22 VDD VSS VDD VSS VDD COL mx_pixel
-xp23 VDD VSS VDD VSS VDD COL mx_pixel
-xp24 VDD VSS VDD VSS VDD COL mx_pixel
-xp25 VDD VSS VDD VSS VDD COL mx_pixel
-xp26 VDD VSS VDD VSS VDD COL mx_pixel
-xp27 VDD VSS VDD VSS VDD COL mx_pixel
-xp28 VDD VSS VDD VSS VDD COL mx_pixel
-xp29 VDD VSS VDD VSS VDD COL mx_pixel
-xp30 VDD VSS VDD VSS VDD COL mx_pixel
-xp31 VDD VSS VDD VSS VDD COL mx_pixel
+xidle VDD VSS VDD VSS VDD COL mx_pixel_x30
 * column wire estimate, on top of the pixels' own junctions
 cwire COL VSS 2p
 .ends mx_colload

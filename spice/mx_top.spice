@@ -44,12 +44,6 @@ aseq [d_clk d_rstn d_range d_hold]
 * The selects of rows 1..31 drive only the live load row of each column.
 adac [d_rstb0 d_sel0 d_rng0 d_comp0 d_clamp d_ehold d_valid d_frame]
 +    [a_rstb0 a_sel0 a_rng0 a_comp0 a_clamp a_ehold a_valid a_frame] mx_d2a
-adacx [d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7 d_sel8 d_sel9 d_sel10 d_sel11 d_sel12
-+      d_sel13 d_sel14 d_sel15 d_sel16 d_sel17 d_sel18 d_sel19 d_sel20 d_sel21 d_sel22 d_sel23
-+      d_sel24 d_sel25 d_sel26 d_sel27 d_sel28 d_sel29 d_sel30 d_sel31]
-+     [a_sel1 a_sel2 a_sel3 a_sel4 a_sel5 a_sel6 a_sel7 a_sel8 a_sel9 a_sel10 a_sel11 a_sel12
-+      a_sel13 a_sel14 a_sel15 a_sel16 a_sel17 a_sel18 a_sel19 a_sel20 a_sel21 a_sel22 a_sel23
-+      a_sel24 a_sel25 a_sel26 a_sel27 a_sel28 a_sel29 a_sel30 a_sel31] mx_d2a
 .model mx_d2a dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * row 0 drivers, kit cells on the analog supply
@@ -64,18 +58,14 @@ xdehd  a_ehold VSS VSS VDD VDD EHOLD  sky130_fd_sc_hd__buf_2
 * CDS clamps
 xdclp  a_clamp VSS VSS VDD VDD CLAMP  sky130_fd_sc_hd__buf_4
 xdclpb a_clamp VSS VSS VDD VDD CLAMPB sky130_fd_sc_hd__inv_4
-* live load row, OR of rows 1..31
-xo1 a_sel1  a_sel2  a_sel3  a_sel4  VSS VSS VDD VDD selx1 sky130_fd_sc_hd__or4_1
-xo2 a_sel5  a_sel6  a_sel7  a_sel8  VSS VSS VDD VDD selx2 sky130_fd_sc_hd__or4_1
-xo3 a_sel9  a_sel10 a_sel11 a_sel12 VSS VSS VDD VDD selx3 sky130_fd_sc_hd__or4_1
-xo4 a_sel13 a_sel14 a_sel15 a_sel16 VSS VSS VDD VDD selx4 sky130_fd_sc_hd__or4_1
-xo5 a_sel17 a_sel18 a_sel19 a_sel20 VSS VSS VDD VDD selx5 sky130_fd_sc_hd__or4_1
-xo6 a_sel21 a_sel22 a_sel23 a_sel24 VSS VSS VDD VDD selx6 sky130_fd_sc_hd__or4_1
-xo7 a_sel25 a_sel26 a_sel27 a_sel28 VSS VSS VDD VDD selx7 sky130_fd_sc_hd__or4_1
-xo8 a_sel29 a_sel30 a_sel31         VSS VSS VDD VDD selx8 sky130_fd_sc_hd__or3_1
-xo9 selx1 selx2 selx3 selx4         VSS VSS VDD VDD selx9 sky130_fd_sc_hd__or4_1
-xo10 selx5 selx6 selx7 selx8        VSS VSS VDD VDD selx10 sky130_fd_sc_hd__or4_1
-xo11 selx9 selx10                   VSS VSS VDD VDD selx_a sky130_fd_sc_hd__or2_1
+* live load row, selected while any of rows 1..31 is
+* The OR of the other rows' selects is taken in the logic, ahead of the load row's kit drivers,
+* because the array has no such gate and its 104 transistors cost a fifth of the frame bench.
+aselx [d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7 d_sel8 d_sel9 d_sel10 d_sel11 d_sel12
++      d_sel13 d_sel14 d_sel15 d_sel16 d_sel17 d_sel18 d_sel19 d_sel20 d_sel21 d_sel22 d_sel23
++      d_sel24 d_sel25 d_sel26 d_sel27 d_sel28 d_sel29 d_sel30 d_sel31] d_selx mx_or
+.model mx_or d_or(rise_delay=0.5n fall_delay=0.5n)
+adacx [d_selx] [selx_a] mx_d2a
 xdslx  selx_a VSS VSS VDD VDD SELX  sky130_fd_sc_hd__buf_2
 xdslxb selx_a VSS VSS VDD VDD SELXB sky130_fd_sc_hd__inv_2
 * digital outputs

@@ -268,6 +268,22 @@ class Sides(unittest.TestCase):
         with self.assertRaises(MeasureError):
             sides.figures("/nonexistent/record.txt")
 
+    def test_sim_run_lines(self):
+        path = self.record("inl tt range=1.0: inl_pct=0.0765, rng_drop_mv=0.391\n"
+                           "row inl, met: 0.0765 % FS (at most 1) at tt range=1.0\n"
+                           "frame fast_hot range=0.0: idd_ua=150.75\n")
+        self.assertEqual(sides.figures(path, sim=True),
+                         {"inl.inl_pct@tt,range=1.0": 0.0765, "inl.rng_drop_mv@tt,range=1.0": 0.391,
+                          "frame.idd_ua@fast_hot,range=0.0": 150.75})
+
+    def test_sim_garbled_and_empty_fail(self):
+        with self.assertRaises(MeasureError):
+            sides.figures(self.record("inl tt range=1.0: inl_pct=x\n"), sim=True)
+        with self.assertRaises(MeasureError):
+            sides.figures(self.record("inl tt: inl_pct\n"), sim=True)
+        with self.assertRaises(MeasureError):
+            sides.figures(self.record("row inl, met: 0.07 at tt\n"), sim=True)
+
 
 if __name__ == "__main__":
     unittest.main()

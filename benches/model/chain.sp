@@ -8,7 +8,7 @@ model chain: group and columns at zero and full scale
 .param fs={range > 0.5 ? 33n : 3n}
 .param tclk=39.0625n trel=0.5u
 .param ts={trel + 512*tclk - 8*tclk}
-.option num_threads=1
+.option num_threads=1 reltol=1e-4 klu
 
 vdd  vdd 0 {vdd}
 vpos vpos_s 0 0.9
@@ -67,11 +67,11 @@ set wr_vecnames
 set wr_singlescale
 alterparam frac = 0
 reset
-tran 2n 21.2u 20.3u
+tran 2n 21.2u 20.3u 50n
 wrdata chain_zero.txt v(out0) v(out1) v(out2) v(out3) v(strobe)
 alterparam frac = 1
 reset
-tran 2n 21.2u 20.3u
+tran 2n 21.2u 20.3u 50n
 wrdata chain_full.txt v(out0) v(out1) v(out2) v(out3) v(strobe)
 .endc
 .end

@@ -6,8 +6,8 @@ model integ: one integration of the group
 .param tclk=39.0625n trel=0.5u
 .param tend={trel + 512*tclk}
 .param tread={tend + 17*tclk}
-.option num_threads=1
-.tran 2n {tread + 1n}
+.option num_threads=1 reltol=1e-4 klu
+.tran 2n {tread + 1n} 0 50n
 
 vdd  vdd 0 {vdd}
 vpos vpos_s 0 0.9

@@ -5,6 +5,7 @@ r3_follower: pixel follower and select into the loaded column, INT swept
 .include $ROOT/build/xschem/mx_ref.spice
 .include $ROOT/build/xschem/mx_colsrc.spice
 .include $ROOT/build/xschem/mx_pixel.spice
+.include $ROOT/build/xschem/mx_pixel_x30.spice
 .include $ROOT/build/xschem/mx_cds.spice
 .include $ROOT/spice/mx_column.spice
 .include $ROOT/spice/mx_colload.spice

@@ -7,6 +7,7 @@ r6_overload: electrodes and outputs after a one-frame overload
 .include $ROOT/build/xschem/mx_ota_ihalf.spice
 .include $ROOT/build/xschem/mx_integ.spice
 .include $ROOT/build/xschem/mx_pixel.spice
+.include $ROOT/build/xschem/mx_pixel_x30.spice
 .include $ROOT/build/xschem/mx_colsrc.spice
 .include $ROOT/build/xschem/mx_cds.spice
 .include $ROOT/spice/mx_channel.spice

@@ -7,6 +7,7 @@ r9_range: whole chip through a change from the high to the low range
 .include $ROOT/build/xschem/mx_ota_ihalf.spice
 .include $ROOT/build/xschem/mx_integ.spice
 .include $ROOT/build/xschem/mx_pixel.spice
+.include $ROOT/build/xschem/mx_pixel_x30.spice
 .include $ROOT/build/xschem/mx_colsrc.spice
 .include $ROOT/build/xschem/mx_cds.spice
 .include $ROOT/spice/mx_channel.spice
