@@ -76,7 +76,7 @@ netlist-compare: netlist
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/mx_*.tcl))
 layout: $(LAYOUTS)
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/lib.tcl
 	@rm -rf build/layout/$*; mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1 \
 	    || { tail -20 magic.log; exit 1; }
