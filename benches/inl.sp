@@ -4,8 +4,12 @@ inl: five-point linearity
 .param tclk=39.0625n trel=0.5u
 .param ts={trel + 512*tclk - 8*tclk}
 .param ts2={ts + 640*tclk}
-* reltol and the 50 ns cap from a convergence run, steps otherwise cut at the sources' corners
-.option num_threads=1 reltol=1e-4 klu
+* reltol and the 50 ns cap from a convergence run (make inl-convergence), steps otherwise cut
+* at the sources' corners
+.param rtol=1e-4 tmax=50n
+.option num_threads=1 klu
+.option reltol={rtol}
+.csparam tmaxc={tmax}
 .csparam tsample={ts2+8*tclk}
 .csparam tstrobe={ts2+17*tclk}
 .csparam vddc={vdd}
@@ -89,7 +93,7 @@ set idx = 0
 foreach f 0 0.25 0.5 0.75 1.0
   alterparam frac = $f
   reset
-  tran 2n 46.3u 45.4u 50n
+  tran 2n 46.3u 45.4u $&tmaxc
   set fn = inl_
   set fn = "$fn$idx"
   wrdata $fn v(out0) v(out1) v(out2) v(out3) v(strobe)

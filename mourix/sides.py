@@ -1,48 +1,60 @@
 """Two records of the same figures side by side."""
 import argparse
+import os
 import re
 import sys
 
 from . import MeasureError
 
 
-# a run's line in signoff sim's summary: bench corner [name=value ...]: figure=value, ...
-SIM_RUN = re.compile(r"^([a-z0-9_]+) ([a-z0-9_]+)((?: [a-z0-9_]+=[^ :]+)*): (.+)$")
+# what a run prints, in the order signoff's run folder holds it
+RUN_LOGS = ("run.log", "post.log", "command.log")
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
-def sim_figures(lines):
-    """Figures of signoff sim's run lines, named bench.figure@corner,settings."""
+def run_figures(folder):
+    """Every figure of every run under signoff's --out folder, named bench.figure@run.
+
+    A figure printed again in the same run gets #2, #3 and so on."""
+    spec = os.path.join(folder, "spec")
     found = {}
-    for line in lines:
-        m = SIM_RUN.match(line)
-        if not m or line.startswith("row "):
+    if not os.path.isdir(spec):
+        raise MeasureError(f"{folder}: no spec folder")
+    for bench in sorted(os.listdir(spec)):
+        if not os.path.isdir(os.path.join(spec, bench)):
             continue
-        bench, corner, at, rest = m.groups()
-        where = ",".join([corner] + at.split())
-        for item in rest.split(", "):
-            name, sep, value = item.partition("=")
-            try:
-                found[f"{bench}.{name}@{where}"] = float(value)
-            except ValueError:
-                raise MeasureError(f"not a figure: {item} in {line}") from None
-            if not sep:
-                raise MeasureError(f"not a figure: {item} in {line}")
+        for run in sorted(os.listdir(os.path.join(spec, bench))):
+            seen = {}
+            for log in RUN_LOGS:
+                path = os.path.join(spec, bench, run, log)
+                if not os.path.isfile(path):
+                    continue
+                with open(path, errors="replace") as f:
+                    for line in f:
+                        m = FIGURE.match(line.strip())
+                        if not m:
+                            continue
+                        try:
+                            value = float(m.group(2))
+                        except ValueError:
+                            raise MeasureError(f"{path}: not a number: {line.strip()}") from None
+                        name = m.group(1)
+                        seen[name] = seen.get(name, 0) + 1
+                        key = f"{bench}.{name}@{run}" + (f"#{seen[name]}" if seen[name] > 1 else "")
+                        found[key] = value
+    if not found:
+        raise MeasureError(f"{folder}: no figures")
     return found
 
 
-def figures(path, sim=False):
-    """Every `name = number` line of a record (or signoff sim's run lines); other lines are notes."""
+def figures(path):
+    """Every `name = number` line of a record; other lines are notes."""
     found = {}
     try:
         with open(path) as f:
             lines = f.read().splitlines()
     except OSError as e:
         raise MeasureError(f"{path}: cannot read: {e}") from e
-    if sim:
-        found = sim_figures(lines)
-        if not found:
-            raise MeasureError(f"{path}: no figures")
-        return found
     for line in lines:
         parts = line.split(" = ")
         if len(parts) != 2 or line.startswith("#"):
@@ -61,10 +73,11 @@ def main(argv=None):
     ap.add_argument("first")
     ap.add_argument("second")
     ap.add_argument("--names", default="first,second")
-    ap.add_argument("--sim", action="store_true", help="both files are signoff sim's output")
+    ap.add_argument("--runs", action="store_true", help="both are signoff's run folders (--out)")
     a = ap.parse_args(argv)
+    read_both = run_figures if a.runs else figures
     try:
-        left, right = figures(a.first, a.sim), figures(a.second, a.sim)
+        left, right = read_both(a.first), read_both(a.second)
         shared = [n for n in left if n in right]
         if not shared:
             raise MeasureError("the two records share no figure")

@@ -2,6 +2,7 @@
 import io
 import math
 import os
+import shutil
 import tempfile
 import unittest
 from contextlib import redirect_stdout
@@ -268,22 +269,30 @@ class Sides(unittest.TestCase):
         with self.assertRaises(MeasureError):
             sides.figures("/nonexistent/record.txt")
 
-    def test_sim_run_lines(self):
-        path = self.record("inl tt range=1.0: inl_pct=0.0765, rng_drop_mv=0.391\n"
-                           "row inl, met: 0.0765 % FS (at most 1) at tt range=1.0\n"
-                           "frame fast_hot range=0.0: idd_ua=150.75\n")
-        self.assertEqual(sides.figures(path, sim=True),
-                         {"inl.inl_pct@tt,range=1.0": 0.0765, "inl.rng_drop_mv@tt,range=1.0": 0.391,
-                          "frame.idd_ua@fast_hot,range=0.0": 150.75})
+    def run_folder(self, runs):
+        top = tempfile.mkdtemp()
+        self.addCleanup(shutil.rmtree, top)
+        for (bench, run, log), text in runs.items():
+            os.makedirs(os.path.join(top, "spec", bench, run), exist_ok=True)
+            with open(os.path.join(top, "spec", bench, run, log), "w") as f:
+                f.write(text)
+        return top
 
-    def test_sim_garbled_and_empty_fail(self):
-        with self.assertRaises(MeasureError):
-            sides.figures(self.record("inl tt range=1.0: inl_pct=x\n"), sim=True)
-        with self.assertRaises(MeasureError):
-            sides.figures(self.record("inl tt: inl_pct\n"), sim=True)
-        with self.assertRaises(MeasureError):
-            sides.figures(self.record("row inl, met: 0.07 at tt\n"), sim=True)
+    def test_run_folders(self):
+        top = self.run_folder({("inl", "tt_range_1", "run.log"): "Note: x\nrng_drop_mv = 0.391\n",
+                               ("inl", "tt_range_1", "post.log"): "inl_pct = 0.0765\n",
+                               ("vcl", "tt", "run.log"): "pm_deg = 82.4\npm_deg = 77.7\n"})
+        self.assertEqual(sides.run_figures(top),
+                         {"inl.rng_drop_mv@tt_range_1": 0.391, "inl.inl_pct@tt_range_1": 0.0765,
+                          "vcl.pm_deg@tt": 82.4, "vcl.pm_deg@tt#2": 77.7})
 
+    def test_run_folders_garbled_and_empty_fail(self):
+        with self.assertRaises(MeasureError):
+            sides.run_figures(self.run_folder({("inl", "tt", "post.log"): "inl_pct = x\n"}))
+        with self.assertRaises(MeasureError):
+            sides.run_figures(self.run_folder({("inl", "tt", "post.log"): "nothing\n"}))
+        with self.assertRaises(MeasureError):
+            sides.run_figures("/nonexistent/folder")
 
 if __name__ == "__main__":
     unittest.main()
