@@ -12,10 +12,11 @@ RUN_LOGS = ("run.log", "post.log", "command.log")
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
-def run_figures(folder):
+def run_figures(folder, drop=()):
     """Every figure of every run under signoff's --out folder, named bench.figure@run.
 
-    A figure printed again in the same run gets #2, #3 and so on."""
+    A figure printed again in the same run gets #2, #3 and so on. The settings named in drop
+    are cut from the run's name, so that runs of other settings pair up."""
     spec = os.path.join(folder, "spec")
     found = {}
     if not os.path.isdir(spec):
@@ -25,6 +26,9 @@ def run_figures(folder):
             continue
         for run in sorted(os.listdir(os.path.join(spec, bench))):
             seen = {}
+            where = run
+            for setting in drop:
+                where = re.sub(rf"_{re.escape(setting)}_[^_]+", "", where)
             for log in RUN_LOGS:
                 path = os.path.join(spec, bench, run, log)
                 if not os.path.isfile(path):
@@ -40,7 +44,7 @@ def run_figures(folder):
                             raise MeasureError(f"{path}: not a number: {line.strip()}") from None
                         name = m.group(1)
                         seen[name] = seen.get(name, 0) + 1
-                        key = f"{bench}.{name}@{run}" + (f"#{seen[name]}" if seen[name] > 1 else "")
+                        key = f"{bench}.{name}@{where}" + (f"#{seen[name]}" if seen[name] > 1 else "")
                         found[key] = value
     if not found:
         raise MeasureError(f"{folder}: no figures")
@@ -74,8 +78,10 @@ def main(argv=None):
     ap.add_argument("second")
     ap.add_argument("--names", default="first,second")
     ap.add_argument("--runs", action="store_true", help="both are signoff's run folders (--out)")
+    ap.add_argument("--drop", default="", help="settings cut from the run names, with commas")
     a = ap.parse_args(argv)
-    read_both = run_figures if a.runs else figures
+    drop = [d for d in a.drop.split(",") if d]
+    read_both = (lambda path: run_figures(path, drop)) if a.runs else figures
     try:
         left, right = read_both(a.first), read_both(a.second)
         shared = [n for n in left if n in right]

@@ -286,6 +286,10 @@ class Sides(unittest.TestCase):
                          {"inl.rng_drop_mv@tt_range_1": 0.391, "inl.inl_pct@tt_range_1": 0.0765,
                           "vcl.pm_deg@tt": 82.4, "vcl.pm_deg@tt#2": 77.7})
 
+    def test_run_folders_pair_up_without_dropped_settings(self):
+        top = self.run_folder({("inl", "tt_range_0_rtol_1e-05_tmax_2n", "post.log"): "inl_pct = 0.07\n"})
+        self.assertEqual(sides.run_figures(top, ["rtol", "tmax"]), {"inl.inl_pct@tt_range_0": 0.07})
+
     def test_run_folders_garbled_and_empty_fail(self):
         with self.assertRaises(MeasureError):
             sides.run_figures(self.run_folder({("inl", "tt", "post.log"): "inl_pct = x\n"}))
