@@ -39,6 +39,7 @@ T {tail, 9 units (17 uA)} 1360 -360 0 0 0.2 0.2 {}
 T {net tie, opened by the vcl
 bench for the loop probe} 1680 -540 0 0 0.2 0.2 {}
 T {output pole} 1840 -590 0 0 0.2 0.2 {}
+T {RS, RT and RK in equal segments, as drawn} 2160 -1000 0 0 0.3 0.3 {}
 N 60 -1700 2520 -1700 {}
 N 60 -1080 2680 -1080 {}
 N 260 -1700 260 -1630 {}
@@ -65,8 +66,6 @@ N 900 -1420 900 -1360 {}
 N 800 -1420 900 -1420 {}
 N 800 -1330 800 -1080 {}
 N 1080 -1330 1080 -1230 {}
-N 1080 -1170 1080 -1080 {}
-N 1040 -1200 1060 -1200 {}
 N 760 -1600 800 -1600 {}
 N 1080 -1600 1120 -1600 {}
 N 760 -1360 800 -1360 {}
@@ -99,12 +98,10 @@ N 2080 -1600 2100 -1600 {}
 N 2140 -1600 2180 -1600 {}
 N 2140 -1570 2140 -1390 {}
 N 2140 -1330 2140 -1230 {}
-N 2140 -1170 2140 -1080 {}
 N 2080 -1360 2100 -1360 {}
 N 2080 -1420 2080 -1360 {}
 N 2080 -1420 2140 -1420 {}
 N 2140 -1360 2180 -1360 {}
-N 2100 -1200 2120 -1200 {}
 N 2140 -1500 2300 -1500 {}
 N 2300 -1440 2300 -1080 {}
 N 2520 -1700 2520 -1630 {}
@@ -146,8 +143,6 @@ N 580 -620 640 -620 {}
 N 640 -560 680 -560 {}
 N 640 -680 750 -680 {}
 N 640 -530 640 -430 {}
-N 640 -370 640 -280 {}
-N 600 -400 620 -400 {}
 N 900 -900 900 -830 {}
 N 840 -800 860 -800 {}
 N 900 -800 940 -800 {}
@@ -192,38 +187,35 @@ C {iopin.sym} 2000 -680 0 0 {name=p8 lab=VCL}
 C {iopin.sym} 2000 -840 0 0 {name=p9 lab=VGMAX}
 C {sky130_fd_pr/nfet_01v8.sym} 820 -1360 0 1 {name=MN1 W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1060 -1360 0 0 {name=MN2 W=32 L=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 1080 -1200 0 0 {name=RS W=0.35 L=27 mult=1 model=res_high_po spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 820 -1600 0 1 {name=MP1 W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1060 -1600 0 0 {name=MP2 W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 -1600 0 1 {name=MP1 W=16 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1060 -1600 0 0 {name=MP2 W=16 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 240 -1600 0 0 {name=MS1 W=0.42 L=15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -1360 0 0 {name=MS2 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 460 -1480 0 0 {name=MS3 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 -1600 0 0 {name=MPT W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1360 -1600 0 0 {name=MPT W=16 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 -1360 0 0 {name=MNT W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 -1470 0 0 {name=CT W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1740 -1600 0 0 {name=MPC W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1740 -1600 0 0 {name=MPC W=16 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 -1200 0 0 {name=MNC W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 -1360 0 0 {name=MNCC W=2.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 -1470 0 0 {name=CC W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -1600 0 0 {name=MPD W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -1600 0 0 {name=MPD W=16 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 -1360 0 0 {name=MND W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2680 -1470 0 0 {name=CD W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2120 -1600 0 0 {name=MPK W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2120 -1600 0 0 {name=MPK W=16 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2120 -1360 0 0 {name=MNK W=2.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 2140 -1200 0 0 {name=RK W=0.35 L=100 mult=1 model=res_high_po spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 -1470 0 0 {name=CK W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -800 0 0 {name=MPR W=40 L=4 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -800 0 0 {name=MPR W=40 L=4 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -560 0 0 {name=MNR W=24 L=1 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 640 -400 0 0 {name=RT W=0.35 L=55 mult=1 model=res_high_po spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 280 -800 0 0 {name=MPG W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 280 -560 0 0 {name=MNG W=1 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 880 -800 0 0 {name=MPB W=16 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 880 -800 0 0 {name=MPB W=16 L=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 920 -400 0 1 {name=MNB W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -400 0 0 {name=MBT W=36 L=2 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 -560 0 0 {name=MB1 W=24 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1520 -560 0 1 {name=MB2 W=24 L=0.5 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 -800 0 1 {name=MBP1 W=8 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 -800 0 0 {name=MBP2 W=8 L=1 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 -800 0 1 {name=MBP1 W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 -800 0 0 {name=MBP2 W=8 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_generic_m1.sym} 1660 -620 2 1 {name=RFB W=1 L=1 mult=1 model=res_generic_m1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 -650 0 0 {name=CL W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 200 -1480 0 0 {name=l1 sig_type=std_logic lab=NBN}
@@ -235,7 +227,6 @@ C {lab_pin.sym} 520 -1480 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 910 -1600 0 0 {name=l7 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 980 -1360 0 0 {name=l8 sig_type=std_logic lab=NBN}
 C {lab_pin.sym} 1080 -1260 0 1 {name=l9 sig_type=std_logic lab=NR}
-C {lab_pin.sym} 1040 -1200 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 -1600 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 -1600 0 1 {name=l12 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 760 -1360 0 0 {name=l13 sig_type=std_logic lab=VSS}
@@ -256,7 +247,6 @@ C {lab_pin.sym} 2080 -1600 0 0 {name=l27 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 2180 -1600 0 1 {name=l28 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2140 -1260 0 1 {name=l29 sig_type=std_logic lab=NK}
 C {lab_pin.sym} 2180 -1360 0 1 {name=l30 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2100 -1200 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2250 -1500 0 0 {name=l32 sig_type=std_logic lab=NB_CASC}
 C {lab_pin.sym} 2460 -1600 0 0 {name=l33 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 2560 -1600 0 1 {name=l34 sig_type=std_logic lab=VDD}
@@ -278,7 +268,6 @@ C {lab_pin.sym} 680 -800 0 1 {name=l49 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 -560 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 750 -680 0 0 {name=l51 sig_type=std_logic lab=VREP}
 C {lab_pin.sym} 640 -460 0 1 {name=l52 sig_type=std_logic lab=TR}
-C {lab_pin.sym} 600 -400 0 0 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 -800 0 0 {name=l54 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 940 -800 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 900 -680 0 1 {name=l56 sig_type=std_logic lab=NBB}
@@ -292,3 +281,135 @@ C {lab_pin.sym} 1540 -800 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 -560 0 1 {name=l64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 -560 0 0 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 -560 0 0 {name=l66 sig_type=std_logic lab=VFB}
+C {sky130_fd_pr/res_high_po.sym} 2200 -900 0 0 {name=RS1 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2200 -930 0 1 {name=l67 sig_type=std_logic lab=NR}
+C {lab_pin.sym} 2200 -870 0 1 {name=l68 sig_type=std_logic lab=RS_1}
+C {lab_pin.sym} 2180 -900 0 0 {name=l69 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2280 -900 0 0 {name=RS2 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2280 -930 0 1 {name=l70 sig_type=std_logic lab=RS_1}
+C {lab_pin.sym} 2280 -870 0 1 {name=l71 sig_type=std_logic lab=RS_2}
+C {lab_pin.sym} 2260 -900 0 0 {name=l72 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2360 -900 0 0 {name=RS3 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2360 -930 0 1 {name=l73 sig_type=std_logic lab=RS_2}
+C {lab_pin.sym} 2360 -870 0 1 {name=l74 sig_type=std_logic lab=RS_3}
+C {lab_pin.sym} 2340 -900 0 0 {name=l75 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2440 -900 0 0 {name=RS4 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2440 -930 0 1 {name=l76 sig_type=std_logic lab=RS_3}
+C {lab_pin.sym} 2440 -870 0 1 {name=l77 sig_type=std_logic lab=RS_4}
+C {lab_pin.sym} 2420 -900 0 0 {name=l78 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2520 -900 0 0 {name=RS5 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2520 -930 0 1 {name=l79 sig_type=std_logic lab=RS_4}
+C {lab_pin.sym} 2520 -870 0 1 {name=l80 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2500 -900 0 0 {name=l81 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2200 -760 0 0 {name=RT1 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2200 -790 0 1 {name=l82 sig_type=std_logic lab=TR}
+C {lab_pin.sym} 2200 -730 0 1 {name=l83 sig_type=std_logic lab=RT_1}
+C {lab_pin.sym} 2180 -760 0 0 {name=l84 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2280 -760 0 0 {name=RT2 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2280 -790 0 1 {name=l85 sig_type=std_logic lab=RT_1}
+C {lab_pin.sym} 2280 -730 0 1 {name=l86 sig_type=std_logic lab=RT_2}
+C {lab_pin.sym} 2260 -760 0 0 {name=l87 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2360 -760 0 0 {name=RT3 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2360 -790 0 1 {name=l88 sig_type=std_logic lab=RT_2}
+C {lab_pin.sym} 2360 -730 0 1 {name=l89 sig_type=std_logic lab=RT_3}
+C {lab_pin.sym} 2340 -760 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2440 -760 0 0 {name=RT4 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2440 -790 0 1 {name=l91 sig_type=std_logic lab=RT_3}
+C {lab_pin.sym} 2440 -730 0 1 {name=l92 sig_type=std_logic lab=RT_4}
+C {lab_pin.sym} 2420 -760 0 0 {name=l93 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2520 -760 0 0 {name=RT5 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2520 -790 0 1 {name=l94 sig_type=std_logic lab=RT_4}
+C {lab_pin.sym} 2520 -730 0 1 {name=l95 sig_type=std_logic lab=RT_5}
+C {lab_pin.sym} 2500 -760 0 0 {name=l96 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2600 -760 0 0 {name=RT6 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2600 -790 0 1 {name=l97 sig_type=std_logic lab=RT_5}
+C {lab_pin.sym} 2600 -730 0 1 {name=l98 sig_type=std_logic lab=RT_6}
+C {lab_pin.sym} 2580 -760 0 0 {name=l99 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2680 -760 0 0 {name=RT7 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2680 -790 0 1 {name=l100 sig_type=std_logic lab=RT_6}
+C {lab_pin.sym} 2680 -730 0 1 {name=l101 sig_type=std_logic lab=RT_7}
+C {lab_pin.sym} 2660 -760 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2760 -760 0 0 {name=RT8 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2760 -790 0 1 {name=l103 sig_type=std_logic lab=RT_7}
+C {lab_pin.sym} 2760 -730 0 1 {name=l104 sig_type=std_logic lab=RT_8}
+C {lab_pin.sym} 2740 -760 0 0 {name=l105 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2840 -760 0 0 {name=RT9 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2840 -790 0 1 {name=l106 sig_type=std_logic lab=RT_8}
+C {lab_pin.sym} 2840 -730 0 1 {name=l107 sig_type=std_logic lab=RT_9}
+C {lab_pin.sym} 2820 -760 0 0 {name=l108 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2920 -760 0 0 {name=RT10 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2920 -790 0 1 {name=l109 sig_type=std_logic lab=RT_9}
+C {lab_pin.sym} 2920 -730 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2900 -760 0 0 {name=l111 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2200 -620 0 0 {name=RK1 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2200 -650 0 1 {name=l112 sig_type=std_logic lab=NK}
+C {lab_pin.sym} 2200 -590 0 1 {name=l113 sig_type=std_logic lab=RK_1}
+C {lab_pin.sym} 2180 -620 0 0 {name=l114 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2280 -620 0 0 {name=RK2 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2280 -650 0 1 {name=l115 sig_type=std_logic lab=RK_1}
+C {lab_pin.sym} 2280 -590 0 1 {name=l116 sig_type=std_logic lab=RK_2}
+C {lab_pin.sym} 2260 -620 0 0 {name=l117 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2360 -620 0 0 {name=RK3 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2360 -650 0 1 {name=l118 sig_type=std_logic lab=RK_2}
+C {lab_pin.sym} 2360 -590 0 1 {name=l119 sig_type=std_logic lab=RK_3}
+C {lab_pin.sym} 2340 -620 0 0 {name=l120 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2440 -620 0 0 {name=RK4 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2440 -650 0 1 {name=l121 sig_type=std_logic lab=RK_3}
+C {lab_pin.sym} 2440 -590 0 1 {name=l122 sig_type=std_logic lab=RK_4}
+C {lab_pin.sym} 2420 -620 0 0 {name=l123 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2520 -620 0 0 {name=RK5 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2520 -650 0 1 {name=l124 sig_type=std_logic lab=RK_4}
+C {lab_pin.sym} 2520 -590 0 1 {name=l125 sig_type=std_logic lab=RK_5}
+C {lab_pin.sym} 2500 -620 0 0 {name=l126 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2600 -620 0 0 {name=RK6 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2600 -650 0 1 {name=l127 sig_type=std_logic lab=RK_5}
+C {lab_pin.sym} 2600 -590 0 1 {name=l128 sig_type=std_logic lab=RK_6}
+C {lab_pin.sym} 2580 -620 0 0 {name=l129 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2680 -620 0 0 {name=RK7 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2680 -650 0 1 {name=l130 sig_type=std_logic lab=RK_6}
+C {lab_pin.sym} 2680 -590 0 1 {name=l131 sig_type=std_logic lab=RK_7}
+C {lab_pin.sym} 2660 -620 0 0 {name=l132 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2760 -620 0 0 {name=RK8 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2760 -650 0 1 {name=l133 sig_type=std_logic lab=RK_7}
+C {lab_pin.sym} 2760 -590 0 1 {name=l134 sig_type=std_logic lab=RK_8}
+C {lab_pin.sym} 2740 -620 0 0 {name=l135 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2840 -620 0 0 {name=RK9 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2840 -650 0 1 {name=l136 sig_type=std_logic lab=RK_8}
+C {lab_pin.sym} 2840 -590 0 1 {name=l137 sig_type=std_logic lab=RK_9}
+C {lab_pin.sym} 2820 -620 0 0 {name=l138 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2200 -480 0 0 {name=RK10 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2200 -510 0 1 {name=l139 sig_type=std_logic lab=RK_9}
+C {lab_pin.sym} 2200 -450 0 1 {name=l140 sig_type=std_logic lab=RK_10}
+C {lab_pin.sym} 2180 -480 0 0 {name=l141 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2280 -480 0 0 {name=RK11 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2280 -510 0 1 {name=l142 sig_type=std_logic lab=RK_10}
+C {lab_pin.sym} 2280 -450 0 1 {name=l143 sig_type=std_logic lab=RK_11}
+C {lab_pin.sym} 2260 -480 0 0 {name=l144 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2360 -480 0 0 {name=RK12 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2360 -510 0 1 {name=l145 sig_type=std_logic lab=RK_11}
+C {lab_pin.sym} 2360 -450 0 1 {name=l146 sig_type=std_logic lab=RK_12}
+C {lab_pin.sym} 2340 -480 0 0 {name=l147 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2440 -480 0 0 {name=RK13 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2440 -510 0 1 {name=l148 sig_type=std_logic lab=RK_12}
+C {lab_pin.sym} 2440 -450 0 1 {name=l149 sig_type=std_logic lab=RK_13}
+C {lab_pin.sym} 2420 -480 0 0 {name=l150 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2520 -480 0 0 {name=RK14 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2520 -510 0 1 {name=l151 sig_type=std_logic lab=RK_13}
+C {lab_pin.sym} 2520 -450 0 1 {name=l152 sig_type=std_logic lab=RK_14}
+C {lab_pin.sym} 2500 -480 0 0 {name=l153 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2600 -480 0 0 {name=RK15 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2600 -510 0 1 {name=l154 sig_type=std_logic lab=RK_14}
+C {lab_pin.sym} 2600 -450 0 1 {name=l155 sig_type=std_logic lab=RK_15}
+C {lab_pin.sym} 2580 -480 0 0 {name=l156 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2680 -480 0 0 {name=RK16 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2680 -510 0 1 {name=l157 sig_type=std_logic lab=RK_15}
+C {lab_pin.sym} 2680 -450 0 1 {name=l158 sig_type=std_logic lab=RK_16}
+C {lab_pin.sym} 2660 -480 0 0 {name=l159 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2760 -480 0 0 {name=RK17 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2760 -510 0 1 {name=l160 sig_type=std_logic lab=RK_16}
+C {lab_pin.sym} 2760 -450 0 1 {name=l161 sig_type=std_logic lab=RK_17}
+C {lab_pin.sym} 2740 -480 0 0 {name=l162 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2840 -480 0 0 {name=RK18 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2840 -510 0 1 {name=l163 sig_type=std_logic lab=RK_17}
+C {lab_pin.sym} 2840 -450 0 1 {name=l164 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2820 -480 0 0 {name=l165 sig_type=std_logic lab=VSS}
