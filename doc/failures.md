@@ -23,6 +23,32 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
 - **Start-up device outside the kit model at ss.** MS1, a pfet 0.42/20, fails the BSIM4
   parameter check at ss (Pclm negative); sign-off's runs skip that check, plain ngspice stops.
   Fix: L = 15, which the model accepts at every corner; the start-up still passes at all three.
+- **Reference drawn: notches in the n-well.** Magic and KLayout reported nwell.2a (and hvi.5) all
+  along the PMOS mirror row and the buffer's load mirror. Cause: the row's well rectangle ended
+  0.01 um above the well that the generator draws round each device, which left slivers between
+  them. Fix: the row wells are drawn 0.2 um beyond the devices' own. The n-tap at the block's
+  left edge had the same cause (diff/tap.10) and now starts 0.2 um inside the well.
+- **Reference drawn: bias caps against the MIM rules.** The first placement had the bottom-plate
+  vias under the capm (capm.8) and the top-plate islands 1 um from the next cap (capm.11 asks
+  1.34 um, met3.3d 0.4 um from a wide plate). Fix: the caps sit above the vss rail's via stacks
+  and 3.28 um apart, each island 1.34 um clear of both caps. LVS then found CL's bottom plate
+  open, because CL lies over the vdd part of the shared rail where there is no stack. Fix: a
+  metal3 strip joins all five bottom plates.
+- **VCL 10 mV lower with the mirror drawn in equal fingers.** The PMOS bias units were 16 um
+  single fingers and MPR four fingers of 10 um, so their current ratio differed from 2.5
+  through the width effect, and RT had been sized on that. Drawn as 8 um fingers throughout
+  (schematic nf = 2 and MPR nf = 5, and RS, RT, RK in equal 4.63 um segments) the startup
+  bench at tt gives VCL 0.790 V in place of 0.800 V, on the schematic and on the extraction
+  (signoff sim signoff/mx_ref.toml startup); NB_TAIL, NB_COL, NB_CASC and NB_CDS move by less
+  than 1 mV. No fix: RT cannot take the 2 kOhm more that 0.800 V would need without a segment
+  of another length.
+- **vcl bench void on the drawn reference.** The bench opens the buffer's loop with
+  `alter r.xref.rfb`, but the extraction renumbers devices (RFB becomes R75), so ngspice stops
+  with "no such device" and vcl_stability is not measured (signoff sim signoff/mourix.toml vcl,
+  tt). A copy of that run's deck with the renumbered name gives 82.5 and 79.5 deg (CLAMP on
+  and off, extracted reference, tt). Open: the loop must be opened by net names, for example
+  with VFB a port of mx_ref that the level above joins to VCL, as E and INN are kept apart in
+  the group.
 
 ## Op-amp halves, integrator, group
 
