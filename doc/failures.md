@@ -186,3 +186,24 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
   clock edge could lose a range change's blanking or capture any count. Fix: slot and row are
   cleared by the clock, and those registers see RSTN only through live, a clocked copy of the
   released reset; the sequencer bench and reset test pass unchanged.
+
+## Benches and CI time
+
+- **CI over its time limit on a slower machine.** The whole run took 724 CPU-minutes there, and
+  both whole-chip frame runs at tt passed their 60-minute limit. Cause: the inl deck and the
+  model's block decks capped their step at 2 ns (0.5 ns in the read-out deck) over whole frames,
+  about 23,000 steps a point where about 1,200 do; the frame bench simulated the 30 idle rows of
+  every column load one by one and the load row's kit OR tree (104 transistors), and its device
+  evaluation was 72% of its time. Fix: reltol 1e-4 with a 50 ns cap (10 ns in the read-out deck),
+  steps cut at the sources' corners, KLU; the idle rows merged into one pixel at m=30 on the kit
+  devices; the OR taken in the logic. Counted from the tt runs, CI fell from 264 to 47
+  CPU-minutes on the same machine (runs/cpu_time.txt), every figure within its resolution
+  (runs/compare_g1_blocks.txt, runs/compare_g1_frame.txt), except the two below.
+- **INL and the chain's gain not converged at fast_hot.** At reltol 1e-3 the inl deck read
+  0.043% FS at fast_hot in the high range, where a reltol 1e-5 run with a 2 ns cap reads 0.0715%
+  (runs/inl_convergence.txt, extracted group). Cause: the full-scale read drifts by about 1 mV
+  with reltol, and the model bench's whole-chain gain there was 0.24% low for the same reason
+  (model_gain 0.574% then, 0.383% now). Fix: the cheaper deck itself, which reads 0.0708%.
+- **Shift and crosstalk decks refused their records** on the first cut. `tran 5n 21u 50n` takes
+  50 ns as the start of the record, not as the cap, so the linearized records began late and the
+  decks' own checks voided the runs. Fix: `tran 5n 21u 0 50n`.
