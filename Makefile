@@ -99,6 +99,8 @@ build/lvs/%.spice: $$(LVS_$$*)
 PYTHON_EXE ?= /opt/eda/bin/python
 layout-plot: $(LAYOUTS)
 	@for g in $(LAYOUTS); do $(PYTHON_EXE) layout/plot.py $$g doc/plots/$$(basename $$g .gds)_layout.png || exit 1; done
+	cd layout && $(PYTHON_EXE) floorplan.py ../build/layout/mx_group.gds ../build/layout/mx_column.gds \
+	    ../build/layout/mx_ref.gds ../doc/plots/floorplan.png
 
 # sequencer for d_cosim
 seq: build/seq/mx_seq.vvp
