@@ -116,7 +116,9 @@ alter @vsel[dc] = $&vsel_on
 alter @vselx[dc] = 0
 alter @vclp[dc] = 0
 alter @vint[dc] = $&vlo
-alter r.xcol.xcds.rlp r=1e12
+* RLP is the bench's only metal-4 resistor, so the model is opened, which reaches the drawn
+* column's tie too, where the extraction renames its devices.
+altermod sky130_fd_pr__res_generic_m4 rsh=1e12
 save all
 op
 print v(out) v(xcol.xcds.x) v(xcol.xcds.n) v(xcol.xcds.t) v(col) v(vcl)

@@ -10,10 +10,11 @@ resistance at 0.8 V} 360 -300 0 0 0.2 0.2 {}
 T {input pair, L = 1 for gain} 960 -305 0 0 0.2 0.2 {}
 T {mirror, L = 2 for gain} 950 -530 0 0 0.2 0.2 {}
 T {tail, 5 units of NB_CDS} 1120 -80 0 0 0.2 0.2 {}
-T {net tie, opened by the cds
-bench for the loop probe} 1300 -380 0 0 0.2 0.2 {}
-T {C_B to VSS, sized for an
-INT to OUT gain of 1.00 at tt} 1400 -100 0 0 0.2 0.2 {}
+T {net tie on metal4, opened by
+the cds bench for the loop probe} 1300 -380 0 0 0.2 0.2 {}
+T {C_A 9 units, C_B 2 units to VSS,
+equal MIMs so that their ratio
+holds over the edge's spread} 1400 -100 0 0 0.2 0.2 {}
 T {auto-zero, OUT to N while clamped} 1700 -450 0 0 0.2 0.2 {}
 N 60 -560 1160 -560 {}
 N 60 0 1380 0 {}
@@ -175,8 +176,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -310 2 1 {name=CA model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 -160 0 0 {name=CB model=cap_mim_m3_1 W=5.15 L=5.15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -310 2 1 {name=CA model=cap_mim_m3_1 W=3 L=4.2 MF=9 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1380 -160 0 0 {name=CB model=cap_mim_m3_1 W=3 L=4.2 MF=2 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 -310 2 1 {name=MAN
 L=0.35
 W=1
@@ -205,7 +206,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/res_generic_m1.sym} 1280 -270 2 1 {name=RLP W=1 L=1 mult=1 model=res_generic_m1}
+C {sky130_fd_pr/res_generic_m4.sym} 1280 -270 2 1 {name=RLP W=1 L=1 mult=1 model=res_generic_m4}
 C {devices/lab_pin.sym} 540 -340 0 0 {name=l1 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 360 -220 0 0 {name=l2 sig_type=std_logic lab=CLAMP}
 C {devices/lab_pin.sym} 620 -220 0 0 {name=l3 sig_type=std_logic lab=CLAMPB}

@@ -128,6 +128,30 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
   Fix: those are not listed there; the INL deck includes their netlists itself, so the row is
   judged on the extracted group.
 
+## Drawn column and its sign-off
+
+- **MIM array refused by DRC.** The first array held the eleven units (2.38 x 5.26 um) in five
+  columns and three rows with 0.3 um between bottom plates and each via2 under its capm. The
+  kit keeps unrelated bottom plates 1.2 um apart (capm.2b), other metal3 1.2 um from a bottom
+  plate and 1.34 um from a capm (capm.2b_a, capm.11), and no via2 under a capm (capm.8); five
+  columns at that spacing do not fit 24 um with the risers. Fix: three columns and five rows
+  with the corners empty, units of 3.0 x 4.2 um, each bottom plate reached by a via2 beside
+  its capm, under the bottom-plate ear.
+- **VDD shorted to CLAMPB** (lvs). The tap of MCP's ring was drawn on metal1 across the
+  switch's top gate pad. Fix: the ring is tapped from its bottom bar.
+- **Input pair's dummies counted by LVS.** With their gates on VSS and both strips on T they
+  matched nothing in the schematic, because only a device whose gate, source and drain share
+  one net is dropped. Fix: each dummy's gate is tied to its outer strip (T).
+- **Load gates open from D1** (lvs). The riser from the gate bar met the D1 track past its
+  end. Fix: the track runs on to the riser.
+- **Loop probe lost on the extraction** (found by reading the extraction before a run). The
+  cds bench opened the net tie by its name, r.xcol.xcds.rlp, and the extraction renames every
+  device. Fix: RLP is a square of metal4 (res_generic_m4), the only metal-4 resistor in the
+  cds bench, and the bench opens that model with altermod. A metal-4 resistor added to any
+  block of that bench would be opened with it. The margin of `signoff sim signoff/mourix.toml
+  cds` at tt is unchanged on the schematic (84.26 deg) and reads 84.30 deg on the extracted
+  column.
+
 ## Channel model and its bench
 
 - **Model's zero output 26 mV low** (tt, high range) against the whole chain, with its gain
