@@ -23,6 +23,32 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
 - **Start-up device outside the kit model at ss.** MS1, a pfet 0.42/20, fails the BSIM4
   parameter check at ss (Pclm negative); sign-off's runs skip that check, plain ngspice stops.
   Fix: L = 15, which the model accepts at every corner; the start-up still passes at all three.
+- **Reference drawn: notches in the n-well.** Magic and KLayout reported nwell.2a (and hvi.5) all
+  along the PMOS mirror row and the buffer's load mirror. Cause: the row's well rectangle ended
+  0.01 um above the well that the generator draws round each device, which left slivers between
+  them. Fix: the row wells are drawn 0.2 um beyond the devices' own. The n-tap at the block's
+  left edge had the same cause (diff/tap.10) and now starts 0.2 um inside the well.
+- **Reference drawn: bias caps against the MIM rules.** The first placement had the bottom-plate
+  vias under the capm (capm.8) and the top-plate islands 1 um from the next cap (capm.11 asks
+  1.34 um, met3.3d 0.4 um from a wide plate). Fix: the caps sit above the vss rail's via stacks
+  and 3.28 um apart, each island 1.34 um clear of both caps. LVS then found CL's bottom plate
+  open, because CL lies over the vdd part of the shared rail where there is no stack. Fix: a
+  metal3 strip joins all five bottom plates.
+- **VCL 10 mV lower with the mirror drawn in equal fingers.** The PMOS bias units were 16 um
+  single fingers and MPR four fingers of 10 um, so their current ratio differed from 2.5
+  through the width effect, and RT had been sized on that. Drawn as 8 um fingers throughout
+  (schematic nf = 2 and MPR nf = 5, and RS, RT, RK in equal 4.63 um segments) the startup
+  bench at tt gives VCL 0.790 V in place of 0.800 V, on the schematic and on the extraction
+  (signoff sim signoff/mx_ref.toml startup); NB_TAIL, NB_COL, NB_CASC and NB_CDS move by less
+  than 1 mV. No fix: RT cannot take the 2 kOhm more that 0.800 V would need without a segment
+  of another length.
+- **vcl bench void on the drawn reference.** The bench opens the buffer's loop with
+  `alter r.xref.rfb`, but the extraction renumbers devices (RFB becomes R75), so ngspice stops
+  with "no such device" and vcl_stability is not measured (signoff sim signoff/mourix.toml vcl,
+  tt). A copy of that run's deck with the renumbered name gives 82.5 and 79.5 deg (CLAMP on
+  and off, extracted reference, tt). Open: the loop must be opened by net names, for example
+  with VFB a port of mx_ref that the level above joins to VCL, as E and INN are kept apart in
+  the group.
 
 ## Op-amp halves, integrator, group
 
@@ -184,3 +210,24 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
   clock edge could lose a range change's blanking or capture any count. Fix: slot and row are
   cleared by the clock, and those registers see RSTN only through live, a clocked copy of the
   released reset; the sequencer bench and reset test pass unchanged.
+
+## Benches and CI time
+
+- **CI over its time limit on a slower machine.** The whole run took 724 CPU-minutes there, and
+  both whole-chip frame runs at tt passed their 60-minute limit. Cause: the inl deck and the
+  model's block decks capped their step at 2 ns (0.5 ns in the read-out deck) over whole frames,
+  about 23,000 steps a point where about 1,200 do; the frame bench simulated the 30 idle rows of
+  every column load one by one and the load row's kit OR tree (104 transistors), and its device
+  evaluation was 72% of its time. Fix: reltol 1e-4 with a 50 ns cap (10 ns in the read-out deck),
+  steps cut at the sources' corners, KLU; the idle rows merged into one pixel at m=30 on the kit
+  devices; the OR taken in the logic. Counted from the tt runs, CI fell from 264 to 47
+  CPU-minutes on the same machine (runs/cpu_time.txt), every figure within its resolution
+  (runs/compare_g1_blocks.txt, runs/compare_g1_frame.txt), except the two below.
+- **INL and the chain's gain not converged at fast_hot.** At reltol 1e-3 the inl deck read
+  0.043% FS at fast_hot in the high range, where a reltol 1e-5 run with a 2 ns cap reads 0.0715%
+  (runs/inl_convergence.txt, extracted group). Cause: the full-scale read drifts by about 1 mV
+  with reltol, and the model bench's whole-chain gain there was 0.24% low for the same reason
+  (model_gain 0.574% then, 0.383% now). Fix: the cheaper deck itself, which reads 0.0708%.
+- **Shift and crosstalk decks refused their records** on the first cut. `tran 5n 21u 50n` takes
+  50 ns as the start of the record, not as the cap, so the linearized records began late and the
+  decks' own checks voided the runs. Fix: `tran 5n 21u 0 50n`.
