@@ -116,8 +116,8 @@ alter @vsel[dc] = $&vsel_on
 alter @vselx[dc] = 0
 alter @vclp[dc] = 0
 alter @vint[dc] = $&vlo
-* RLP is the bench's only metal-4 resistor, so the model is opened, which reaches the drawn
-* column's tie too, where the extraction renames its devices.
+* RLP is opened through its model, because the extraction renumbers the device. It is the
+* only metal-4 resistor in this bench.
 altermod sky130_fd_pr__res_generic_m4 rsh=1e12
 save all
 op

@@ -10,11 +10,11 @@ resistance at 0.8 V} 360 -300 0 0 0.2 0.2 {}
 T {input pair, L = 1 for gain} 960 -305 0 0 0.2 0.2 {}
 T {mirror, L = 2 for gain} 950 -530 0 0 0.2 0.2 {}
 T {tail, 5 units of NB_CDS} 1120 -80 0 0 0.2 0.2 {}
-T {net tie on metal4, opened by
-the cds bench for the loop probe} 1300 -380 0 0 0.2 0.2 {}
-T {C_A 9 units, C_B 2 units to VSS,
-equal MIMs so that their ratio
-holds over the edge's spread} 1400 -100 0 0 0.2 0.2 {}
+T {net tie on metal4, opened
+for the cds loop probe} 1300 -380 0 0 0.2 0.2 {}
+T {C_A, 9 units} 1530 -385 0 0 0.2 0.2 {}
+T {C_B, 2 units to VSS, for an
+INT to OUT gain near 1.00} 1400 -100 0 0 0.2 0.2 {}
 T {auto-zero, OUT to N while clamped} 1700 -450 0 0 0.2 0.2 {}
 N 60 -560 1160 -560 {}
 N 60 0 1380 0 {}
