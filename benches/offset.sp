@@ -8,6 +8,7 @@ offset: electrode offset of channel 0
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/mx_channel.spice
 .include $ROOT/spice/mx_group.spice
+.include $ROOT/spice/mx_column.spice
 
 vdd  vdd 0 {vdd}
 vpos vpos_s 0 0.9
@@ -27,11 +28,18 @@ ie1 e1 0 {frac*fs}
 ie2 e2 0 {frac*fs}
 ie3 e3 0 {frac*fs}
 
-* column sinks and loads
-xcs0 col0 nb_col nb_casc 0 mx_colsrc
-xcs1 col1 nb_col nb_casc 0 mx_colsrc
-xcs2 col2 nb_col nb_casc 0 mx_colsrc
-xcs3 col3 nb_col nb_casc 0 mx_colsrc
+* columns with the CDS clamped, and their loads
+xcol0 vdd 0 col0 clamp clampb vcl nb_col nb_casc nb_cds out0 mx_column
+xcol1 vdd 0 col1 clamp clampb vcl nb_col nb_casc nb_cds out1 mx_column
+xcol2 vdd 0 col2 clamp clampb vcl nb_col nb_casc nb_cds out2 mx_column
+xcol3 vdd 0 col3 clamp clampb vcl nb_col nb_casc nb_cds out3 mx_column
+clo0 out0 0 1p
+clo1 out1 0 1p
+clo2 out2 0 1p
+clo3 out3 0 1p
+vclp p_clp 0 {vdd}
+xb_clp  p_clp 0 0 vdd vdd clamp  sky130_fd_sc_hd__buf_2
+xb_clpb p_clp 0 0 vdd vdd clampb sky130_fd_sc_hd__inv_2
 ccl0 col0 0 2p
 ccl1 col1 0 2p
 ccl2 col2 0 2p

@@ -65,6 +65,8 @@ cl3 out3 0 1p
 
 * Tian probe from VCL to the buffer input VFB
 * It is the loop's only path once RFB, a metal-1 net tie from VCL to VFB, is opened for each .ac.
+* RFB is the bench's only metal-1 resistor, so its model is opened, which also reaches the drawn
+* reference's tie, where the extraction renames its devices.
 vtian xref.vfb vcl dc 0 ac {1-inj}
 itian 0 vcl dc 0 ac {inj}
 
@@ -74,7 +76,7 @@ foreach state 1 0
   alterparam clamp=$state
   alterparam inj=0
   reset
-  alter r.xref.rfb r=1e12
+  altermod sky130_fd_pr__res_generic_m1 rsh=1e12
   op
   let vclop = v(vcl)
   let clmpop = v(clmp)
@@ -89,7 +91,7 @@ foreach state 1 0
   set vplot = $curplot
   alterparam inj=1
   reset
-  alter r.xref.rfb r=1e12
+  altermod sky130_fd_pr__res_generic_m1 rsh=1e12
   ac dec 20 1 10g
   let tl = 1/({$vplot}.vy1 - i(vtian)) - 1
   let tdb = db(tl)

@@ -1,9 +1,7 @@
 model chain: group and columns at zero and full scale
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/mx_colload.spice
-.include $ROOT/spice/mx_column.spice
 .param frac=0
 .param fs={range > 0.5 ? 33n : 3n}
 .param tclk=39.0625n trel=0.5u

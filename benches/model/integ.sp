@@ -1,7 +1,6 @@
 model integ: one integration of the group
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param fs={range > 0.5 ? 33n : 3n}
 .param tclk=39.0625n trel=0.5u
 .param tend={trel + 512*tclk}
@@ -16,10 +15,17 @@ rpos vpos_s vpos 100
 xref vdd 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
 xgrp vdd 0 vpos vgmax nb_tail e0 e1 e2 e3 e0 e1 e2 e3 col0 col1 col2 col3 sel selb rstb rng rngb
 +    comp compb ehold mx_group
-xsrc0 col0 nb_col nb_casc 0 mx_colsrc
-xsrc1 col1 nb_col nb_casc 0 mx_colsrc
-xsrc2 col2 nb_col nb_casc 0 mx_colsrc
-xsrc3 col3 nb_col nb_casc 0 mx_colsrc
+xcol0 vdd 0 col0 clamp clampb vcl nb_col nb_casc nb_cds out0 mx_column
+xcol1 vdd 0 col1 clamp clampb vcl nb_col nb_casc nb_cds out1 mx_column
+xcol2 vdd 0 col2 clamp clampb vcl nb_col nb_casc nb_cds out2 mx_column
+xcol3 vdd 0 col3 clamp clampb vcl nb_col nb_casc nb_cds out3 mx_column
+clo0 out0 0 1p
+clo1 out1 0 1p
+clo2 out2 0 1p
+clo3 out3 0 1p
+vclp p_clp 0 {vdd}
+xb_clp  p_clp 0 0 vdd vdd clamp  sky130_fd_sc_hd__buf_2
+xb_clpb p_clp 0 0 vdd vdd clampb sky130_fd_sc_hd__inv_2
 ccol0 col0 0 2p
 ccol1 col1 0 2p
 ccol2 col2 0 2p

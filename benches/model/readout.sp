@@ -1,8 +1,6 @@
 model readout: follower and CDS at stepped INT swings
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/spice/mx_column.spice
 .include $ROOT/spice/mx_colload.spice
 .option num_threads=1 reltol=1e-4 klu
 .tran 0.5n $TSTOP 0 10n
