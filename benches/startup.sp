@@ -4,6 +4,8 @@ startup: reference start-up from a supply ramp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/build/xschem/mx_ref.spice
 .include $ROOT/build/xschem/mx_colsrc.spice
+.include $ROOT/build/xschem/mx_cds.spice
+.include $ROOT/spice/mx_column.spice
 .param vdd=1.8
 
 * supplies ramped in 10 us, mx_ref on its own branch to measure its current
@@ -16,34 +18,23 @@ xref vddr 0 vpos nb_tail nb_col nb_casc nb_cds vcl vgmax mx_ref
 
 * NB_TAIL: op-amp tail (5 units)
 xmt3 vdd nb_tail 0 0 sky130_fd_pr__nfet_01v8 W=20 L=2 nf=5 ad=2.9 as=3.48 pd=23.16 ps=27.48
-* NB_COL, NB_CASC: four column sinks
-xcs0 vdd nb_col nb_casc 0 mx_colsrc
-xcs1 vdd nb_col nb_casc 0 mx_colsrc
-xcs2 vdd nb_col nb_casc 0 mx_colsrc
-xcs3 vdd nb_col nb_casc 0 mx_colsrc
-* NB_CDS: four CDS OTA tails (5 units each)
-xtc0 vdd nb_cds 0 0 sky130_fd_pr__nfet_01v8 W=20 L=2 nf=5 ad=2.9 as=3.48 pd=23.16 ps=27.48
-xtc1 vdd nb_cds 0 0 sky130_fd_pr__nfet_01v8 W=20 L=2 nf=5 ad=2.9 as=3.48 pd=23.16 ps=27.48
-xtc2 vdd nb_cds 0 0 sky130_fd_pr__nfet_01v8 W=20 L=2 nf=5 ad=2.9 as=3.48 pd=23.16 ps=27.48
-xtc3 vdd nb_cds 0 0 sky130_fd_pr__nfet_01v8 W=20 L=2 nf=5 ad=2.9 as=3.48 pd=23.16 ps=27.48
 * VGMAX: four G clamps
 xgc0 vdd vgmax vpos 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgc1 vdd vgmax vpos 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgc2 vdd vgmax vpos 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xgc3 vdd vgmax vpos 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* VCL: four clamp switches, CLAMP held high
-* The caps return to VSS in place of the column, a low-impedance node. The vcl bench has the
-* real CDS stages.
-xbclamp vdd 0 0 vdd vdd clamp sky130_fd_sc_hd__buf_2
-xsw0 vcl clamp x0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw1 vcl clamp x1 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw2 vcl clamp x2 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw3 vcl clamp x3 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1.2 pF each: W = L = 24 um MIM (2 fF/um2 x 576 + 0.38 fF/um x 96)
-xcx0 x0 0 sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
-xcx1 x1 0 sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
-xcx2 x2 0 sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
-xcx3 x3 0 sky130_fd_pr__cap_mim_m3_1 W=24 L=24 MF=1
+* NB_COL, NB_CASC, NB_CDS and VCL: the four columns, CDS clamped
+* COL sits at VDD, as no pixel drives it here.
+xbclp  vdd 0 0 vdd vdd clamp  sky130_fd_sc_hd__buf_2
+xbclpb vdd 0 0 vdd vdd clampb sky130_fd_sc_hd__inv_2
+xcol0 vdd 0 vdd clamp clampb vcl nb_col nb_casc nb_cds out0 mx_column
+xcol1 vdd 0 vdd clamp clampb vcl nb_col nb_casc nb_cds out1 mx_column
+xcol2 vdd 0 vdd clamp clampb vcl nb_col nb_casc nb_cds out2 mx_column
+xcol3 vdd 0 vdd clamp clampb vcl nb_col nb_casc nb_cds out3 mx_column
+clo0 out0 0 1p
+clo1 out1 0 1p
+clo2 out2 0 1p
+clo3 out3 0 1p
 
 * 1 TOhm keeps SU defined even where the start-up devices are missing
 rsu xref.su 0 1e12
