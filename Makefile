@@ -167,7 +167,7 @@ $(PLOTLIB)/.installed:
 # records outside CI, one file a case in runs/
 # A case that printed no figure or left a row unmeasured fails the target once the others have
 # run. A row that misses its limit is recorded as a result and does not fail the target.
-CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_rclow fast_rchigh
+CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_rclow fast_rchigh sf_low_cold sf_low_hot sf_high_cold sf_high_hot fs_low_cold fs_low_hot fs_high_cold fs_high_hot
 CROSSING_BENCHES := startup loop cds vcl shift inl offset noise
 FRAME_CORNERS    := slow_hot fast_hot_low
 MISMATCH_BENCHES := startup cds vcl

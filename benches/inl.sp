@@ -79,7 +79,7 @@ xbclpb p_clmp 0 0 vdd vdd clampb sky130_fd_sc_hd__inv_4
 xbslx  p_selx 0 0 vdd vdd selx   sky130_fd_sc_hd__buf_2
 xbslxb p_selx 0 0 vdd vdd selxb  sky130_fd_sc_hd__inv_2
 
-.save v(out0) v(out1) v(out2) v(out3) v(strobe) v(xgrp.xch0.int) v(xgrp.xch0.xint.prng)
+.save v(out0) v(out1) v(out2) v(out3) v(strobe) v(xgrp.xch0.int) v(xgrp.xch0.xint.prng) v(vdd)
 
 .control
 set wr_vecnames
@@ -110,7 +110,9 @@ if lowrange > 0.5
   let vint = -1
   let vplate = -1
   meas tran vint find v(xgrp.xch0.int) at=tsample
-  meas tran vplate find v(xgrp.xch0.xint.prng) at=tsample
+  * the switch sits between the plate and VDD, so its drop is read as INT plus VDD less the plate
+  let vsw = v(xgrp.xch0.int) + v(vdd) - v(xgrp.xch0.xint.prng)
+  meas tran vplate find vsw at=tsample
   if (vint gt 0) and (vplate gt 0)
     let drop = 1000 * (vplate - vint)
     echo "rng_drop_mv = $&drop"

@@ -227,13 +227,21 @@ proc draw_core {} {
 # channel column
 
 # cint, sized so that the extracted INT sums to 100 fF
-# the frame has room for w up to 15.18 and l up to 3.6, each on its own, with nothing else moving
-set cint_w 12.03
-set cint_l 3.08
+# l stays at most 2.85, so that its vss plate keeps 1.34 um from crng's cap layer (capm.11)
+set cint_w 8.92
+set cint_l 2.85
 
 # crng, anchored at its right edge, sized so that the low range sums to 1.1 pF extracted
-set crng_w 20.55
-set crng_l 22.06
+# Its bottom plate is INT. The right edge sits 0.5 um in from cint's and w stays at most 20.95,
+# so that a vss metal3 shield fits between neighbouring channels' plates, 1.34 um clear of each
+# cap layer (capm.11).
+set crng_w 20.86
+set crng_l 22.7
+
+# everything above crng follows its height
+set ycc1 [expr {14.67 + $crng_l + 1.54}]
+set ycc0 [expr {$ycc1 + 12.47}]
+set ytop [expr {$ycc1 + 16.43}]
 
 # bus centres
 array set bus {VSS 0.65 VDD 1.79 VPOS 2.63 VGMAX 3.43 COMP 4.23 COMPB 5.03
@@ -246,7 +254,7 @@ proc down_to {x y net} {
 }
 
 proc draw_channel {} {
-    global cint_w cint_l crng_w crng_l bus
+    global cint_w cint_l crng_w crng_l ycc1 ycc0 ytop bus
     load mx_chan -force
 
     # bus band
@@ -262,12 +270,13 @@ proc draw_channel {} {
     # caps
     set cint_x1 [expr {22.79 - $cint_w}]
     mim xcint $cint_x1 10.23 $cint_w $cint_l
-    mim xcrng [expr {22.79 - $crng_w}] 14.67 $crng_w $crng_l
-    mim xcc1 0.85 38.27 21.94 10.93
-    mim xcc0 0.85 50.74 21.94 3.22
+    mim xcrng [expr {22.29 - $crng_w}] 14.67 $crng_w $crng_l
+    mim xcc1 0.85 $ycc1 21.94 10.93
+    mim xcc0 0.85 $ycc0 21.94 3.22
 
-    # vss plate joining cint and crng
-    rect metal3 6.9 [expr {10.23 + $cint_l + 0.1}] 23.5 14.57
+    # cint's vss plate, up from the bus at the right edge
+    rect metal3 23.0 0.4 23.5 10.23
+    via via2 23.25 $bus(VSS)
 
     # g and e stubs
     rect metal3 2.75 0 3.25 10.78
@@ -280,9 +289,9 @@ proc draw_channel {} {
 
     # g on metal4: stub, channel beside crng, both compensation plates
     rect metal4 0.7 10.23 3.25 10.73
-    rect metal4 0.7 10.23 1.0 37.05
-    rect metal4 0.7 36.95 2.0 38.7
-    rect metal4 10.0 48.7 12.0 51.25
+    rect metal4 0.7 10.23 1.0 [expr {$ycc1 - 1.22}]
+    rect metal4 0.7 [expr {$ycc1 - 1.32}] 2.0 [expr {$ycc1 + 0.43}]
+    rect metal4 10.0 [expr {$ycc1 + 10.43}] 12.0 [expr {$ycc1 + 12.98}]
 
     # int and prng islands, 1.34 um clear of every capm
     rect metal3 5.75 11.38 6.25 11.88
@@ -304,10 +313,10 @@ proc draw_channel {} {
     fet xmpo pfet_01v8_lvt 5.1 22.18 2 1
     fet xmthr nfet_01v8_lvt 3.0 2.655 1 0.5
 
-    # reset and range switches
-    fet xmrst pfet_01v8 8.0 13.13 1 0.5
-    fet xmrng pfet_01v8 10.4 15.63 6 0.5
-    fet xmtie pfet_01v8 12.8 12.84 0.42 0.5
+    # reset, range switch and tie, rings in one row with gate contacts at the bottom
+    fet xmrst pfet_01v8 8.0 12.955 1 0.5 1 0 1
+    fet xmrng pfet_01v8 10.4 13.455 2 0.5 1 0 1
+    fet xmtie pfet_01v8 12.8 12.665 0.42 0.35 1 0 1
 
     # pixel
     fet xmsf nfet_01v8_lvt 15.3 14.585 4 0.5
@@ -330,18 +339,31 @@ proc draw_channel {} {
     # e
     line metal2 0.28 6.0 10.48 5.2 10.48 5.2 11.485
     via via1 5.2 11.485
-    line metal2 0.28 6.0 10.48 6.0 11.08 22.5 11.08 22.5 52.18 23.1 52.18
-    via via2 23.1 52.18
+
+    # e up to cc0, on metal1 under a vdd shield where it passes crng, whose bottom plate is INT
+    set ye [expr {$ycc0 + 1.44}]
+    set ydrop [expr {$ycc1 - 0.6}]
+    line metal2 0.28 6.0 10.48 6.0 11.08 22.5 11.08
+    via via1 22.5 11.08
+    line metal1 0.26 22.5 11.08 22.5 $ydrop
+    via via1 22.5 $ydrop
+    line metal2 0.28 22.5 $ydrop 22.5 $ye 23.1 $ye
+    via via2 23.1 $ye
 
     # int
     via via1 5.5 12.275
-    line metal2 0.28 5.5 12.275 6.0 12.275 6.0 11.63 [strip xmrst 0] 11.63 \
-        [strip xmrst 0] 12.88 [strip xmrng 0] 12.88
+    line metal2 0.28 5.5 12.275 6.0 12.275 6.0 11.63 [strip xmrst 0] 11.63 [strip xmrst 0] 12.88
     via via1 [strip xmrst 0] 12.88
-    via via1 [strip xmrng 0] 12.88
-    via via1 [strip xmrng 0] 16.86
-    line metal2 0.28 [strip xmrng 0] 16.86 15.3 16.86
+    line metal1 0.26 [strip xmrst 0] 12.88 [strip xmrst 0] 16.86
+    via via1 [strip xmrst 0] 16.86
+    line metal2 0.28 [strip xmrst 0] 16.86 15.3 16.86
+    line metal1 0.26 [strip xmtie 1] [body xmtie] [strip xmtie 1] 16.86
+    via via1 [strip xmtie 1] 16.86
     via via1 15.3 [gate_y xmsf t]
+
+    # int onto crng's bottom plate through a tab below the cap, since via2 may not lie under capm
+    stack [strip xmrst 0] 14.15
+    rect metal3 7.3 13.9 7.9 14.6
 
     # prng
     line metal2 0.28 6.0 12.78 6.0 13.48 [strip xmtie 0] 13.48 [strip xmtie 0] 12.84
@@ -386,12 +408,6 @@ proc draw_channel {} {
     via mcon 4.9 10.915
     down_to 4.9 10.915 VSS
 
-    # vss plate down to the xmsns ring
-    via via2 7.2 14.23
-    line metal2 0.28 7.2 14.23 [ring xmsns r] 14.23
-    via via1 [ring xmsns r] 14.23
-    via mcon [ring xmsns r] 14.23
-
     # vdd for the clamp pmos
     rect locali 0.9 21.88 1.67 22.48
     rect locali 3.8 21.88 4.57 22.48
@@ -404,11 +420,14 @@ proc draw_channel {} {
     down_to [gate_x xmrng] [gate_y xmrng b] RNGB
     down_to [gate_x xmtie] [gate_y xmtie b] RNG
 
-    # vdd for the reset and range pmos, and the follower drain
+    # range switch and tie in one n-well
+    rect nwell 11.5 11.535 11.8 13.795
+
+    # vdd for the reset pmos, the range switch's source and the follower drain
     rect locali 8.28 12.88 9.05 13.38
-    rect locali 13.08 12.68 13.85 12.98
+    rect locali 9.35 13.385 10.12 13.885
     rect locali 8.95 11.715 9.45 11.885
-    rect locali 11.35 11.715 11.85 11.885
+    rect locali 11.35 11.715 11.95 11.885
     via mcon [ring xmrst l] 12.28
     down_to [ring xmrst l] 12.28 VDD
     via via1 [strip xmsf 0] 13.08
@@ -426,12 +445,14 @@ proc draw_channel {} {
     line metal2 0.28 [strip xmsn 1] 18.48 [strip xmsp 1] 18.48
     via via1 [strip xmsn 1] 18.48
     via via1 [strip xmsp 1] 18.48
-    line metal1 0.26 [strip xmsp 1] 20.5 [strip xmsp 1] 54.3
-    via via1 [strip xmsp 1] 54.3
-    pin COL metal2 21.05 54.2 21.33 54.7
+    line metal1 0.26 [strip xmsp 1] 20.5 [strip xmsp 1] [expr {$ytop - 0.4}]
+    via via1 [strip xmsp 1] [expr {$ytop - 0.4}]
+    pin COL metal2 21.05 [expr {$ytop - 0.5}] 21.33 $ytop
     via mcon 20.5 [ring xmsp t]
     via via1 20.5 [ring xmsp t]
-    rect metal2 20.36 [expr {[ring xmsp t] - 0.18}] 21.9 53.9
+    rect metal2 20.36 [expr {[ring xmsp t] - 0.18}] 21.9 [expr {$ytop - 0.8}]
+    rect metal2 21.9 [expr {[ring xmsp t] - 0.18}] 22.8 [expr {$ycc1 - 0.95}]
+    rect metal2 22.2 11.45 22.8 [expr {$ycc1 - 0.95}]
 
     # select gates and rings
     foreach {name side} {xmsn b xmsn t xmsp b} {
@@ -475,14 +496,15 @@ proc draw_channel {} {
     # e and xcc from the switches
     rect metal1 [expr {[param xmhold x] + 0.89}] 10.95 [expr {[param xmcen x] - 0.89}] 11.21
     rect metal1 [expr {[param xmcpp x] + 0.89}] 10.35 [expr {[param xmcep x] - 0.89}] 10.61
-    line metal2 0.28 [expr {[param xmcen x] + 0.89}] 10.48 23.1 10.48 23.1 39.18
-    via via2 23.1 39.18
+    line metal2 0.28 [expr {[param xmcen x] + 0.89}] 10.48 23.35 10.48 23.35 [expr {$ycc1 + 0.91}] \
+        23.1 [expr {$ycc1 + 0.91}]
+    via via2 23.1 [expr {$ycc1 + 0.91}]
 }
 
 # row group
 
 proc draw_group {} {
-    global bus
+    global bus ycc1 ytop
     set hk 24.0
     set ych 27.0
 
@@ -498,6 +520,25 @@ proc draw_group {} {
     # g, core to channel, across the gap
     foreach x {3 27 69 93} {
         rect metal3 [expr {$x - 0.25}] [expr {$hk - 0.5}] [expr {$x + 0.25}] [expr {$ych + 0.5}]
+    }
+
+    # vss shields between neighbouring channels' crng plates
+    # Each crng's bottom plate is INT, which would otherwise couple about 1 fF (1 % of full
+    # scale) to the next channel's INT and G. The metal3 strips touch no plate, so they keep
+    # 1.34 um from every cap layer, and reach vss through via3 to the metal4 strips.
+    set ylow [expr {$ych + 14.45}]
+    set yshield [expr {$ych + $ycc1 - 1.35}]
+    foreach {x1 x2 xa xb} {23.4 24.4 23.4 24.4  47.3 48.7 47.0 49.0  71.6 72.7 71.6 72.8} {
+        rect metal4 $x1 [expr {$ych + 10.3}] $x2 $yshield
+        rect metal4 $xa [expr {$ych + 10.3}] $xb [expr {$ych + 12.9}]
+    }
+    foreach {x1 x2} {23.64 23.99  47.64 48.36  72.01 72.36} {
+        rect metal3 $x1 $ylow $x2 $yshield
+        # via3 cut alone, since the via proc widens metal3 past the strip's 0.35 um
+        set x [expr {($x1 + $x2) / 2.0}]
+        foreach y [list [expr {$ylow + 0.3}] [expr {$yshield - 0.3}]] {
+            rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        }
     }
 
     # core supplies and biases up to the channel buses
@@ -517,7 +558,7 @@ proc draw_group {} {
     foreach k {0 1 2 3} xe {6 30 66 90} xcol {21.19 45.19 50.81 74.81} {
         pin INN$k metal3 [expr {$xe - 0.25}] [expr {$hk - 0.5}] [expr {$xe + 0.25}] $hk
         pin E$k metal3 [expr {$xe - 0.25}] $ych [expr {$xe + 0.25}] [expr {$ych + 0.5}]
-        pin COL$k metal2 [expr {$xcol - 0.14}] [expr {$ych + 54.2}] [expr {$xcol + 0.14}] [expr {$ych + 54.7}]
+        pin COL$k metal2 [expr {$xcol - 0.14}] [expr {$ych + $ytop - 0.5}] [expr {$xcol + 0.14}] [expr {$ych + $ytop}]
     }
     pin NB_TAIL metal3 43.17 0 43.67 0.5
 }

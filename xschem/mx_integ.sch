@@ -11,16 +11,16 @@ T {200 nA threshold} 500 -760 0 0 0.2 0.2 {}
 T {x10 mirror of the excess onto G} 720 -860 0 0 0.2 0.2 {}
 T {electrode device, size fixed} 1500 -610 0 0 0.2 0.2 {}
 T {reset, small for a ~20 mV pedestal} 1560 -830 0 0 0.2 0.2 {}
-T {range switch, W/L 12 for < 1 mV drop} 1900 -700 0 0 0.2 0.2 {}
-T {holds CRNG at VDD in the high range} 1900 -1020 0 0 0.2 0.2 {}
-T {low range totals 1.1 pF} 2060 -720 0 0 0.2 0.2 {}
+T {ties CRNG's top plate to INT in the high range, small since its channel loads INT} 1900 -700 0 0 0.2 0.2 {}
+T {range switch, source and well at VDD: full gate drive, no body effect} 1900 -1020 0 0 0.2 0.2 {}
+T {low range totals 1.1 pF, bottom plate on INT} 2060 -720 0 0 0.2 0.2 {}
 T {INT totals 100 fF with its wiring} 2200 -540 0 0 0.2 0.2 {}
 T {high-range compensation} 1320 -455 0 0 0.2 0.2 {}
 T {joins in the low range} 930 -535 0 0 0.2 0.2 {}
 T {CC1 to VPOS in the high range} 160 -250 0 0 0.2 0.2 {}
 T {low-range compensation switch, CC1 to E} 640 -410 0 0 0.2 0.2 {}
 T {E to VPOS at power-up} 500 -120 0 0 0.2 0.2 {}
-T {wire load estimates, left out of lvs} 1640 -340 0 0 0.2 0.2 {}
+T {wire load estimates, left out of lvs; Cw_crng is the wiring over CRNG, in parallel with it} 1640 -340 0 0 0.2 0.2 {}
 N 60 -1080 1860 -1080 {}
 N 60 0 2180 0 {}
 N 60 -560 1420 -560 {}
@@ -39,7 +39,7 @@ N 1800 -960 1820 -960 {}
 N 1800 -760 1820 -760 {}
 N 1860 -860 2020 -860 {}
 N 2020 -860 2020 -830 {}
-N 2020 -770 2020 -750 {}
+N 2020 -770 2020 -640 {}
 N 2180 -640 2180 -610 {}
 N 2180 -550 2180 0 {}
 N 1620 -760 1680 -760 {}
@@ -104,6 +104,8 @@ N 60 -160 400 -160 {}
 N 440 -160 480 -160 {}
 N 1700 -290 1700 -270 {}
 N 1700 -210 1700 -190 {}
+N 2100 -290 2100 -270 {}
+N 2100 -210 2100 -190 {}
 N 1900 -290 1900 -270 {}
 N 1900 -210 1900 -190 {}
 C {devices/ipin.sym} 60 -1080 0 0 {name=p1 lab=VDD}
@@ -147,22 +149,22 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 1840 -760 0 0 {name=MRNG
-W=6
-L=0.5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 1840 -960 0 0 {name=MTIE
+C {sky130_fd_pr/pfet_01v8.sym} 1840 -760 0 0 {name=MTIE
 W=0.42
+L=0.35
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 -960 0 0 {name=MRNG
+W=2
 L=0.5
 nf=1
 mult=1
@@ -175,8 +177,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 -580 0 0 {name=CINT model=cap_mim_m3_1 W=12.03 L=3.08 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 -800 0 0 {name=CRNG model=cap_mim_m3_1 W=20.55 L=22.06 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 -580 0 0 {name=CINT model=cap_mim_m3_1 W=8.92 L=2.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 -800 0 0 {name=CRNG model=cap_mim_m3_1 W=20.86 L=22.7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -500 0 0 {name=CC0 model=cap_mim_m3_1 W=21.94 L=3.22 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -500 0 0 {name=CC1 model=cap_mim_m3_1 W=21.94 L=10.93 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 -360 0 0 {name=MCEN
@@ -333,14 +335,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/capa.sym} 1700 -240 0 0 {name=Cw_prng m=1 value=48f}
+C {devices/capa.sym} 1700 -240 0 0 {name=Cw_prng m=1 value=4.7f}
 C {devices/capa.sym} 1900 -240 0 0 {name=Cw_xcc m=1 value=47f}
+C {devices/capa.sym} 2100 -240 0 0 {name=Cw_crng m=1 value=44f}
 C {devices/lab_pin.sym} 1520 -560 0 1 {name=l1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1560 -760 0 0 {name=l2 sig_type=std_logic lab=RSTB}
-C {devices/lab_pin.sym} 1800 -960 0 0 {name=l3 sig_type=std_logic lab=RNG}
-C {devices/lab_pin.sym} 1800 -760 0 0 {name=l4 sig_type=std_logic lab=RNGB}
+C {devices/lab_pin.sym} 1800 -960 0 0 {name=l3 sig_type=std_logic lab=RNGB}
+C {devices/lab_pin.sym} 1800 -760 0 0 {name=l4 sig_type=std_logic lab=RNG}
 C {devices/lab_pin.sym} 1980 -860 0 0 {name=l5 sig_type=std_logic lab=PRNG}
-C {devices/lab_pin.sym} 2020 -750 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1680 -760 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1920 -960 0 1 {name=l8 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1920 -760 0 1 {name=l9 sig_type=std_logic lab=VDD}
@@ -369,3 +371,5 @@ C {devices/lab_pin.sym} 1700 -290 0 0 {name=l31 sig_type=std_logic lab=PRNG}
 C {devices/lab_pin.sym} 1700 -190 0 0 {name=l32 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1900 -290 0 0 {name=l33 sig_type=std_logic lab=XCC}
 C {devices/lab_pin.sym} 1900 -190 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2100 -290 0 0 {name=l35 sig_type=std_logic lab=PRNG}
+C {devices/lab_pin.sym} 2100 -190 0 0 {name=l36 sig_type=std_logic lab=INT}

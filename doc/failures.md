@@ -127,6 +127,51 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
   the column blocks and the pixel, which that configuration listed as cells without layout.
   Fix: those are not listed there; the INL deck includes their netlists itself, so the row is
   judged on the extracted group.
+- **Low-range INL at the process skews.** With the range switch a PMOS between INT and the
+  range capacitor's top plate (6/0.5, n-well at VDD), the low range read 2.59 % FS at sf, 1.7 V,
+  0 C with the passives low and 0.79 % FS at ss there (inl bench, extracted). Cause: at the
+  read the switch's source sits near 1.0 V, and the body effect leaves it in weak inversion,
+  55 mV and 18 mV across it. Fix: the switch moved to the capacitor's far plate, a PMOS 2/0.5
+  from that plate to VDD with its source and well at VDD (gate at 0 V, no body effect), the
+  capacitor's bottom plate on INT, and a PMOS tie from the far plate to INT in the high range:
+  0.19 % FS at sf and 0.26 % FS at ss with 0.19 mV across the switch. An NMOS from the
+  bottom plate to VSS was weighed first and set aside, because its off-state leakage with
+  INT's 1.3 to 1.9 V across it at fast_hot is 3 to 5 pA in the kit's models (about 2 pA of
+  which is ngspice's 1 pS gmin at the drain), against 1 pA allowed.
+- **Neighbouring channels coupled through the range capacitor.** With INT on the range
+  capacitor's bottom plate, its bottom-plate ear coupled 2.5 fF to the next channel's INT
+  (channels 1 and 2, ears facing) and 1.2 fF to its G (extraction), 1 to 2.5 % of full scale
+  in the high range. Fix: the capacitor 0.5 um in from the column's right edge and at most
+  20.95 um wide, a vss metal3 strip between neighbouring plates, 1.34 um from each cap layer,
+  and a vss metal4 strip over it joined to Cint's ear. No cross-channel pair on INT is now
+  above 0.05 fF. The column grew 0.64 um in height for the range capacitor's lost width.
+- **Splitting the plates broke DRC.** With Cint's bottom plate on VSS and the range
+  capacitor's on INT, the two plates needed 1.34 um between each cap layer and the other
+  plate (capm.11, capm.2b_a), the via3 procedure widened the 0.35 um metal3 strip past that
+  distance, a metal3 joint to Cint's plate left a 0.14 um notch beside its ear (met3.3c), and
+  the range switch's and the tie's n-wells stood 0.015 um apart (nwell.2a). Fix: Cint's l at
+  most 2.85 um, its plate fed by a metal3 riser from the VSS bus, the strip's via3 drawn as a
+  bare cut, and one n-well over both devices.
+- **High-range INL rose to 0.43 % FS at sf, 1.7 V, 0 C, low passives** with the new switch
+  (inl bench, extracted; 0.136 % FS before). Two causes, found by moving couplings of the
+  extracted netlist one group at a time: the electrode's metal2 trunk under the range
+  capacitor coupled 2.1 fF from E to INT, so each reset's step of INT kicked E and the
+  loop's slow recovery took charge from the next integration, most at low currents; and a
+  tie of 1/0.5 put 1.5 fF of channel capacitance that varies with INT's level on INT. Fix:
+  the trunk on metal1 under a VDD metal2 shield where it passes the capacitor (E to INT
+  0.58 fF) and the tie at 0.42/0.35: 0.198 % FS.
+- **Low-range INL above 0.25 % FS at fs, 1.7 V, 0 C and at ss, 1.7 V, 0 C with the passives
+  low** (0.337 and 0.260 % FS, inl bench, extracted; limit 1 %). Cause: not the range switch
+  (0.15 to 0.19 mV across it) but the read-out at the bottom of the column window. INT itself
+  is linear to 0.04 % FS at fs_low_cold, while COL reaches 0.30 V at full scale and the
+  column sink's cascode leaves saturation, so the full-scale read falls short. The old switch
+  hid it in the low range, since its drop grew at the end of the ramp (4.7 mV there, 0.087 %
+  FS), and the high range showed it before (0.325 % FS at fs_low_cold). Attempts, each at
+  fs_low_cold on the extracted netlist: this design, 0.337 % FS; the range capacitor 2.9 %
+  larger (INT's end 1.043 V in place of 1.026 V), 0.273 % FS; 4.9 % larger (1.054 V),
+  0.243 % FS. Neither larger capacitor is kept, because it would move the low range's gain
+  by about -3 and -5 % at tt. The best figure kept is 0.337 % FS; the column's window is for
+  the column block to mend.
 
 ## Channel model and its bench
 
