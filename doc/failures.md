@@ -63,6 +63,11 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
   slowly and the error followed the signal (INL 0.12%). Fix: lvt 1/0.35 gates, at most 8.3 kOhm.
 - **CDS bench started from the wrong switch state.** Sources with both a dc value and a PWL:
   ngspice 45 takes the dc value for the transient's operating point too. Fix: PWL only.
+- **CDS settling at fs, 1.7 V, 70 C, low passives** (crossing fs_low_hot, schematic): 551 ns
+  against 300 ns (runs/crossings_fs_low_hot_cds), the rising step taking 466 ns. The CDS output
+  settles to 1.46 V there, with VCL at 0.87 V, so its PMOS load keeps too little Vsd with slow
+  PMOS at 1.7 V. The same ceiling compresses the inl bench's full-scale reads at that crossing.
+  It is not mended yet, since it lies in the column stage.
 
 ## Whole chip and sequencer
 
@@ -160,19 +165,20 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
   tie of 1/0.5 put 1.5 fF of channel capacitance that varies with INT's level on INT. Fix:
   the trunk on metal1 under a VDD metal2 shield where it passes the capacitor (E to INT
   0.58 fF) and the tie at 0.42/0.35: 0.198 % FS.
-- **Low-range INL above 0.25 % FS at fs, 1.7 V, 0 C and at ss, 1.7 V, 0 C with the passives
-  low** (0.337 and 0.260 % FS, inl bench, extracted; limit 1 %). Cause: not the range switch
-  (0.15 to 0.19 mV across it) but the read-out at the bottom of the column window. INT itself
-  is linear to 0.04 % FS at fs_low_cold, while COL reaches 0.30 V at full scale and the
-  column sink's cascode leaves saturation, so the full-scale read falls short. The old switch
-  hid it in the low range, since its drop grew at the end of the ramp (4.7 mV there, 0.087 %
-  FS), and the high range showed it before (0.325 % FS at fs_low_cold). Attempts, each at
-  fs_low_cold on the extracted netlist: this design, 0.337 % FS; the range capacitor 2.9 %
-  larger (INT's end 1.043 V in place of 1.026 V), 0.273 % FS; 4.9 % larger (1.054 V),
-  0.243 % FS. Neither larger capacitor is kept, because it would move the low range's gain
-  by about -3 and -5 % at tt. The best figure kept is 0.337 % FS; the column's window is for
-  the column block to mend.
-
+- **INL above 0.25 % FS at the low-supply crossings with the passives low** (inl bench,
+  extracted group, limit 1 %; runs/crossings_*_inl): low range 0.337 % FS at fs, 0 C, 0.260 %
+  at ss, 0 C, 0.283 % at sf, 70 C, and both ranges at fs, 70 C (0.818 and 0.943 % FS). Cause:
+  not the range switch (0.13 to 0.19 mV across it) but the read-out at the top of its window.
+  At fs_low_cold INT is linear to 0.04 % FS and COL to 0.10 %, while COL reaches 0.30 V at full
+  scale and the column sink's cascode leaves saturation; at fs_low_hot INT and COL are as
+  linear and the CDS output, 1.52 V at full scale, takes the rest (see the CDS stage's note).
+  The old switch hid part of it in the low range, because its drop grew at the end of the ramp
+  (4.7 mV, 0.087 % FS at fs_low_cold), and the high range showed it before (0.325 % FS at
+  fs_low_cold, 1.094 % FS at fs_low_hot). Attempts at fs_low_cold, low range, extracted
+  netlist: this design, 0.337 % FS; the range capacitor 2.9 % larger (INT's end 1.043 V in
+  place of 1.026 V), 0.273 % FS; 4.9 % larger (1.054 V), 0.243 % FS. Neither larger capacitor
+  is kept, because it would move the low range's gain by about -3 and -5 % at tt. Best figures
+  kept: those above.
 ## Channel model and its bench
 
 - **Model's zero output 26 mV low** (tt, high range) against the whole chain, with its gain
