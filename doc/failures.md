@@ -159,36 +159,6 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
   Fix: those are not listed there; the INL deck includes their netlists itself, so the row is
   judged on the extracted group.
 
-## Drawn column and its sign-off
-
-- **MIM array refused by DRC** (drc of signoff/mx_column.toml). The first array held the eleven
-  units (2.38 x 5.26 um) in five columns of three rows, with 0.3 um between bottom plates and
-  each via2 under its capm. The kit asks 1.2 um between unrelated bottom plates (capm.2b), 1.2
-  um from other metal3 to a bottom plate and 1.34 um to a capm (capm.2b_a, capm.11), and no
-  via2 under a capm (capm.8). Five columns at that spacing do not fit 24 um beside the risers.
-  Fix: units of 3.0 x 4.2 um in three columns of five rows with the corners empty, each bottom
-  plate reached by a via2 beside its capm.
-- **VDD shorted to CLAMPB** (lvs of signoff/mx_column.toml). The tap of MCP's ring was drawn on
-  metal1 across the switch's top gate pad. Fix: the ring is tapped from its bottom bar.
-- **Input pair's dummies left unmatched** (lvs of signoff/mx_column.toml). Their gates were on
-  VSS and both strips on T, and LVS drops only a device whose gate, source and drain share one
-  net. Fix: each dummy's gate is tied to its outer strip (T).
-- **Load gates open from D1** (lvs of signoff/mx_column.toml). The metal2 drop from the gate
-  bar came down beside the end of the D1 track, not on it. Fix: the track runs on to the drop.
-- **Loop probe lost on the extraction**, found by reading the extracted netlist. The cds bench
-  opened the net tie by its instance name, r.xcol.xcds.rlp, which the extraction renumbers.
-  Fix: RLP is a square of metal4 (res_generic_m4), the only metal-4 resistor in the cds bench,
-  and the bench opens that model with altermod. A metal-4 resistor added to any block of that
-  bench would be opened with it. `signoff sim signoff/mx_column.toml cds --corner tt` gives
-  84.26 deg on the schematic (--schematic) and 84.30 deg extracted. A copy of the extracted
-  run's deck without the altermod line reads 360 deg at 3.1 GHz, so the line does open the
-  loop.
-- **Mirrored columns broke the metal3 spacing** (four abutted columns in both orientations,
-  the kit's KLayout deck and Magic's full rules). Abutted as drawn the joints were clean, but
-  two columns mirrored against each other, as the group mirrors its right two channels, put
-  their VDD risers 0.18 um apart (met3.2 asks 0.3 um). Fix: the VDD riser moved from 23.72 to
-  23.65 um, which leaves 0.32 um across that joint.
-
 - **Low-range INL at the process skews.** With the range switch a PMOS between INT and the
   range capacitor's top plate (6/0.5, n-well at VDD), the low range read 2.59 % FS at sf, 1.7 V,
   0 C with the passives low and 0.79 % FS at ss there (inl bench, extracted). Cause: at the
@@ -236,6 +206,37 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
   place of 1.026 V), 0.273 % FS; 4.9 % larger (1.054 V), 0.243 % FS. Neither larger capacitor
   is kept, because it would move the low range's gain by about -3 and -5 % at tt. Best figures
   kept: those above.
+
+## Drawn column and its sign-off
+
+- **MIM array refused by DRC** (drc of signoff/mx_column.toml). The first array held the eleven
+  units (2.38 x 5.26 um) in five columns of three rows, with 0.3 um between bottom plates and
+  each via2 under its capm. The kit asks 1.2 um between unrelated bottom plates (capm.2b), 1.2
+  um from other metal3 to a bottom plate and 1.34 um to a capm (capm.2b_a, capm.11), and no
+  via2 under a capm (capm.8). Five columns at that spacing do not fit 24 um beside the risers.
+  Fix: units of 3.0 x 4.2 um in three columns of five rows with the corners empty, each bottom
+  plate reached by a via2 beside its capm.
+- **VDD shorted to CLAMPB** (lvs of signoff/mx_column.toml). The tap of MCP's ring was drawn on
+  metal1 across the switch's top gate pad. Fix: the ring is tapped from its bottom bar.
+- **Input pair's dummies left unmatched** (lvs of signoff/mx_column.toml). Their gates were on
+  VSS and both strips on T, and LVS drops only a device whose gate, source and drain share one
+  net. Fix: each dummy's gate is tied to its outer strip (T).
+- **Load gates open from D1** (lvs of signoff/mx_column.toml). The metal2 drop from the gate
+  bar came down beside the end of the D1 track, not on it. Fix: the track runs on to the drop.
+- **Loop probe lost on the extraction**, found by reading the extracted netlist. The cds bench
+  opened the net tie by its instance name, r.xcol.xcds.rlp, which the extraction renumbers.
+  Fix: RLP is a square of metal4 (res_generic_m4), the only metal-4 resistor in the cds bench,
+  and the bench opens that model with altermod. A metal-4 resistor added to any block of that
+  bench would be opened with it. `signoff sim signoff/mx_column.toml cds --corner tt` gives
+  84.26 deg on the schematic (--schematic) and 84.30 deg extracted. A copy of the extracted
+  run's deck without the altermod line reads 360 deg at 3.1 GHz, so the line does open the
+  loop.
+- **Mirrored columns broke the metal3 spacing** (four abutted columns in both orientations,
+  the kit's KLayout deck and Magic's full rules). Abutted as drawn the joints were clean, but
+  two columns mirrored against each other, as the group mirrors its right two channels, put
+  their VDD risers 0.18 um apart (met3.2 asks 0.3 um). Fix: the VDD riser moved from 23.72 to
+  23.65 um, which leaves 0.32 um across that joint.
+
 ## Channel model and its bench
 
 - **Model's zero output 26 mV low** (tt, high range) against the whole chain, with its gain
