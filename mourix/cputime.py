@@ -22,21 +22,14 @@ def load(path, seen=None):
     if isinstance(includes, str):
         includes = [includes]
     merged = {}
-    for inc in includes:
-        for key, value in load(inc, seen).items():
+    for part in [load(inc, seen) for inc in includes] + [conf]:
+        for key, value in part.items():
             if isinstance(value, list):
                 merged.setdefault(key, []).extend(value)
             elif isinstance(value, dict):
                 merged.setdefault(key, {}).update(value)
             else:
                 merged[key] = value
-    for key, value in conf.items():
-        if isinstance(value, list):
-            merged.setdefault(key, []).extend(value)
-        elif isinstance(value, dict):
-            merged.setdefault(key, {}).update(value)
-        else:
-            merged[key] = value
     return merged
 
 
