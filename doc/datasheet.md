@@ -164,6 +164,12 @@ from the model bench in the same run (`make model-params` records them in runs/m
 | model against transistors, low range | model bench | +0.20 | +0.22 | +0.33 | % | 2 | model and extracted |
 
 The gain follows the MIM capacitance (-13 % to +15 % over its corners) and is not trimmed.
+Cint is sized so that the extracted INT node sums to 100 fF, as the range is defined. Magic's
+extraction rules order the MIM layer after metal4, so the metal4 over metal3 under each MIM
+(about 0.084 fF/um2) is counted as wiring on top of the MIM's own capacitance, some 3 fF of
+INT's 100 fF. A field solver would ask for a Cint about 3 % larger, so the drawn high range
+can read about 3 % more gain in silicon than the extracted figures give, inside the 5 % that
+the typical gain allows.
 The CDS and VCL figures come from benches that hold no part of the drawn group.
 
 ### Noise in use
