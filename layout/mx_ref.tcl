@@ -247,7 +247,7 @@ tap n 1.0 32.9 $yrail
 rect nwell 0.8 [expr {$yrail - 5.4}] 33.2 [expr {$yrail + 0.45}]
 
 # resistors
-# 35 segments of 4.63 um: RK 9, RT 5, RS 5, RT 5, RK 9 with a dummy at each end
+# 35 segments of 4.63 um: RK 9, RT 5, RS 5, RT 2, three dummies, RK 9, and a dummy at each end
 set xres 17.26
 set yres [expr {$yrail + 6.17}]
 dev xres res_high_po_0p35 $xres $yres "" l 4.63 nx 35
@@ -294,13 +294,13 @@ proc res_link {a b y} {
     hline metal2 [seg_x $a] [seg_x $b] $y 0.3
 }
 
-foreach {a b} {8 9 6 7 4 5 2 3 11 12 13 14 16 17 18 19 20 21 22 23 25 26 27 28 29 30 31 32} {
+foreach {a b} {8 9 6 7 4 5 2 3 11 12 13 14 16 17 18 19 20 21 25 26 27 28 29 30 31 32} {
     jumper $a $b t
 }
-foreach {a b} {7 8 5 6 3 4 1 2 10 11 12 13 15 16 17 18 21 22 23 24 26 27 28 29 30 31 32 33} {
+foreach {a b} {7 8 5 6 3 4 1 2 10 11 12 13 15 16 17 18 26 27 28 29 30 31 32 33} {
     jumper $a $b b
 }
-foreach {i end} {0 t 0 b 34 t 34 b 1 t 24 t 19 b} {
+foreach {i end} {0 t 0 b 22 t 22 b 23 t 23 b 24 t 24 b 34 t 34 b 1 t 21 b 19 b} {
     to_ring $i $end
 }
 res_to_track 15 NR

@@ -33,7 +33,7 @@ mirror, ~200 nA} 340 -880 0 0 0.2 0.2 {}
 T {VCL, CDS input replica and buffer} 600 -950 0 0 0.3 0.3 {}
 T {2.5 units, 5 uA} 680 -880 0 0 0.2 0.2 {}
 T {as mx_cds M1} 490 -500 0 0 0.2 0.2 {}
-T {TR = 0.29 V at tt,
+T {TR = 0.20 V at tt,
 the CDS tail's Vds} 680 -360 0 0 0.2 0.2 {}
 T {tail, 9 units (17 uA)} 1360 -360 0 0 0.2 0.2 {}
 T {net tie, opened by the vcl
@@ -327,20 +327,8 @@ C {lab_pin.sym} 2600 -730 0 1 {name=l98 sig_type=std_logic lab=RT_6}
 C {lab_pin.sym} 2580 -760 0 0 {name=l99 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2680 -760 0 0 {name=RT7 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 2680 -790 0 1 {name=l100 sig_type=std_logic lab=RT_6}
-C {lab_pin.sym} 2680 -730 0 1 {name=l101 sig_type=std_logic lab=RT_7}
+C {lab_pin.sym} 2680 -730 0 1 {name=l101 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2660 -760 0 0 {name=l102 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2760 -760 0 0 {name=RT8 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 2760 -790 0 1 {name=l103 sig_type=std_logic lab=RT_7}
-C {lab_pin.sym} 2760 -730 0 1 {name=l104 sig_type=std_logic lab=RT_8}
-C {lab_pin.sym} 2740 -760 0 0 {name=l105 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2840 -760 0 0 {name=RT9 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 2840 -790 0 1 {name=l106 sig_type=std_logic lab=RT_8}
-C {lab_pin.sym} 2840 -730 0 1 {name=l107 sig_type=std_logic lab=RT_9}
-C {lab_pin.sym} 2820 -760 0 0 {name=l108 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2920 -760 0 0 {name=RT10 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
-C {lab_pin.sym} 2920 -790 0 1 {name=l109 sig_type=std_logic lab=RT_9}
-C {lab_pin.sym} 2920 -730 0 1 {name=l110 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2900 -760 0 0 {name=l111 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 2200 -620 0 0 {name=RK1 W=0.35 L=4.63 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 2200 -650 0 1 {name=l112 sig_type=std_logic lab=NK}
 C {lab_pin.sym} 2200 -590 0 1 {name=l113 sig_type=std_logic lab=RK_1}
