@@ -52,13 +52,13 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
 - **CDS output out of room at fs, 1.7 V, 70 C with the passives low.** The inl bench read
   0.684 / 0.809 % FS (high / low range) there and the cds bench 399.9 ns, against 0.077 /
   0.068 % FS and 161.8 ns at tt (signoff sim benches/crossings.toml inl cds, every block
-  extracted). The full-scale read fell short in both ranges. Cause, from operating points at
-  the full-scale read (schematic): OUT reached 1.52 V at VDD 1.7 V, where the CDS OTA's PMOS
-  load M4 had 0.18 V across it against a Vdsat of 0.22 V, and its falling gain bent the top
-  step and slowed the rising step's settling. The sink's cascode was also just out of
+  extracted). The full-scale read fell short in both ranges. Operating points at the
+  full-scale read (schematic) showed the cause. OUT reached 1.52 V at VDD 1.7 V, where the CDS
+  OTA's PMOS load M4 had 0.18 V across it against a Vdsat of 0.22 V, and its falling gain bent
+  the top step and slowed the rising step's settling. The sink's cascode was also just out of
   saturation with COL at 0.30 V, but COL itself stayed within about 0.1 % FS of a straight
   line. The top was short because INT swings about 0.68 V with the MIMs low and VCL stood at
-  0.858 V in place of 0.790 V, since the replica's drop across RT follows the beta
+  0.856 V in place of 0.790 V, since the replica's drop across RT follows the beta
   multiplier's current, which goes as 1/R^2. Fix: RT shortened from ten segments to seven (the
   three freed segments stay in the array as dummies), so VCL is 0.694 V at tt, 0.701 V at
   slow_cold and 0.746 V at fs_low_hot (extracted). At slow_cold the CDS tail keeps 0.18 V of
@@ -73,15 +73,15 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
   / 0.189, at 32/2, 0.108 / 0.171, and at 48/2, 0.093 / 0.156. The loads stay at 16/2, because
   each step that straightens the OTA's top raises the high range at sf, 1.7 V, 0 C with the
   passives low: 0.237, 0.244 and 0.247 % FS with the loads at 16, 24 and 32 um in the same
-  runs. There INT alone reads 0.224 % FS and COL 0.259 % FS (column extracted), and the
-  CDS stage's slight compression at the top is what keeps the output at 0.246 % FS, the
-  narrowest margin of the crossings. An input pair of 12/1 with the loads at 32/2 and C_A of
-  11 units (the pair's depletion capacitance makes the input divider's ratio rise by about 1 %
-  over the swing) gave 0.093 / 0.156 % FS at fs_low_hot but 0.252 % FS at sf_low_cold, and was
-  set aside. RT of six segments was not taken, because the tail's Vds at slow_cold would fall
-  to 0.155 V and VCL to 0.658 V at fast_hot, next to the startup bench's 0.65 V floor. VCL
-  keeps its dependence on R, since the drop across RT tracks the tail's own overdrive (0.12 V
-  of Vdsat at fs_low_hot against 0.08 V at slow_cold). The high range at the specification's
+  runs. There INT alone reads 0.224 % FS and COL 0.259 % FS (column extracted), and the CDS
+  stage's slight compression at the top is what keeps the output at 0.246 % FS, the narrowest
+  margin of the crossings. An input pair of 12/1 with the loads at 32/2 and C_A of 11 units
+  (the pair's depletion capacitance makes the input divider's ratio rise by about 1 % over the
+  swing) gave 0.093 / 0.156 % FS at fs_low_hot but 0.252 % FS at sf_low_cold, and was set
+  aside. RT of six segments was not taken, because the tail's Vds at slow_cold would fall to
+  0.155 V and VCL to 0.658 V at fast_hot, next to the startup bench's 0.65 V floor. VCL keeps
+  its dependence on R, since the drop across RT tracks the tail's own overdrive (0.12 V of
+  Vdsat at fs_low_hot against 0.08 V at slow_cold). The high range at the specification's
   corners moved from 0.077 to 0.090 % FS at tt, 0.058 to 0.072 % FS at slow_cold and 0.125 to
   0.141 % FS at fast_hot for the same reason (every block extracted).
 
