@@ -61,29 +61,31 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
   0.856 V in place of 0.790 V, since the replica's drop across RT follows the beta
   multiplier's current, which goes as 1/R^2. Fix: RT shortened from ten segments to seven (the
   three freed segments stay in the array as dummies), so VCL is 0.694 V at tt, 0.701 V at
-  slow_cold and 0.746 V at fs_low_hot (extracted). At slow_cold the CDS tail keeps 0.18 V of
-  Vds at the clamp level, above the 0.15 V of design review R12, and the VCL buffer's tail 70
-  mV above its Vdsat (both schematic). Every crossing of benches/crossings.toml then reads at
-  most 0.246 % FS and 195 ns, fs_low_hot 0.149 / 0.218 % FS and 130.6 ns, fs_low_cold 0.091 /
-  0.157 % FS and slow_rclow 0.203 / 0.153 % FS (every block extracted). Attempts, each a hand
-  run of the inl bench's deck at fs_low_hot (high / low range) with the group extracted and
-  the reference and column on their schematics: this design 0.737 / 0.859; RT of eight
-  segments with the loads M3 and M4 at 32/2, 0.165 / 0.233; RT of eight alone (column
-  extracted), 0.244 / 0.320; RT of seven with the loads at 16/2, 0.158 / 0.227, at 24/2, 0.124
-  / 0.189, at 32/2, 0.108 / 0.171, and at 48/2, 0.093 / 0.156. The loads stay at 16/2, because
-  each step that straightens the OTA's top raises the high range at sf, 1.7 V, 0 C with the
-  passives low: 0.237, 0.244 and 0.247 % FS with the loads at 16, 24 and 32 um in the same
-  runs. There INT alone reads 0.224 % FS and COL 0.259 % FS (column extracted), and the CDS
-  stage's slight compression at the top is what keeps the output at 0.246 % FS, the narrowest
-  margin of the crossings. An input pair of 12/1 with the loads at 32/2 and C_A of 11 units
-  (the pair's depletion capacitance makes the input divider's ratio rise by about 1 % over the
-  swing) gave 0.093 / 0.156 % FS at fs_low_hot but 0.252 % FS at sf_low_cold, and was set
-  aside. RT of six segments was not taken, because the tail's Vds at slow_cold would fall to
-  0.155 V and VCL to 0.658 V at fast_hot, next to the startup bench's 0.65 V floor. VCL keeps
-  its dependence on R, since the drop across RT tracks the tail's own overdrive (0.12 V of
-  Vdsat at fs_low_hot against 0.08 V at slow_cold). The high range at the specification's
-  corners moved from 0.077 to 0.090 % FS at tt, 0.058 to 0.072 % FS at slow_cold and 0.125 to
-  0.141 % FS at fast_hot for the same reason (every block extracted).
+  slow_cold and 0.746 V at fs_low_hot (extracted). At slow_cold the design review's R12 window
+  deck (benches/review/r12_cds_window.sp, schematic) gives at least 0.177 V across the CDS
+  tail against 0.15 V, every OTA device at least 96 mV above its Vdsat and 0.18 mV of follower
+  error, and the VCL buffer's tail stays 70 mV above its Vdsat (schematic). Every crossing of
+  benches/crossings.toml then reads at most 0.246 % FS and 195 ns, fs_low_hot 0.149 / 0.218 %
+  FS and 130.6 ns, fs_low_cold 0.091 / 0.157 % FS and slow_rclow 0.203 / 0.153 % FS (every
+  block extracted). Attempts, each a hand run of the inl bench's deck at fs_low_hot (high /
+  low range) with the group extracted and the reference and column on their schematics: this
+  design 0.737 / 0.859; RT of eight segments with the loads M3 and M4 at 32/2, 0.165 / 0.233;
+  RT of eight alone (column extracted), 0.244 / 0.320; RT of seven with the loads at 16/2,
+  0.158 / 0.227, at 24/2, 0.124 / 0.189, at 32/2, 0.108 / 0.171, and at 48/2, 0.093 / 0.156.
+  The loads stay at 16/2, because each step that straightens the OTA's top raises the high
+  range at sf, 1.7 V, 0 C with the passives low: 0.237, 0.244 and 0.247 % FS with the loads at
+  16, 24 and 32 um in the same runs. There INT alone reads 0.224 % FS and COL 0.259 % FS
+  (column extracted), and the CDS stage's slight compression at the top is what keeps the
+  output at 0.246 % FS, the narrowest margin of the crossings. An input pair of 12/1 with the
+  loads at 32/2 and C_A of 11 units (the pair's depletion capacitance makes the input
+  divider's ratio rise by about 1 % over the swing) gave 0.093 / 0.156 % FS at fs_low_hot but
+  0.252 % FS at sf_low_cold, and was set aside. RT of six segments was not taken, because the
+  tail's Vds at slow_cold would fall to 0.155 V and VCL to 0.658 V at fast_hot, next to the
+  startup bench's 0.65 V floor. VCL keeps its dependence on R, since the drop across RT tracks
+  the tail's own overdrive (0.12 V of Vdsat at fs_low_hot against 0.08 V at slow_cold). The
+  high range at the specification's corners moved from 0.077 to 0.090 % FS at tt, 0.058 to
+  0.072 % FS at slow_cold and 0.125 to 0.141 % FS at fast_hot for the same reason (every block
+  extracted).
 
 ## Op-amp halves, integrator, group
 
