@@ -228,15 +228,16 @@ proc draw_core {} {
 
 # cint, sized so that the extracted INT sums to 100 fF
 # l stays at most 2.85, so that its vss plate keeps 1.34 um from crng's cap layer (capm.11)
-set cint_w 8.92
+set cint_w 8.13
 set cint_l 2.85
 
 # crng, anchored at its right edge, sized so that the low range sums to 1.1 pF extracted
-# Its bottom plate is INT. The right edge sits 0.5 um in from cint's and w stays at most 20.95,
-# so that a vss metal3 shield fits between neighbouring channels' plates, 1.34 um clear of each
-# cap layer (capm.11).
-set crng_w 20.86
-set crng_l 22.7
+# Its bottom plate is INT. The right edge sits 0.5 um in from cint's. w is 20.5, so that every
+# plate, the outer two too, has a vss metal3 shield on each side inside the 24 um pitch, 1.35 um
+# from its right edge and 1.44 um from its left, each shield 1.34 um clear of every cap layer
+# (capm.11): the four INT nodes then see alike surroundings.
+set crng_w 20.5
+set crng_l 23.1
 
 # everything above crng follows its height
 set ycc1 [expr {14.67 + $crng_l + 1.54}]
@@ -435,16 +436,17 @@ proc draw_channel {} {
     via via1 [ring xmtie r] 13.08
     via mcon [ring xmtie r] 13.08
 
-    # follower source to the select pair
-    line metal2 0.28 [strip xmsf 1] 15.48 [strip xmsp 2] 15.48
+    # follower source to the select pair, low on the strips, below crng's INT plate
+    line metal2 0.28 [strip xmsf 1] 13.6 [strip xmsp 2] 13.6
     foreach {name i} {xmsf 1 xmsn 0 xmsn 2 xmsp 0 xmsp 2} {
-        via via1 [strip $name $i] 15.48
+        via via1 [strip $name $i] 13.6
     }
 
     # col up to the top edge, on metal1 under a vdd shield where it passes the e and xcc plates
-    line metal2 0.28 [strip xmsn 1] 18.48 [strip xmsp 1] 18.48
-    via via1 [strip xmsn 1] 18.48
-    via via1 [strip xmsp 1] 18.48
+    # The join runs at the strips' lower ends, under cint's vss plate.
+    line metal2 0.28 [strip xmsn 1] 13.0 [strip xmsp 1] 13.0
+    via via1 [strip xmsn 1] 13.0
+    via via1 [strip xmsp 1] 13.0
     line metal1 0.26 [strip xmsp 1] 20.5 [strip xmsp 1] [expr {$ytop - 0.4}]
     via via1 [strip xmsp 1] [expr {$ytop - 0.4}]
     pin COL metal2 21.05 [expr {$ytop - 0.5}] 21.33 $ytop
@@ -453,6 +455,21 @@ proc draw_channel {} {
     rect metal2 20.36 [expr {[ring xmsp t] - 0.18}] 21.9 [expr {$ytop - 0.8}]
     rect metal2 21.9 [expr {[ring xmsp t] - 0.18}] 22.8 [expr {$ycc1 - 0.95}]
     rect metal2 22.2 11.45 22.8 [expr {$ycc1 - 0.95}]
+
+    # vdd metal2 plane over the follower and the select pair, up to the shield above
+    # crng's bottom plate is INT. Without the plane it sees the follower source and COL strips
+    # through empty metal2 (2.6 fF extracted), and the column's step at select kicks INT by
+    # 18 mV more at full scale than at zero: a gain term of 3% that the channel model's
+    # read-out run, on the pixel's schematic, does not see. The plane steps back from INT's
+    # via at the follower gate. It is cut into strips under 3 um, 0.14 um apart, joined only
+    # at the right edge, so that it stays clear of the wide-metal spacing (met2.3b).
+    set xpl [expr {[gate_x xmsf 0] + 0.25}]
+    set xpg [expr {[gate_x xmsf 0] + 0.5}]
+    set ypg [gate_y xmsf t]
+    rect metal2 $xpl 14.0 22.8 [expr {$ypg - 0.54}]
+    rect metal2 $xpg [expr {$ypg - 0.4}] 22.8 [expr {$ypg + 0.4}]
+    rect metal2 $xpl [expr {$ypg + 0.54}] 22.8 19.6
+    rect metal2 $xpl 19.74 22.8 [ring xmsp t]
 
     # select gates and rings
     foreach {name side} {xmsn b xmsn t xmsp b} {
@@ -522,23 +539,31 @@ proc draw_group {} {
         rect metal3 [expr {$x - 0.25}] [expr {$hk - 0.5}] [expr {$x + 0.25}] [expr {$ych + 0.5}]
     }
 
-    # vss shields between neighbouring channels' crng plates
+    # vss shields on each side of every channel's crng plate
     # Each crng's bottom plate is INT, which would otherwise couple about 1 fF (1 % of full
-    # scale) to the next channel's INT and G. The metal3 strips touch no plate, so they keep
-    # 1.34 um from every cap layer, and reach vss through via3 to the metal4 strips.
+    # scale) to the next channel's INT and G. The outer two shields give the edge channels
+    # the same surroundings as the inner ones; without them the edge channels' INT came out
+    # 1 fF smaller, and the channels' gains 0.9 % apart. The metal3 strips touch no plate, so
+    # they keep 1.34 um from every cap layer, and reach vss through via3 to the metal4 strips.
     set ylow [expr {$ych + 14.45}]
     set yshield [expr {$ych + $ycc1 - 1.35}]
-    foreach {x1 x2 xa xb} {23.4 24.4 23.4 24.4  47.3 48.7 47.0 49.0  71.6 72.7 71.6 72.8} {
+    foreach {x1 x2 xa xb} {0.0 0.4 0.0 0.4  23.4 24.4 23.4 24.4  47.3 48.7 47.0 49.0
+                           71.6 72.7 71.6 72.8  95.6 96.0 95.6 96.0} {
         rect metal4 $x1 [expr {$ych + 10.3}] $x2 $yshield
         rect metal4 $xa [expr {$ych + 10.3}] $xb [expr {$ych + 12.9}]
     }
-    foreach {x1 x2} {23.64 23.99  47.64 48.36  72.01 72.36} {
+    foreach {x1 x2} {0.0 0.35  23.64 24.35  47.64 48.36  71.65 72.36  95.65 96.0} {
         rect metal3 $x1 $ylow $x2 $yshield
         # via3 cut alone, since the via proc widens metal3 past the strip's 0.35 um
         set x [expr {($x1 + $x2) / 2.0}]
         foreach y [list [expr {$ylow + 0.3}] [expr {$yshield - 0.3}]] {
             rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
         }
+    }
+    # the outer two run down to the vss bus, which the inner ones reach through the channels
+    foreach {x1 x2 xv} {0.0 0.35 0.2  95.65 96.0 95.8} {
+        rect metal3 $x1 [expr {$ych + $bus(VSS)}] $x2 $ylow
+        via via2 $xv [expr {$ych + $bus(VSS)}]
     }
 
     # core supplies and biases up to the channel buses
