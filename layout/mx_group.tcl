@@ -228,7 +228,7 @@ proc draw_core {} {
 
 # cint, sized so that the extracted INT sums to 100 fF
 # l stays at most 2.85, so that its vss plate keeps 1.34 um from crng's cap layer (capm.11)
-set cint_w 8.13
+set cint_w 8.52
 set cint_l 2.85
 
 # crng, anchored at its right edge, sized so that the low range sums to 1.1 pF extracted

@@ -177,7 +177,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 -580 0 0 {name=CINT model=cap_mim_m3_1 W=8.13 L=2.85 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 -580 0 0 {name=CINT model=cap_mim_m3_1 W=8.52 L=2.85 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 -800 0 0 {name=CRNG model=cap_mim_m3_1 W=20.5 L=23.1 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -500 0 0 {name=CC0 model=cap_mim_m3_1 W=21.94 L=3.22 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -500 0 0 {name=CC1 model=cap_mim_m3_1 W=21.94 L=10.93 MF=1 spiceprefix=X}
