@@ -229,6 +229,25 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
   tie of 1/0.5 put 1.5 fF of channel capacitance that varies with INT's level on INT. Fix:
   the trunk on metal1 under a VDD metal2 shield where it passes the capacitor (E to INT
   0.58 fF) and the tie at 0.42/0.35: 0.198 % FS.
+- **The channel model 2.3 % below the chain in the high range** (model bench, extracted
+  group, tt: -2.285 %, -2.20 % at slow_cold, limit 2 %), and the four channels' chain gains
+  0.94 % apart. Cause, found by saving INT, G, the follower's source and COL around SEL in the
+  chain run and by removing couplings from the extracted netlist: with the range capacitor's
+  bottom plate on INT, that plate lay over the follower and the select pair with no metal2
+  between, 1.6 fF from INT to the follower's source and 0.94 fF to COL. At SEL the source
+  falls from where it floated during the integration to the signal level, 0.96 V at full
+  scale and 0.49 V at zero, and INT followed by 18 mV more at full scale than at zero: a gain
+  term of about 3 % that the model's read-out run, with the pixel on its schematic and INT
+  on a lumped capacitor, does not see. The edge channels had a shield on one side of their
+  range plate only, so their INT was 1 fF smaller. Fix: a VDD metal2 plane over the follower
+  and the select pair, cut into strips under 3 um (met2.3b); the source and COL joins moved to
+  the strips' lower ends, below the range plate and under Cint's VSS plate; VSS shields on
+  the outer side of the edge channels' range plates, the plates 20.5 x 23.1 um so that they
+  fit inside the 24 um pitch (the group 0.4 um taller); Cint 8.52 x 2.85 um for the plane's
+  3.5 fF. Extracted INT to the source 0.42 fF and to COL 0.32 fF; model bench -0.889 % at tt
+  and slow_cold, -0.256 % at fast_hot; int_cap 100.1 fF at tt; chain spread 0.52 % at tt,
+  left because channel 0's INT is still 0.47 fF below the inner channels' (0.33 fF of it to
+  VSS, with no mirror-image cause found in the extraction).
 - **INL above 0.25 % FS at the low-supply crossings with the passives low** (inl bench,
   extracted group, limit 1 %; runs/crossings_*_inl): low range 0.337 % FS at fs, 0 C, 0.260 %
   at ss, 0 C, 0.283 % at sf, 70 C, and both ranges at fs, 70 C (0.818 and 0.943 % FS). Cause:
