@@ -9,11 +9,15 @@ scale on 100 fF), 18.18 MOhm in the low range (33 nA on 1.1 pF). It is one row g
 is a four-way half-shared five-transistor op-amp: one non-inverting half and the tail are
 shared by the group, one inverting half sits in each channel.
 
-The row group (the op-amp core and four channel columns) is drawn in Magic and signed off on
-its extraction. The reference, the column sinks, the CDS stages, the row loads and the switch
-drivers stay on their schematics. The sequencer is taken through the kit's stock OpenROAD
-flow to a routed block and checked in Icarus by a self-checking bench around a real-number
-model of the channel, whose parameters come from block runs on the transistors at each corner.
+The row group (the op-amp core and four channel columns), the column (sink and CDS stage) and
+the reference are drawn in Magic, and each is signed off on its extraction; every row of the
+whole chain is simulated on those three extractions and on the kit's switch drivers extracted
+from their own layouts. One cell stays undrawn: the row loads, the other 31 rows' pixels of
+each column, are schematic copies of the pixel that is drawn in the group, because extracting
+124 more pixels would cost CPU that CI does not have (the notes of signoff/mourix.toml name
+them, mx_pixel and mx_pixel_x30). The sequencer is taken through the kit's stock OpenROAD flow
+to a routed block and checked in Icarus by a self-checking bench around a real-number model of
+the channel, whose parameters come from block runs on the transistors at each corner.
 
 ## Block diagram
 
@@ -48,16 +52,54 @@ row inside its own reset: data read in frame f were integrated in the range take
 
 ## Layout
 
-![mx_group](doc/plots/mx_group_layout.png)
+Three blocks are drawn, each by a Magic script in layout/ (`make layout`, Magic in batch, the
+shared drawing procedures in layout/lib.tcl), and each is signed off by its own configuration
+in signoff/ (zero DRC errors in Magic and KLayout, an LVS match in netgen, its rows on the
+extraction). The plots are drawn from the GDS by layout/plot.py and the floorplan by
+layout/floorplan.py (`make layout-plot`).
 
-The group is 96 x 81.7 um (mx_group.area_um2 = 7843 um2). The op-amp core (96 x 24 um) lies
-along the bottom: M2 and the four M5 in one row and M1 and the four M4 in another, each device
-in two fingers ordered d A B C D S S D C B A d (common centroid, dummies at the ends), the
-four M6 cascodes and the tail M3 below. Each channel's G and INN tracks run the full width of
-the core between shield tracks. Four channel columns of 24 x 54.7 um sit above it, the right
-two mirrored, with Cint, CRNG, Cc1 and Cc0 as MIMs over the devices and twelve horizontal
-buses along their bottom edge. The script is layout/mx_group.tcl (`make layout`, Magic in
-batch); the plot is drawn from the GDS by layout/plot.py (`make layout-plot`).
+| block | script | size | area (signoff figure) | configuration |
+|---|---|---|---|---|
+| mx_group, op-amp core and four channels | layout/mx_group.tcl | 96.0 x 82.74 um | 7943 um2 | signoff/mx_group.toml |
+| mx_column, sink and CDS stage, one of four | layout/mx_column.tcl | 24.0 x 82.85 um | 1988.3 um2 | signoff/mx_column.toml |
+| mx_ref, bias reference, VCL and VGMAX | layout/mx_ref.tcl | 124.1 x 42.6 um | 5291.4 um2 | signoff/mx_ref.toml |
+| one row group with its four columns and the reference | | 124.1 x 208.2 um | 21188 um2 of blocks (group, four columns, reference) | (floorplan only) |
+
+![floorplan of a row group](doc/plots/floorplan.png)
+
+**mx_group** ![mx_group](doc/plots/mx_group_layout.png)
+
+The op-amp core (96 x 24 um) lies along the bottom: M2 and the four M5 in one row and M1 and
+the four M4 in another, each device in two fingers ordered d A B C D S S D C B A d (common
+centroid, dummies at the ends), the four M6 cascodes and the tail M3 below. Each channel's G
+and INN tracks run the full width of the core between shield tracks. Four channel columns of
+24 x 55.7 um sit above it, the right two mirrored, with Cint, the range capacitor, Cc1 and Cc0
+as MIMs over the devices and twelve horizontal buses along their bottom edge. The range
+capacitor's bottom plate is INT: a VDD metal2 plane covers the follower and the select pair
+under it, and a VSS metal3 strip with a metal4 strip over it stands on each side of every
+channel's plate, the outer two included, so that the four INT nodes see alike surroundings.
+
+**mx_column** ![mx_column](doc/plots/mx_column_layout.png)
+
+24 um wide, so that four abut below the group's channel pitch (mirrored or not). The CDS
+amplifier's input pair is interdigitated with dummies at both ends (d M1 M1 M2 M2 M2 M2 M1 M1
+d); C_A and C_B are nine and two equal unit MIMs of 3.0 x 4.2 um in a common centroid, so that
+the CDS gain, their ratio, keeps no perimeter or corner term. From the bus band up: the
+cascoded sink, the amplifier's tail and its loads (d M3 M3 M4 M4 d), the C_A and C_B array,
+the input pair with the auto-zero switch (N to OUT) below it and the clamp switch (X to VCL)
+above, and C_C (11 x 11 um) at the top. C_C lies above the pair rather than beside C_A and
+C_B, as the column's plan had it: the three do not fit side by side within 24 um, and with C_C
+above and C_A, C_B below, X and N each reach their gates of the pair in a few microns.
+
+**mx_ref** ![mx_ref](doc/plots/mx_ref_layout.png)
+
+Three rows on a shared rail: the PMOS mirror row, every unit 8/4 in a common centroid about
+the reference unit; the middle row with the beta multiplier (MN1 between two pairs of MN2
+fingers), the bias diodes and the buffer's tail; and the lower row with the VCL buffer's load
+mirror and input pair (A B B A A B B A), the start-up devices, the VGMAX replica (drawn as the
+channel's M9) and the VCL replica of the CDS input. RS, RT and RK are 35 res_high_po segments
+of 4.63 um side by side, with dummies between and at both ends; the bias capacitors lie over
+the rows with their bottom plates tied to the vss rail.
 
 ## Results
 
@@ -124,7 +166,7 @@ netlist-compare BASE=...`, runs/f4_netlist_compare.txt).
 
 Tools that the project needs, on the machine: ngspice 45 with d_cosim and Icarus's libvvp
 (ivlng), Icarus Verilog 13, xschem, Magic 8.3, the sky130A kit under PDK_ROOT, Python 3.9 or
-newer, GNU make, and `signoff`, the project's sign-off: its last line is its verdict, and only
+newer (3.11 for `make cpu-time`, which reads the configurations with tomllib), GNU make, and `signoff`, the project's sign-off: its last line is its verdict, and only
 `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that all that failed is on the pending
 list). The layout plot needs KLayout's Python module ($PYTHON_EXE); the demo's plot installs
 matplotlib from PyPI into build/pylib. The sequencer's flow needs OpenROAD, Yosys with its
@@ -148,7 +190,8 @@ signoff/pending and each configuration's wall time:
 
 - xschem/ leaf cells (xschem schematics, netlisted by `make netlist` into build/xschem/)
 - spice/ levels above: mx_channel, mx_group, mx_column, mx_colload, mx_top
-- layout/ the row group's Magic script and the plot script
+- layout/ the three blocks' Magic scripts, their shared procedures (lib.tcl), the plot and
+  floorplan scripts
 - rtl/mx_seq.sv the sequencer; rtl/mx_channel_model.sv the real-number channel model;
   tests/seq/ the sequencer's Icarus reset test and its self-checking bench around the model
   (`make seq-test`), with the model's parameters at tt (generated by `make model-params`)
@@ -162,5 +205,5 @@ signoff/pending and each configuration's wall time:
   records; tests/ its tests (`make test`) and the planted faults
 - flow/ the sequencer's OpenROAD configuration, SDC and the script that runs it and reads its
   figures (`make flow`, into build/flow/)
-- signoff/ the two configurations, the locked limits' copies and the pending list
+- signoff/ the four configurations, the locked limits' copies and the pending list
 - doc/ datasheet, design review table, design failures, plots

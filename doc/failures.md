@@ -46,9 +46,12 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
   `alter r.xref.rfb`, but the extraction renumbers devices (RFB becomes R75), so ngspice stops
   with "no such device" and vcl_stability is not measured (signoff sim signoff/mourix.toml vcl,
   tt). A copy of that run's deck with the renumbered name gives 82.5 and 79.5 deg (CLAMP on
-  and off, extracted reference, tt). Open: the loop must be opened by net names, for example
-  with VFB a port of mx_ref that the level above joins to VCL, as E and INN are kept apart in
-  the group.
+  and off, extracted reference, tt). Fix: RFB, the metal-1 tie from VCL to VFB, is the only
+  metal-1 resistor in the bench's netlist (the extraction keeps it as R75 between VCL and
+  vfb), so the bench opens it by its model, `altermod sky130_fd_pr__res_generic_m1
+  rsh=1e12`, which reaches it under any instance name, schematic or extracted: 83.2 and
+  79.8 deg (CLAMP on and off, signoff sim signoff/mourix.toml vcl --corner tt, every block
+  extracted).
 - **CDS output out of room at fs, 1.7 V, 70 C with the passives low.** The inl bench read
   0.684 / 0.809 % FS (high / low range) there and the cds bench 399.9 ns, against 0.077 /
   0.068 % FS and 161.8 ns at tt (signoff sim benches/crossings.toml inl cds, every block
