@@ -258,6 +258,11 @@ plots: $(PLOTLIB)/.installed
 noise-in-use: all
 	@$(RECORD); record noise_in_use signoff/mourix.toml noise --corner tt,slow_cold,fast_hot --at frac=0,0.01,0.1
 
+# range switch record on the extracted group: leakage, drop and recharge of the range plate
+.PHONY: range-switch
+range-switch: all
+	@$(RECORD); record range_switch benches/records.toml range_switch --corner tt,slow_cold,fast_hot
+
 # step record on the transistors
 # signoff's summary shortens a long list of figures, so the deck's own lines follow it.
 .PHONY: r7-step
