@@ -167,6 +167,9 @@ $(PLOTLIB)/.installed:
 	touch $@
 
 # records outside CI, one file a case in runs/
+# A record's sources are the commit, marked dirty when a tracked file outside runs/ differs, so
+# that the records a target writes into runs/ do not mark the ones after them.
+SOURCES = $$(git describe --always)$$(git diff --quiet HEAD -- . ':(exclude)runs' || echo -dirty)
 # A case that printed no figure or left a row unmeasured fails the target once the others have
 # run. A row that misses its limit is recorded as a result and does not fail the target.
 CROSSING_CORNERS := slow_hot fast_cold fast_hot_low slow_rclow fast_rchigh sf_low_cold sf_low_hot sf_high_cold sf_high_hot fs_low_cold fs_low_hot fs_high_cold fs_high_hot
@@ -175,7 +178,7 @@ FRAME_CORNERS    := slow_hot fast_hot_low
 MISMATCH_BENCHES := startup cds vcl
 RECORD_CORES     ?= 2
 RECORD := record() { name=$$1; shift; log=build/records/$$name.log; mkdir -p build/records runs; \
-  start=$$(date +%s); sources=$$(git describe --always --dirty); $(SIGNOFF) sim "$$@" --out build/records/$$name -j $(RECORD_CORES) > $$log 2>&1; e=$$?; \
+  start=$$(date +%s); sources=$(SOURCES); $(SIGNOFF) sim "$$@" --out build/records/$$name -j $(RECORD_CORES) > $$log 2>&1; e=$$?; \
   { echo "\# signoff sim $$*: exit $$e, $$(( $$(date +%s) - start )) s, $$(date -u +%F), sources $$sources"; \
     echo "\# $$(tail -n 1 $$log)"; grep -E '^row |=' $$log; } > runs/$$name.txt; \
   echo "runs/$$name.txt: exit $$e"; \
@@ -205,7 +208,6 @@ schematic-record: all
 MODEL_CORNERS := tt slow_cold fast_hot
 MODEL_SIM     := build/records/model/spec/model
 MODEL_RTL     := rtl/mx_channel_model.sv
-SOURCES        = $$(git describe --always --dirty)
 .PHONY: model-params model-sweep model-frames r7-model
 model-params: all
 	@$(RECORD); record model signoff/mourix.toml model --corner tt,slow_cold,fast_hot
