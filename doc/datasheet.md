@@ -8,7 +8,7 @@ column CDS stage read the integration node out, so that each column delivers one
 every 25 us (40 kS/s a channel):
 
     OUT = VCL + I x 200 MOhm (high range, 3 nA full scale)
-    OUT = VCL + I x 18.18 MOhm (low range, 33 nA full scale), VCL about 0.80 V
+    OUT = VCL + I x 18.18 MOhm (low range, 33 nA full scale), VCL about 0.69 V
 
 The regulation loop of each channel is a five-transistor op-amp whose non-inverting half and
 tail are shared by the four channels of the group (a four-way half-shared op-amp), with one
@@ -32,10 +32,20 @@ sky130_fd_sc_hd.
  mx_seq: CLK RSTN RANGE HOLD ─► RSTB[31:0] SEL[31:0] RNG[31:0] COMP[31:0] CLAMP EHOLD VALID FRAME
 ```
 
-The row group (op-amp core and four channel columns, 96 x 81.7 um, 7843 um2) is drawn in Magic;
-the reference, column sinks, CDS stages, row loads and switch drivers are schematic cells.
+Three blocks are drawn in Magic and signed off on their extraction: the row group (op-amp core
+and four channel columns, 96.0 x 82.74 um, 7943 um2), the column (sink and CDS stage, 24.0 x
+82.85 um, 1988.3 um2, four of them abutted below the group) and the reference (124.1 x 42.6 um,
+5291.4 um2). The kit's switch drivers are simulated from their own layouts, extracted. The
+row loads (the other 31 rows' pixels of each column) are schematic copies of the pixel drawn
+in the group.
+
+![floorplan of a row group: the group, its four columns and the reference](plots/floorplan.png)
 
 ![layout of the row group](plots/mx_group_layout.png)
+
+![layout of the column](plots/mx_column_layout.png)
+
+![layout of the reference](plots/mx_ref_layout.png)
 
 ## Pins
 
@@ -107,8 +117,8 @@ The compensation switch steps G by about 0.5 mV, and G recovers with the loop's 
 the blanking, a channel at 1 % of full scale reads its first low-range frame 4.5 % of its own
 signal off (0.004 % of full scale, tt; runs/r9_range_tt, schematic), with a time constant of
 about 0.7 ms at tt. The 8 ms blanking was sized from runs: the lag's time constant Cc n Vt / I
-at 30 pA, with the low range's Cc and n Vt from the model bench at each corner, is 0.84 ms
-(tt), 0.92 ms (slow_cold) and 0.82 ms (fast_hot), so the blanking spans about nine time
+at 30 pA, with the low range's Cc and n Vt from the model bench at each corner (runs/model.txt),
+is 0.81 ms (tt), 0.88 ms (slow_cold) and 0.79 ms (fast_hot), so the blanking spans about nine time
 constants; and the slowest settling measured after a hold at 1 % of full scale, a far larger
 step of G, is 0.64 ms at tt, 4.6 ms at slow_cold and 1.5 ms at fast_hot (runs/hold_release_*,
 schematic). A 50 % channel's first low-range frame is within 1.4 % even without the blanking.
@@ -181,15 +191,15 @@ noise bench estimates it from .noise at E with the CDS weight, once as if all of
 passed M9 (an upper bound) and once weighted by M9's share, gm9 (vG - vE) / (omega Ce vE), with
 gm9 from two operating points and vG / vE from an .ac run. Above a few kHz most of that
 current comes from G through Cc and never reaches INT, so the weighted figure is the estimate
-to use (`make noise-in-use`, runs/noise_in_use.txt, extracted group, high range). All are
+to use (`make noise-in-use`, runs/noise_in_use.txt, every block extracted, high range). All are
 estimates from .noise, because ngspice's devices are silent in transient.
 
 | input | slow_cold | tt | fast_hot | unit |
 |---|---|---|---|---|
-| zero (the row's figure) | 1.61 | 1.75 | 1.95 | pA rms |
-| 1 % of full scale, with M9's share | 1.83 | 2.00 | 2.19 | pA rms |
-| 10 % of full scale, with M9's share | 5.62 | 5.97 | 6.27 | pA rms |
-| 10 % of full scale, upper bound (all of Ce dVE/dt through M9) | 17.9 | 19.1 | 20.5 | pA rms |
+| zero (the row's figure) | 1.60 | 1.73 | 1.91 | pA rms |
+| 1 % of full scale, with M9's share | 1.82 | 1.96 | 2.13 | pA rms |
+| 10 % of full scale, with M9's share | 5.62 | 5.99 | 6.23 | pA rms |
+| 10 % of full scale, upper bound (all of Ce dVE/dt through M9) | 17.8 | 19.0 | 20.3 | pA rms |
 
 M9's share grows with its gm, so the noise in use grows with the input current; at 10 % of full
 scale it exceeds the zero-input row's 5 pA. The input current's own shot noise is not
@@ -211,32 +221,37 @@ values.
 
 | parameter | range | slow_cold | tt | fast_hot | unit |
 |---|---|---|---|---|---|
-| integration capacitance | high | 114.2 | 101.0 | 88.9 | fF |
-| integration capacitance | low | 1227 | 1099 | 978 | fF |
-| G-E charge capacitance Cc | high | 0.222 | 0.189 | 0.162 | pF |
-| G-E charge capacitance Cc | low | 0.828 | 0.697 | 0.605 | pF |
+| integration capacitance | high | 110.9 | 101.8 | 93.4 | fF |
+| integration capacitance | low | 1233 | 1102 | 979 | fF |
+| G-E charge capacitance Cc | high | 0.229 | 0.196 | 0.170 | pF |
+| G-E charge capacitance Cc | low | 0.789 | 0.675 | 0.586 | pF |
 | n Vt of M9 | high | 30.8 | 33.7 | 38.3 | mV |
-| lag time constant at full scale, Cc n Vt / I_FS | high | 2.27 | 2.12 | 2.07 | us |
-| lag time constant at full scale | low | 0.84 | 0.76 | 0.75 | us |
-| INT step at reset release | high | 16.0 | 21.7 | 27.1 | mV |
-| read-out gain a1 | high | 1.010 | 1.009 | 1.011 | V/V |
-| output at zero swing OUT0 | high | 0.820 | 0.829 | 0.853 | V |
-| CDS time constant | high | 21.9 | 18.8 | 15.6 | ns |
-| model's transimpedance / transistors' | high | 175.8 / 176.5 | 199.0 / 199.6 | 225.6 / 224.3 | MOhm |
-| model's transimpedance / transistors' | low | 16.30 / 16.26 | 18.19 / 18.15 | 20.32 / 20.25 | MOhm |
+| lag time constant at full scale, Cc n Vt / I_FS | high | 2.35 | 2.20 | 2.17 | us |
+| lag time constant at full scale | low | 0.80 | 0.74 | 0.72 | us |
+| INT step at reset release | high | 17.2 | 21.6 | 26.9 | mV |
+| read-out gain a1 | high | 0.997 | 1.003 | 1.011 | V/V |
+| output at zero swing OUT0 | high | 0.723 | 0.724 | 0.733 | V |
+| CDS time constant | high | 22.7 | 19.1 | 15.7 | ns |
+| model's transimpedance / transistors' | high | 179.7 / 181.3 | 196.9 / 198.7 | 215.6 / 216.1 | MOhm |
+| model's transimpedance / transistors' | low | 16.09 / 16.07 | 18.10 / 18.07 | 20.37 / 20.32 | MOhm |
+
+The table is runs/model.txt (`make model-params`: the model bench at the three corners, the
+group, the column and the reference extracted, sources 41904f8). The transistors' figure is
+channel 0's; in the high range the four channels' gains lie 0.48 to 0.56 % apart, in the low
+range 0.05 to 0.07 %.
 
 The integration capacitance here is the effective one over a full-scale integration: it
-includes the charge that G takes as M9's drain falls (about 5 %), which the int_cap row
-(99.9 fF, from INT's drop early in the integration) leaves out.
+includes the charge that G takes as M9's drain falls, 1.7 % above the int_cap row's 100.1 fF
+at tt (from INT's drop early in the integration), which leaves that charge out.
 
 The model's dense sweep (101 points a range, read in the second frame as the transistors' inl
 bench reads its five points; `make model-sweep`, runs/model_sweep.txt) gives:
 
 | INL, model | high range, five points / all points | low range, five points / all points |
 |---|---|---|
-| slow_cold | 0.061 / 0.100 % FS | 0.011 / 0.021 % FS |
-| tt | 0.029 / 0.057 % FS | 0.063 / 0.086 % FS |
-| fast_hot | 0.081 / 0.127 % FS | 0.067 / 0.091 % FS |
+| slow_cold | 0.035 / 0.079 % FS | 0.037 / 0.055 % FS |
+| tt | 0.026 / 0.062 % FS | 0.037 / 0.051 % FS |
+| fast_hot | 0.033 / 0.064 % FS | 0.038 / 0.053 % FS |
 
 The model's INL comes from the read-out's curvature alone (a2); the transistors' five-point
 INL is 0.029 % (high) and 0.079 % (low range) at tt, extracted. Between the five points the
@@ -250,10 +265,10 @@ the lag after each step, read by row 0:
 |---|---|---|
 | 0 to 25 % of full scale | 2 % of the step | fifth read |
 | 25 to 50 % | 89 % | second read |
-| 50 to 75 % | 97 % | second read |
+| 50 to 75 % | 96 % | second read |
 | 75 to 100 % | 99 % | second read |
-| 1 to 100 % | 76 % | second read |
-| 100 to 1 % | 86 % | seventh read (0.13 % of the step left after 19 reads) |
+| 1 to 100 % | 75 % | second read |
+| 100 to 1 % | 86 % | seventh read (0.14 % of the step left after 19 reads) |
 
 A step from zero input is slow because G starts from its dark level, about 0.24 V below its
 full-scale level, and the whole charge Cc dG must come from the electrode. A step down to a
@@ -261,18 +276,18 @@ small current is slow because the lag's time constant Cc n Vt / I grows as the c
 (about 0.2 ms at 1 % of full scale).
 
 Design review R7's case, transistors against the model (runs/r7_step_model_tt.txt from `make
-r7-step`, the extracted group and its columns, and `make r7-model`; high range, tt; both steps
+r7-step`, every block extracted, and `make r7-model`; high range, tt; both steps
 at the reset release of frame 1, so frame 2 is the first read after them):
 
 | read | 0 to 25 %, transistors | 0 to 25 %, model | 25 to 50 %, transistors | 25 to 50 %, model |
 |---|---|---|---|---|
-| frame 2 | 0.5 % of the step | 0.9 % | 75.8 % | 71.0 % |
-| frame 3 | 24.0 % | 16.7 % | 99.3 % | 99.9 % |
-| frame 4 | 90.2 % | 75.0 % | 100 % | 100 % |
-| frame 5 | 99.8 % | 98.2 % | 100 % | 100 % |
+| frame 2 | -1.2 % of the step | 0.8 % | 75.9 % | 70.0 % |
+| frame 3 | 23.0 % | 14.6 % | 100.0 % | 99.9 % |
+| frame 4 | 90.1 % | 70.1 % | 100 % | 100 % |
+| frame 5 | 99.8 % | 97.3 % | 100 % | 100 % |
 
 The model lags the transistors slightly after a step from zero input, and its steady reads lie
-1.4 to 1.6 mV below the transistors' in this run: the model starts every frame from an
+1.8 to 2.8 mV below the transistors' in this run: the model starts every frame from an
 operating point, while the transistors carry a little of G's charge from frame to frame (design
 review, F1). Both effects are below the model's gain agreement of 2 %, which is
 judged on the first read from an operating point.
@@ -323,8 +338,12 @@ must last at least three clocks.
 
 ## Known limitations
 
-- The row group is drawn and extracted; the reference, column sinks, CDS stages, row loads
-  and switch drivers are schematic cells with estimated wire loads.
+- The row group, the column and the reference are drawn and extracted, the switch drivers
+  from the kit's own layouts; the 31 row loads of each column are schematic copies of the
+  drawn pixel, with a 2 pF estimate of the column wire.
+- The four channels' gains differ by about 0.5 % in the high range (model bench, chain
+  spread), because the edge channel 0's INT sums 0.47 fF less than the inner channels'. The
+  gain is not trimmed per channel.
 - The noise figures are estimates from .noise (ngspice has no periodic noise analysis, and
   its devices are silent in transient).
 - The gain is not trimmed and follows the MIM capacitance over corners (-12 % to +12 %).
