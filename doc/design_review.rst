@@ -40,10 +40,11 @@ above.
        way at tt, 14.5 uA at slow_cold); C_B returned to VSS
      - ``runs/r1_vcl_share_tt``, ``runs/r1_vcl_share_slow_cold`` (reference, four columns with
        their row loads, slot timing; all four at full scale against channel 0 alone): VCL and
-       X0 at CLAMP release within 0.003 mV, OUT0 moves 0.088 mV (tt) and 0.090 mV (slow_cold):
+       X0 at CLAMP release within 0.002 mV, OUT0 moves 0.092 mV (tt) and 0.096 mV (slow_cold):
        met. The plan's 100 ns settling of VCL after a CLAMP edge is missed (116 ns at tt,
-       241 ns at slow_cold, a scratch run of the reference), with no effect on the release
-       figures above; vcl_stability (project row) met: 77.7 deg worst at tt
+       241 ns at slow_cold, a scratch run of the schematic reference made before VCL moved to
+       0.69 V and not repeated since), with no effect on the release figures above;
+       vcl_stability (project row) met on the drawn reference: 79.8 deg worst at tt
    * - R2
      - long-L reset PMOS with the range PMOS in series recharges INT + 1 pF too slowly: short at
        the reset sample
@@ -63,13 +64,14 @@ above.
    * - R4
      - range PMOS in weak inversion at the end of a low-range full-scale frame at slow_cold
      - inl (low range) fails at slow_cold
-     - range switch pfet 6/0.5 (0.55 mV at 33 nA at slow_cold, 0.44 pA off at fast_hot in the
-       integrator's block runs); a 0.42/0.5 PMOS holds the 1 pF at VDD in the high range
+     - first a range switch pfet 6/0.5 between INT and the range capacitor; since G2 the switch
+       is a pfet 2/0.5 from the capacitor's far plate to VDD (source and well at VDD, no body
+       effect), the bottom plate on INT, and a pfet 0.42/0.35 ties the far plate to INT in the
+       high range
      - inl bench, low range, prints rng_drop_mv (the range plate against INT at the end of the
-       full-scale integration): 0.39 mV (tt), 0.99 mV (slow_cold), 0.22 mV (fast_hot), limit
-       2 mV: met. At the crossing ss, 1.7 V, 0 C with the MIM low the drop is 18 mV and the
-       low-range INL 0.79 % FS (``runs/crossings_slow_rclow_inl``): met, the tightest figure of
-       the crossings
+       full-scale integration, limit 2 mV): ``runs/range_switch`` 0.146 mV (tt), 0.169 mV
+       (slow_cold), 0.132 mV (fast_hot), off-state leakage 0.11 to 0.17 pA; at the crossings
+       0.12 to 0.19 mV (runs/crossings_*_inl): met
    * - R5
      - slow_cold bias falls 20-30 %: column slew and two poles miss 300 ns
      - cds_settling fails at slow_cold
@@ -148,8 +150,9 @@ above.
      - CDS input range at slow_cold too narrow for the swing
      - cds_settling and low-end INL at slow_cold
      - lvt NMOS inputs 24/1 and lvt PMOS loads 16/2; VCL mid-window from the replica
-     - ``runs/r12_cds_window_slow_cold`` (X from VCL to VCL + 0.5 V): tail Vds at least 0.259 V
-       (limit 0.15), least Vds - Vdsat 120 mV (limit 50), follower error 0.48 mV (limit 1): met
+     - ``runs/r12_cds_window_slow_cold`` (X from VCL to VCL + 0.5 V, VCL at 0.70 V): tail Vds at
+       least 0.177 V (limit 0.15), least Vds - Vdsat 95.9 mV (limit 50), follower error
+       0.18 mV (limit 1): met
    * - S1
      - after a reset, G starts far below its working level (EHOLD made both op-amp inputs
        equal), and the lag of R7 makes VALID mark many frames that read zero; the two-frame
