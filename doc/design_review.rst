@@ -70,7 +70,7 @@ above.
        high range
      - inl bench, low range, prints rng_drop_mv (the range plate against INT at the end of the
        full-scale integration, limit 2 mV): ``runs/range_switch`` 0.146 mV (tt), 0.169 mV
-       (slow_cold), 0.132 mV (fast_hot), off-state leakage 0.11 to 0.17 pA; at the crossings
+       (slow_cold), 0.132 mV (fast_hot), off-state leakage 0.09 to 0.15 pA; at the crossings
        0.12 to 0.19 mV (runs/crossings_*_inl): met
    * - R5
      - slow_cold bias falls 20-30 %: column slew and two poles miss 300 ns
@@ -87,9 +87,9 @@ above.
        mirrored onto G (G stays within about 20 mV of VGMAX)
      - crosstalk row (both ranges): 0.33 mV at tt, 0.34 mV worst (fast_hot): met.
        ``runs/r6_overload_{tt,slow_cold,fast_hot}`` (one frame at twice full scale, then 50 %,
-       both ranges): neighbours move at most 0.34 mV during the overload and 0.03 mV after it;
-       the aggressor's first read after the overload is 62 mV (high) and 32 mV (low range) off
-       at tt (39 to 71 mV and 32 to 34 mV over the corners; the lag of R7: its current falls
+       both ranges): neighbours move at most 0.33 mV during the overload and 0.03 mV after it;
+       the aggressor's first read after the overload is 61 mV (high) and 32 mV (low range) off
+       at tt (61 to 78 mV and 32 to 34 mV over the corners; the lag of R7: its current falls
        4:1 and Cc x dG passes through M9), and it reads within 1 mV of its steady value from
        the second frame after the overload, at every corner
    * - R7
@@ -163,8 +163,8 @@ above.
        there). The electrode hold has its own input HOLD for power-up; after it VALID stays low
        for HOLD_BLANK_FRAMES frames
      - ``runs/hold_release_{tt,slow_cold,fast_hot}``: after the hold opens G needs 9 us
-       (full scale), 11 us (2/3), 15 us (1/3) and 0.64 ms (1 % FS) at tt, 4.6 ms at slow_cold,
-       1.5 ms at fast_hot to come within nVt ln 1.01 of its working level (4.8, 6.1 and 3.4 ms
+       (full scale), 11 us (2/3), 13 us (1/3) and 0.74 ms (1 % FS) at tt, 4.6 ms at slow_cold,
+       1.05 ms at fast_hot to come within nVt ln 1.01 of its working level (4.8, 6.1 and 3.4 ms
        before the mean offset was cut, F2); VALID is blanked for 8 ms after a hold (it was
        3.2 ms, which missed at tt and slow_cold); see the note below
    * - S2
@@ -339,6 +339,68 @@ to one more reader who had no part in them, by reading only (E1..E4):
      - datasheet corrected
      - tests/seq/tb_seq.sv checks the EHOLD edges as the RTL makes them
 
+A third reading took the drawn group's extracted figures, the crossings and CI's cost
+(G1..G5). Each finding, its fix and the run that shows it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - G1
+     - CI took 724 CPU-minutes and over 100 minutes of wall time on a slower machine of the same
+       kind, and the whole-chip frame runs passed the bench's 60-minute limit there; on 2 cores
+       it could not finish inside CI's 120 minutes
+     - the project cannot land on a slower or smaller machine
+     - the inl deck at reltol 1e-4 with a 50 ns step cap and KLU (from a convergence run), the
+       shift, crosstalk and model decks likewise, KLU in the frame deck, the 30 idle row loads
+       of each column merged into one pixel with the kit devices' own m, and the load rows' OR
+       tree in XSPICE gates; no corner, point, range or sample dropped and no limit or
+       minutes changed
+     - ``runs/cpu_time.txt`` (``make cpu-time``, before and after, both made in one session on
+       one 8-core machine): @@G1@@. ``runs/compare_g1_blocks.txt`` and
+       ``runs/compare_g1_frame.txt`` (``make compare``, each figure before and after at tt and
+       the worst corner) and ``runs/inl_convergence.txt`` (``make inl-convergence``, the cheap
+       inl deck within 0.004 % FS of reltol 1e-5 with a 2 ns cap): every figure within its
+       resolution except inl and model_gain at fast_hot, where the old deck had not converged
+       (doc/failures.md, Benches and CI time)
+   * - G2
+     - low-range INL 2.60 % FS at sf, 1.7 V, 0 C with the passives low (55 mV across the range
+       switch at the read)
+     - row missed at a process skew that the ranges allow
+     - the switch at the range capacitor's far plate, a pfet 2/0.5 to VDD with no body effect,
+       the bottom plate on INT, a 0.42/0.35 tie in the high range; later a VDD metal2 plane
+       over the pixel under that plate and shields at the edge channels' plates (the channel
+       model's gain; doc/failures.md); sf and fs, each at 1.7 V with the passives low and at
+       1.9 V with them high, at 0 and 70 C, added to the crossings
+     - ``make crossings`` (runs/crossings_*, every block extracted): INL at most 0.2465 % FS in
+       the high range (sf, 1.7 V, 0 C) and 0.2143 % FS in the low range (fs, 1.7 V, 70 C),
+       0.12 to 0.19 mV across the switch; ``runs/range_switch``: leakage 0.09 to 0.15 pA
+   * - G3
+     - Magic counts metal4 over metal3 under each MIM as wiring, about 3 fF of INT's 100 fF
+     - gain about 3 % off nominal in silicon, inside the 5 % row
+     - Cint stays sized so that the extracted INT sums to 100 fF, as the range is defined
+     - the datasheet's gain section states it
+   * - G4
+     - every row read "on the schematic": the reference, column sinks, CDS stages, row loads
+       and the kit's drivers were schematic in every bench
+     - no row signed on a drawn chain
+     - mx_column and mx_ref drawn, each with its own sign-off (signoff/mx_column.toml,
+       signoff/mx_ref.toml); the kit's drivers extracted from their own layouts; the row loads
+       stay schematic copies of the pixel drawn in the group, named in the README
+     - signoff/mourix.toml's notes name only mx_pixel and mx_pixel_x30 (the row loads)
+   * - G5
+     - C_A and C_B one 11 x 11 um and one 5.15 x 5.15 um MIM: their ratio, the CDS gain, keeps
+       perimeter and corner terms
+     - column gain mismatch
+     - nine and two unit MIMs of 3.0 x 4.2 um in a common centroid
+     - signoff/mx_column.toml: DRC clean, LVS match, cds_settling met at the three corners on
+       the drawn column
+
 Notes
 -----
 
@@ -347,20 +409,23 @@ opens is set by the input current: the charge Cc x dG (0.15 pF x about 0.7 V) co
 electrode, so at 1 % of full scale (30 pA) it takes milliseconds whatever the sizing. The
 sequencer's blanking after a hold was 128 frames (3.2 ms), which misses 1 % of full scale at tt
 and slow_cold; it is now 320 frames (8 ms), which covers the slow_cold figure (the runs'
-checks are against 8 ms). With the mean offset cut (F2) the 1 % channel now needs 0.64 ms at
+checks are against 8 ms). With the mean offset cut (F2) the 1 % channel now needs 0.74 ms at
 tt and 4.6 ms at slow_cold. A preset of G from a replica while the hold is closed would shorten
 the lag only for currents near the replica's; it is not built.
 
 Crossings and mismatch. Each block's shortest bench ran once, outside CI, at the crossings that
-the specification's ranges allow (``make crossings``, runs/crossings_*, the group extracted):
-ss at 1.7 V and 70 C, ff at 1.9 V and 0 C, ff at 1.7 V and 70 C, and ss (1.7 V, 0 C) with the
-passives low and ff (1.9 V, 70 C) with them high; the whole chip at the first and the third.
-No block stops working and every row is met there. The tightest figures are the low-range INL
-at ss with the passives low (0.79 % FS, the range switch's drop of R4 at 18 mV), the loop's
-margin at ff and 0 C (57.6 deg) and the offset's mean at the passive crossings (-0.99 and
-+0.95 mV). int_cap reads 88.9 and 112.4 fF there, as the MIM's own corners move it; that row
-is judged at typical only. Twenty fixed-seed mismatch samples at tt (``make mismatch``,
-runs/mismatch_*): the reference starts and releases its start-up branch in every sample, VCL
-spans 0.782 to 0.816 V and the column sink 15.0 to 17.1 uA, the CDS settles in 150.9 to
-166.3 ns (limit 300) and the VCL buffer keeps 77.5 to 82.7 deg.
+the specification's ranges allow (``make crossings``, runs/crossings_*, sources 320c2e2, every
+block extracted): ss at 1.7 V and 70 C, ff at 1.9 V and 0 C, ff at 1.7 V and 70 C, ss (1.7 V,
+0 C) with the passives low and ff (1.9 V, 70 C) with them high, and the skews sf and fs, each
+at 1.7 V with the passives low and at 1.9 V with them high, at 0 and at 70 C; the whole chip
+at the first and the third. No block stops working and every row is met there. The tightest
+figures are the high-range INL at sf, 1.7 V, 0 C (0.2465 % FS) and the low-range INL at fs,
+1.7 V, 70 C (0.2143 % FS), the CDS settling at sf, 1.9 V, 0 C (194.6 ns), the loop's margin at
+ff and 0 C (57.6 deg), the electrode shift at fs, 1.7 V, 0 C (0.91 mV) and the offset's mean
+(-1.11 to +0.95 mV). int_cap reads 92.2 to 108.9 fF there, as the MIM's own corners move it;
+that row is judged at typical only. @@FRAMES@@ Twenty fixed-seed mismatch samples at tt (``make
+mismatch``, runs/mismatch_*, every block extracted): the reference starts and releases its
+start-up branch in every sample, VCL spans 0.684 to 0.713 V and the column sink 15.3 to
+17.4 uA, the CDS settles in 149.5 to 171.3 ns (limit 300) and the VCL buffer keeps 79.5 to
+83.4 deg.
 

@@ -11,6 +11,9 @@ hold_release: G settling after the electrode hold opens
 .include $ROOT/spice/mx_channel.spice
 .include $ROOT/spice/mx_group.spice
 .option num_threads=1
+* G must resolve its 1 % band (about 0.35 mV) after 8 ms; at the default reltol of 1e-3 the
+* transient drifts 0.4 mV from the operating point at fast_hot and never enters the band.
+.option reltol=1e-5
 
 .param fs=3n hold=0 scale=1 trel=1u tend=8m cc=0.15p tblank=8m
 .csparam trelc={trel}

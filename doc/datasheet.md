@@ -120,7 +120,7 @@ about 0.7 ms at tt. The 8 ms blanking was sized from runs: the lag's time consta
 at 30 pA, with the low range's Cc and n Vt from the model bench at each corner (runs/model.txt),
 is 0.81 ms (tt), 0.88 ms (slow_cold) and 0.79 ms (fast_hot), so the blanking spans about nine time
 constants; and the slowest settling measured after a hold at 1 % of full scale, a far larger
-step of G, is 0.64 ms at tt, 4.6 ms at slow_cold and 1.5 ms at fast_hot (runs/hold_release_*,
+step of G, is 0.74 ms at tt, 4.6 ms at slow_cold and 1.05 ms at fast_hot (runs/hold_release_*,
 schematic). A 50 % channel's first low-range frame is within 1.4 % even without the blanking.
 
 **Current steps.** Cc runs from G to E, so a change of input current moves G by n Vt ln(I2/I1)
@@ -356,6 +356,6 @@ must last at least three clocks.
   at a range change, and a single n Vt for M9 over each range.
 
 Open items (signoff/pending, printed by CI): hold_g_preset, a weak PMOS that would park G
-near VGMAX while EHOLD is closed, to shorten the lag after a hold at 1 % of full scale (0.64 ms
+near VGMAX while EHOLD is closed, to shorten the lag after a hold at 1 % of full scale (0.74 ms
 at tt, 4.6 ms at slow_cold, against the 8 ms blanking). It is a project improvement, and no
 row of the specification is open.

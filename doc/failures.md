@@ -349,3 +349,9 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
 - **Shift and crosstalk decks refused their records** on the first cut. `tran 5n 21u 50n` takes
   50 ns as the start of the record, not as the cap, so the linearized records began late and the
   decks' own checks voided the runs. Fix: `tran 5n 21u 0 50n`.
+- **The hold-release record missed its 8 ms at fast_hot** (benches/review/hold_release.sp,
+  schematic, 8033 us estimated for the channel at 1 % of full scale, 1465 us the day before).
+  Cause: the deck ran at ngspice's default reltol of 1e-3, so after 8 ms of transient G stood
+  0.41 mV from its operating point, outside the 0.34 mV band that it is judged by, and the run
+  extrapolated. Fix: reltol 1e-5 in that deck (still 4 s a corner): 0.74 ms at tt, 4.55 ms at
+  slow_cold and 1.05 ms at fast_hot.
