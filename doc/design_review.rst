@@ -423,7 +423,9 @@ figures are the high-range INL at sf, 1.7 V, 0 C (0.2465 % FS) and the low-range
 1.7 V, 70 C (0.2143 % FS), the CDS settling at sf, 1.9 V, 0 C (194.6 ns), the loop's margin at
 ff and 0 C (57.6 deg), the electrode shift at fs, 1.7 V, 0 C (0.91 mV) and the offset's mean
 (-1.11 to +0.95 mV). int_cap reads 92.2 to 108.9 fF there, as the MIM's own corners move it;
-that row is judged at typical only. @@FRAMES@@ Twenty fixed-seed mismatch samples at tt (``make
+that row is judged at typical only. The whole chip reads a gain error of -2.69 % (high range)
+and -1.77 % (low) at ss, 1.7 V, 70 C with 171.6 uA of supply, and -1.84 % and -1.16 % at ff,
+1.7 V, 70 C with 159.6 uA (runs/crossings_*_frame). Twenty fixed-seed mismatch samples at tt (``make
 mismatch``, runs/mismatch_*, every block extracted): the reference starts and releases its
 start-up branch in every sample, VCL spans 0.684 to 0.713 V and the column sink 15.3 to
 17.4 uA, the CDS settles in 149.5 to 171.3 ns (limit 300) and the VCL buffer keeps 79.5 to
