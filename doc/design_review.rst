@@ -108,7 +108,7 @@ above.
      - electrode hold EHOLD (E to VPOS) while HOLD is high; the G clamp limits any surge
      - ``runs/r8_powerup_{tt,slow_cold,fast_hot}`` (whole chip with its sequencer, 10 us supply
        ramp, 0, 1, 50 and 100 % FS, RSTN released at 20 us and HOLD at 22 us): largest
-       abs(E - VPOS) after the first integration 0.11 mV (tt), 1.14 mV (slow_cold), 1.12 mV
+       abs(E - VPOS) after the first integration 0.11 mV (tt), 1.14 mV (slow_cold), 1.13 mV
        (fast_hot), limit 10 mV: met; VALID kept low at that read at every corner: met.
        A first version released HOLD before RSTN: E was within 2.6 mV at every corner, but the
        sequencer's blanking, cleared by RSTN, did not follow that hold and VALID marked reads of
@@ -120,16 +120,16 @@ above.
        through lvt transmission gates; the sequencer changes a row's range only in its reset
      - ``runs/r9_range_tt`` (whole chip, high range held, RANGE to 1 before a frame; two
        channels at 1 %, two at 50 % FS): E within 1.45 mV of VPOS throughout (limit 5): met.
-       First low-range frame against steady state: 50 % channels 1.4 %: met; 1 % channels
-       4.5 % of their own signal (0.004 % of full scale): missed (limit 2 %). Cause: the
-       compensation switch steps G (0.54 mV since the mean offset fell, 2.3 mV before: Cc1's
-       far plate moves from VPOS to E, which sits at VPOS plus the loop's offset, and the
-       switches' edges add to it), and G recovers only through the lag (about 0.7 ms at
-       330 pA). The sequencer now keeps VALID low for 320 frames after every range change that
-       the rows take, counted from the first frame of the new range's data (tests/seq/tb_seq.sv:
-       VALID back exactly after them, for changes while running and inside a reset: met). This
-       run was made before that blanking and reads at VALID, so it must read by clock before it
-       is made again
+       First low-range frame against steady state: 50 % channels 1.3 %, 1 % channels 1.8 % of
+       their own signal (0.0017 % of full scale): met (limit 2 %), with the range switch at the
+       far plate (G2); before it the 1 % channels read 4.5 %, missed. The compensation switch
+       steps G by 0.54 mV (2.3 mV before the mean offset fell: Cc1's far plate moves from VPOS
+       to E, which sits at VPOS plus the loop's offset, and the switches' edges add to it), and
+       G recovers only through the lag (about 0.7 ms at 330 pA). The sequencer keeps VALID low
+       for 320 frames after every range change that the rows take, counted from the first
+       frame of the new range's data (tests/seq/tb_seq.sv: VALID back exactly after them, for
+       changes while running and inside a reset: met); this run reads by clock, through the
+       blanking
    * - R10
      - passive row loads: benches saw only the fast rising step, and the sinks idled in 31 of
        32 slots

@@ -175,14 +175,16 @@ FLOW_HOME, and takes about 2.5 minutes on two cores.
 
 The main job, the whole circuit at typical for two frames (high range; `RANGE=1` for the
 low range), printing the four outputs of row 0's last read and drawing them to
-build/demo/frame_tt.png, about 13 minutes on one core:
+build/demo/frame_tt.png: 221 s of wall time on one core of the 8-core machine that made the
+records here, from a fresh clone with an empty HOME (matplotlib's install included; sources
+4f58fe2, gain 200.44 MOhm, +0.22 %):
 
     make demo
 
 What CI runs (`.ci/run` installs what it uses and calls it): builds the schematics' netlists,
-the layout, the group's LVS netlist and the sequencer from source, runs the measurement code's
-tests, and `signoff run` on every configuration in signoff/ side by side, printing
-signoff/pending and each configuration's wall time:
+the three layouts, their LVS netlists and the sequencer from source, runs the measurement
+code's tests, and `signoff run` on every configuration in signoff/ side by side, printing
+signoff/pending and each configuration's wall time. @@CI@@
 
     make check
 
