@@ -16,11 +16,11 @@ xld2  VDD VSS COL2 SELX SELXB mx_colload
 xld3  VDD VSS COL3 SELX SELXB mx_colload
 
 * sequencer in Icarus through d_cosim
-xiclk CLK   VSS VSS VDD VDD clk_i   sky130_fd_sc_hd__buf_1
-xirst RSTN  VSS VSS VDD VDD rstn_i  sky130_fd_sc_hd__buf_1
-xirng RANGE VSS VSS VDD VDD range_i sky130_fd_sc_hd__buf_1
-xihld HOLD  VSS VSS VDD VDD hold_i  sky130_fd_sc_hd__buf_1
-aadc [clk_i rstn_i range_i hold_i] [d_clk d_rstn d_range d_hold] mx_a2d
+* The digital pins enter the sequencer's logic directly. Its input cells, like its other
+* cells, belong to the logic, whose supply is not part of the analog supply row; drawn as
+* kit buffers here, the clock's switched at every edge, took 57 % of the frame bench's CPU
+* time and added 0.26 uA of supply that the row does not define.
+aadc [CLK RSTN RANGE HOLD] [d_clk d_rstn d_range d_hold] mx_a2d
 * threshold at half the lowest corner's supply
 .model mx_a2d adc_bridge in_low=0.85 in_high=0.85
 
