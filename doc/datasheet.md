@@ -341,6 +341,10 @@ must last at least three clocks.
 - The row group, the column and the reference are drawn and extracted, the switch drivers
   from the kit's own layouts; the 31 row loads of each column are schematic copies of the
   drawn pixel, with a 2 pF estimate of the column wire.
+- The sequencer, its input cells at the CLK, RSTN, RANGE and HOLD pins included, is simulated
+  as logic (Icarus through d_cosim); its supply current is not in the supply figure, which
+  covers the group, the reference, the four column sources and CDS stages and the switch
+  drivers.
 - The four channels' gains differ by about 0.5 % in the high range (model bench, chain
   spread), because the edge channel 0's INT sums 0.47 fF less than the inner channels'. The
   gain is not trimmed per channel.

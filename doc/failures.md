@@ -338,9 +338,34 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
   every column load one by one and the load row's kit OR tree (104 transistors), and its device
   evaluation was 72% of its time. Fix: reltol 1e-4 with a 50 ns cap (10 ns in the read-out deck),
   steps cut at the sources' corners, KLU; the idle rows merged into one pixel at m=30 on the kit
-  devices; the OR taken in the logic. Counted from the tt runs, CI fell from 264 to 47
-  CPU-minutes on the same machine (runs/cpu_time.txt), every figure within its resolution
-  (runs/compare_g1_blocks.txt, runs/compare_g1_frame.txt), except the two below.
+  devices; the OR taken in the logic. Every figure stayed within its resolution
+  (runs/compare_g1_blocks.txt, runs/compare_g1_frame.txt, on the group's extraction with the
+  other blocks on their schematics), except the two below. The CPU time, counted from the tt
+  runs: see the next note.
+- **CI back above a quarter once the column and reference were drawn.** With every block
+  extracted and the kit's cells from their layouts, the frame bench took 910 CPU-seconds at tt
+  (both ranges) against 1713 before the cuts, and the whole run 4267 s against 12,305 s
+  (runs/cpu_time.txt, both records made one after the other in one session on one 8-core
+  machine): 35 % of it, not 25 %. Cause, found with ngspice's counters on 5 us of the frame
+  deck at tt: the kit buffer at the CLK pin switched at every clock edge, and with it the run
+  took 28,826 Newton iterations and 23.9 s of device evaluation, without it 11,738 and 10.4 s
+  (10 us of the deck: 74 s of CPU against 32 s). The extracted columns' split fingers and
+  dummies cost about a third more than the columns' schematic. Fix: the digital pins go straight into
+  the sequencer's logic, as its other cells do; the four pin buffers leave mx_top. At tt the
+  gain moves by -0.026 % (high) and -0.017 % (low), within the 0.1 % resolution, and the supply
+  by -0.26 uA, which is the pin buffers' own current and lies outside the supply row's
+  definition (group, reference, four column sources, four CDS stages, switch drivers): the
+  figure now measures what the row defines. The whole run then took 3111 CPU-seconds at tt
+  counted, 25.3 % of the 12,305 s before (runs/cpu_time.txt, third record of this session):
+  35 s above a quarter, which is inside the 11 % that the same jobs moved between two records.
+  Tried and not taken, each on 5 or 10 us of the frame deck at tt with ngspice's counters:
+  clock edges of 0.2 ns and of 5 ns (more steps both), trtol 20, vntol 1e-5 with abstol 1e-11,
+  and Gear integration (no fewer steps; Gear 50 % more); a clock made in the logic by d_osc,
+  which halved the time but made Icarus report time reversals, because the logic then ran
+  ahead of steps that ngspice rejected; KLU in the loop bench (no faster); reltol 1e-3 in the
+  model's read-out deck (the model bench 10 % faster, about 20 s of the whole run). The step count
+  is set by the clock's four breakpoints a period (about seven steps each). Listed in
+  signoff/pending as ci_cpu_quarter with its best figure.
 - **INL and the chain's gain not converged at fast_hot.** At reltol 1e-3 the inl deck read
   0.043% FS at fast_hot in the high range, where a reltol 1e-5 run with a 2 ns cap reads 0.0715%
   (runs/inl_convergence.txt, extracted group). Cause: the full-scale read drifts by about 1 mV
