@@ -175,9 +175,9 @@ FLOW_HOME, and takes about 2.5 minutes on two cores.
 
 The main job, the whole circuit at typical for two frames (high range; `RANGE=1` for the
 low range), printing the four outputs of row 0's last read and drawing them to
-build/demo/frame_tt.png: 221 s of wall time on one core of the 8-core machine that made the
+build/demo/frame_tt.png: 91 s of wall time on one core of the 8-core machine that made the
 records here, from a fresh clone with an empty HOME (matplotlib's install included; sources
-4f58fe2, gain 200.44 MOhm, +0.22 %):
+996be6a, schematic, gain 200.23 MOhm, +0.11 %):
 
     make demo
 
