@@ -267,10 +267,10 @@ above.
        Two circuit faults patch the layout script and mx_integ.sch together (LVS matches):
        the low-range compensation switch's gates tied off, and the range switch's gate tied to
        VDD
-     - compensation switch tied off: phase_margin at full scale, low range, 36.9 deg (tt) and
-       36.7 deg (fast_hot): caught; 47.8 deg at slow_cold: not caught there. Range switch tied
-       off: electrode_shift, low range, 45.5 / 45.4 / 46.1 mV (tt / slow_cold / fast_hot):
-       caught at every corner (signoff sim in patched copies; CI's faults check)
+     - compensation switch tied off: phase_margin at full scale, low range, 36.3 deg (tt) and
+       36.2 deg (fast_hot): caught; 46.9 deg at slow_cold: not caught there. Range switch tied
+       off: electrode_shift, low range, 45.7 / 45.9 / 46.0 mV (tt / slow_cold / fast_hot):
+       caught at every corner (CI's faults check on sources 16e583a, every block extracted)
    * - D3
      - redrawing the schematics moves the lines that tests/faults/no_startup.patch touches
      - a fault silently lost

@@ -103,39 +103,55 @@ the rows with their bottom plates tied to the vss rail.
 
 ## Results
 
-Extracted figures are from the whole `signoff run signoff/mourix.toml` of `.ci/run` on these
-sources (the row group from its extraction; everything around it on its schematic, which is
-why signoff's status reads "on the schematic"); schematic figures are from `make
-schematic-record` (runs/schematic.txt: benches/schematic.toml, every block on its schematic
-with junction areas and the wire load estimates taken from the extraction). Both are ngspice
-45 with the sky130A kit models and the kit's ngspice settings. The worst corner is the one of
-slow_cold and fast_hot that comes nearer the limit.
+Extracted figures are from the whole `.ci/run` on a clean clone of these sources with an
+empty HOME (sources 16e583a, 8 cores): every block is simulated from its extraction, the
+kit's switch drivers from their own layouts, and only the 31 row loads of each column from
+the pixel's schematic, which is why signoff's status still reads "on the schematic" for the
+rows whose benches hold row loads. Schematic figures are from `make schematic-record`
+(runs/schematic.txt: benches/schematic.toml, every block on its schematic with junction areas
+and the wire load estimates taken from the extraction). Both are ngspice 45 with the sky130A
+kit models and the kit's ngspice settings. The worst corner is the one of slow_cold and
+fast_hot that comes nearer the limit.
 
 | row | limit | schematic, tt | extracted, tt | extracted, worst corner | bench |
 |---|---|---|---|---|---|
-| function_typical, gain error, high / low range | within 5 % at tt | +0.25 / -0.33 % | -0.66 / -0.19 % | (tt only) | frame |
-| function, gain error, high / low range | within 20 % | +0.25 / -0.33 % | -0.66 / -0.19 % | +12.0 / +11.3 % (fast_hot) | frame |
-| supply_current, high / low range | <= 200 uA at tt | 150.7 / 150.9 uA | 150.8 / 150.9 uA | (tt only) | frame |
-| inl, high / low range | <= 1 % FS | 0.212 / 0.029 % | 0.029 / 0.079 % | 0.059 / 0.174 % (slow_cold) | inl |
-| electrode_shift, high / low range | <= 10 mV | 0.13 / 0.16 mV | 0.16 / 0.20 mV | 0.24 / 0.54 mV (slow_cold) | shift |
-| electrode_offset, sigma of 40 samples (mean) | <= 3 mV | 1.24 mV (-0.04 mV) | 1.01 mV (-0.12 mV) | (tt only) | offset |
-| phase_margin, worst of range x frac | >= 45 deg | 59.3 deg | 61.0 deg | 62.0 deg (fast_hot) | loop |
-| crosstalk, high / low range | <= 5 mV | 0.03 / 0.33 mV | 0.03 / 0.33 mV | 0.04 / 0.34 mV (fast_hot) | crosstalk |
-| cds_settling (no group in the bench) | <= 300 ns | 157.0 ns | 157.0 ns | 180.2 ns (slow_cold) | cds |
-| cds_stability (no group in the bench) | >= 45 deg | 84.3 deg | 84.3 deg | 83.6 deg (fast_hot) | cds |
-| reference_startup (no group in the bench) | <= 10 us | 0 us | 0 us | 0 us (both) | startup |
-| input_noise (stretch; an estimate from .noise) | <= 5 pA rms | 1.75 pA | 1.75 pA | 1.95 pA (fast_hot) | noise |
-| input noise in use, 1 % / 10 % of full scale (record, estimate with M9's share) | | | 2.00 / 5.97 pA | 2.19 / 6.27 pA (fast_hot) | noise, `make noise-in-use` |
-| vcl_stability (project row), CLAMP on / off | >= 45 deg | 82.4 / 77.7 deg | 82.4 / 77.7 deg | 80.4 / 76.7 deg (fast_hot) | vcl |
-| int_cap (project row), INT capacitance | 98 to 102 fF at tt | 99.2 fF | 99.9 fF | (tt only) | shift |
+| function_typical, gain error, high / low range | within 5 % at tt | @@S1@@ | -1.38 / -0.64 % | (tt only) | frame |
+| function, gain error, high / low range | within 20 % | @@S1@@ | -1.38 / -0.64 % | -10.0 % (slow_cold) / +11.7 % (fast_hot) | frame |
+| supply_current, high / low range | <= 200 uA at tt | @@S2@@ | 149.7 / 149.9 uA | (tt only) | frame |
+| inl, high / low range | <= 1 % FS | @@S3@@ | 0.086 / 0.073 % | 0.139 % (fast_hot) / 0.129 % (slow_cold) | inl |
+| electrode_shift, high / low range | <= 10 mV | @@S4@@ | 0.20 / 0.24 mV | 0.29 / 0.57 mV (slow_cold) | shift |
+| electrode_offset, sigma of 40 samples (mean) | <= 3 mV | @@S5@@ | 1.36 mV (+0.06 mV) | (tt only) | offset |
+| phase_margin, worst of range x frac | >= 45 deg | @@S6@@ | 60.9 deg | 62.0 deg (fast_hot) | loop |
+| crosstalk, high / low range | <= 5 mV | @@S7@@ | 0.03 / 0.31 mV | 0.03 / 0.33 mV (fast_hot) | crosstalk |
+| cds_settling, on the whole chain's column | <= 300 ns | @@S8@@ | 163.6 ns | 191.8 ns (slow_cold) | cds |
+| cds_stability | >= 45 deg | @@S9@@ | 84.3 deg | 83.7 deg (fast_hot) | cds |
+| reference_startup | <= 10 us | @@S10@@ | 0 us | 0 us (both) | startup |
+| input_noise (stretch; an estimate from .noise) | <= 5 pA rms | @@S11@@ | 1.73 pA | 1.91 pA (fast_hot) | noise |
+| input noise in use, 1 % / 10 % of full scale (record, estimate with M9's share) | | | 1.96 / 5.99 pA | 2.13 / 6.23 pA (fast_hot) | noise, `make noise-in-use` |
+| vcl_stability (project row), CLAMP on / off | >= 45 deg | @@S12@@ | 83.2 / 79.8 deg | 81.6 / 78.6 deg (fast_hot) | vcl |
+| int_cap (project row), INT capacitance | 98 to 102 fF at tt | @@S13@@ | 100.1 fF | (tt only) | shift |
 | sequencer_reset | 0 unknown outputs | | 0 | | seq (Icarus) |
-| mx_group: DRC, LVS, inl on the extraction | 0 errors, match, <= 1 % FS | | clean, match, 0.028 % | 0.182 % (slow_cold, low range) | signoff/mx_group.toml |
-| mx_group.area_um2 (figure) | | | 7843 um2 (96 x 81.7 um) | | signoff/mx_group.toml |
+| mx_group: DRC, LVS, inl on the extraction | 0 errors, match, <= 1 % FS | | clean, match, 0.085 % | 0.135 % (fast_hot, high range) | signoff/mx_group.toml |
+| mx_column: DRC, LVS, cds_settling on the extraction | 0 errors, match, <= 300 ns | | clean, match, 163.4 ns | 190.3 ns (slow_cold) | signoff/mx_column.toml |
+| mx_ref: DRC, LVS, reference_startup on the extraction | 0 errors, match, <= 10 us | | clean, match, 0 us | 0 us (both) | signoff/mx_ref.toml |
+| areas (figures) | | | 7943 / 1988.3 / 5291.4 um2 | | group / column / reference |
 | flow_violations, routed sequencer, DRC and antennas | 0 | | 0 | | flow (OpenROAD) |
 | flow_setup_slack, slow / fast Liberty | >= 0 ns | | 9.01 / 10.77 ns | | flow (OpenROAD) |
 | flow_hold_slack, slow / fast Liberty | >= 0 ns | | 0.596 / 0.147 ns | | flow (OpenROAD) |
-| model_gain, high / low range | within 2 % | | -0.30 / +0.22 % | +0.57 / +0.33 % (fast_hot) | model |
+| model_gain, high / low range | within 2 % | | -0.89 / +0.14 % | -0.89 % (slow_cold) / +0.26 % (fast_hot) | model |
 | sequencer_bench | 0 failures | | 0 | | seq (Icarus) |
+
+Against the figures of the drawn group with its surroundings on their schematics (the
+previous release): function_typical -0.66 / -0.19 %, inl 0.174 % FS worst, shift 0.54 mV,
+offset sigma 1.01 mV, margin 61.0 deg, crosstalk 0.34 mV, cds 180.2 ns, noise 1.95 pA,
+model_gain 0.57 %. The high range's gain at tt reads 1.4 % low (0.7 % before): over a
+full-scale integration INT behaves as 101.8 fF (model bench, runs/model.txt), 1.7 % above the
+int_cap row's 100.1 fF, where the previous release read 101.0 against 99.9 fF. The inl rows
+moved with the range switch at the far plate and its shields (doc/failures.md); the offset's
+sigma rose with the drawn columns (1.28 mV in their first run on the group) to 1.36 mV.
+signoff notes that the vcl bench's operating point converged only by ngspice's fallback: with
+RFB opened for the .ac, VFB is held only through the probe's path; the margins lie within
+0.7 deg of a hand run of that deck with the extraction's device name. CI's own cost: @@CI2@@
 
 The supply current and function_typical rows hold at typical only; int_cap (a project row) is
 judged at typical, since the MIM's own corners move it by design. The flow rows are from
@@ -145,7 +161,7 @@ own corners, ss_100C_1v60 and ff_n40C_1v95, each with a 5% derate, on the routed
 a patch applied to a copy: the reference's start-up devices left out (reference_startup, every
 corner); a via2 dropped from each channel's Cc0 bottom plate (lvs of signoff/mx_group.toml);
 the low-range compensation switch's gates tied off (phase_margin, caught at tt and fast_hot,
-not at slow_cold, where the margin stays at 47.8 deg); the range switch's gate tied to VDD
+not at slow_cold, where the margin stays at 46.9 deg); the range switch's gate tied to VDD
 (electrode_shift, every corner); and CLAMP released one clock late (sequencer_bench). The two
 switch faults change the layout script and the schematic together, so the extraction carries
 them and LVS still matches. What is not

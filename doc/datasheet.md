@@ -143,35 +143,40 @@ schematic).
 VDD 1.7 to 1.9 V, 0 to 70 C, 10 pF electrodes, 31 row loads and 2 pF on each column, 1 pF on
 each OUT. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.7 V, 0 C, resistors and
 capacitors high) and fast_hot (ff, 1.9 V, 70 C, resistors and capacitors low); min and max are
-the extremes of the three. Transistor figures come from CI's `signoff run signoff/mourix.toml`,
-in which the row group is simulated from its extracted layout and every other block from its
-schematic (ngspice 45, the kit's models and ngspice settings). The channel model's figures come
-from the model bench in the same run (`make model-params` records them in runs/model.txt).
+the extremes of the three. Transistor figures come from CI's `signoff run signoff/mourix.toml`
+on a clean clone (sources 16e583a), in which the group, the columns and the reference are
+simulated from their extracted layouts, the kit's switch drivers from their own layouts, and
+the row loads from the pixel's schematic (ngspice 45, the kit's models and ngspice settings).
+The channel model's figures come from the model bench in the same run (`make model-params`
+records them in runs/model.txt).
 
 | parameter | conditions | min | typ | max | unit | limit | source |
 |---|---|---|---|---|---|---|---|
-| transimpedance, high range | 0 to 3 nA, frame bench | 176.0 | 198.7 | 224.0 | MOhm | 200 +-5 % at tt, +-20 % | extracted |
-| transimpedance, low range | 0 to 33 nA, frame bench | 16.27 | 18.15 | 20.24 | MOhm | 18.18 +-5 % at tt, +-20 % | extracted |
-| gain error, high range | frame bench | -12.0 | -0.66 | +12.0 | % | 5 at tt, 20 | extracted |
-| gain error, low range | frame bench | -10.5 | -0.19 | +11.3 | % | 5 at tt, 20 | extracted |
-| INL, five points, high range | inl bench | 0.03 | 0.03 | 0.06 | % FS | 1 | extracted |
-| INL, five points, low range | inl bench | 0.06 | 0.08 | 0.17 | % FS | 1 | extracted |
-| electrode shift, 1 % to 100 % FS, high range | shift bench | 0.14 | 0.16 | 0.24 | mV | 10 | extracted |
-| electrode shift, 1 % to 100 % FS, low range | shift bench | 0.16 | 0.20 | 0.54 | mV | 10 | extracted |
-| electrode offset, sigma | 40 mismatch samples, tt | | 1.01 | | mV | 3 | extracted |
-| electrode offset, mean | no mismatch | -0.90 | -0.01 | +0.94 | mV | | extracted |
-| regulation-loop phase margin | worst of 1 % and 100 % FS, both ranges | 61.0 | 61.0 | 63.9 | deg | 45 | extracted |
-| crosstalk, aggressor at 2 x FS, high range | crosstalk bench | 0.02 | 0.03 | 0.04 | mV | 5 | extracted |
-| crosstalk, aggressor at 2 x FS, low range | crosstalk bench | 0.32 | 0.33 | 0.34 | mV | 5 | extracted |
-| CDS settling to 1 mV after a 0.6 V step | cds bench | 130 | 157 | 180 | ns | 300 | schematic |
-| CDS amplifier phase margin | amplifying phase, 1 pF load | 83.6 | 84.3 | 84.9 | deg | 45 | schematic |
-| VCL buffer phase margin, CLAMP on / off | vcl bench | 80.4 / 76.7 | 82.4 / 77.7 | 85.3 / 78.7 | deg | 45 | schematic |
-| supply current, high / low range | group, reference, four columns, drivers; tt | | 150.8 / 150.9 | | uA | 200 | extracted |
-| reference start-up after a 10 us supply ramp | startup bench | 0 | 0 | 0 | us | 10 | schematic |
-| integration capacitance at INT, high range | shift bench, tt | | 99.9 | | fF | 98 to 102 | extracted |
-| input noise, high range, zero input | 20 us CDS window, estimate from .noise | 1.61 | 1.75 | 1.95 | pA rms | 5 (stretch) | extracted |
-| model against transistors, high range | model bench | -0.37 | -0.30 | +0.57 | % | 2 | model and extracted |
-| model against transistors, low range | model bench | +0.20 | +0.22 | +0.33 | % | 2 | model and extracted |
+| transimpedance, high range | 0 to 3 nA, frame bench | 180.0 | 197.2 | 214.6 | MOhm | 200 +-5 % at tt, +-20 % | extracted |
+| transimpedance, low range | 0 to 33 nA, frame bench | 16.08 | 18.07 | 20.31 | MOhm | 18.18 +-5 % at tt, +-20 % | extracted |
+| gain error, high range | frame bench | -10.0 | -1.38 | +7.31 | % | 5 at tt, 20 | extracted |
+| gain error, low range | frame bench | -11.6 | -0.64 | +11.7 | % | 5 at tt, 20 | extracted |
+| INL, five points, high range | inl bench | 0.07 | 0.09 | 0.14 | % FS | 1 | extracted |
+| INL, five points, low range | inl bench | 0.06 | 0.07 | 0.13 | % FS | 1 | extracted |
+| electrode shift, 1 % to 100 % FS, high range | shift bench | 0.19 | 0.20 | 0.29 | mV | 10 | extracted |
+| electrode shift, 1 % to 100 % FS, low range | shift bench | 0.20 | 0.24 | 0.57 | mV | 10 | extracted |
+| electrode offset, sigma | 40 mismatch samples, tt | | 1.36 | | mV | 3 | extracted |
+| electrode offset, mean of the 40 samples | tt | | +0.06 | | mV | | extracted |
+| regulation-loop phase margin | worst of 1 % and 100 % FS, both ranges | 60.9 | 60.9 | 63.6 | deg | 45 | extracted |
+| crosstalk, aggressor at 2 x FS, high range | crosstalk bench | 0.02 | 0.03 | 0.03 | mV | 5 | extracted |
+| crosstalk, aggressor at 2 x FS, low range | crosstalk bench | 0.28 | 0.31 | 0.33 | mV | 5 | extracted |
+| CDS settling to 1 mV after a 0.6 V step | cds bench | 134 | 164 | 192 | ns | 300 | extracted |
+| CDS amplifier phase margin | amplifying phase, 1 pF load | 83.7 | 84.3 | 84.9 | deg | 45 | extracted |
+| VCL buffer phase margin, CLAMP on / off | vcl bench | 81.6 / 78.6 | 83.2 / 79.8 | 85.2 / 80.6 | deg | 45 | extracted |
+| supply current, high / low range | group, reference, four columns, drivers; tt | | 149.7 / 149.9 | | uA | 200 | extracted |
+| reference start-up after a 10 us supply ramp | startup bench | 0 | 0 | 0 | us | 10 | extracted |
+| integration capacitance at INT, high range | shift bench, tt | | 100.1 | | fF | 98 to 102 | extracted |
+| input noise, high range, zero input | 20 us CDS window, estimate from .noise | 1.60 | 1.73 | 1.91 | pA rms | 5 (stretch) | extracted |
+| model against transistors, high range | model bench | -0.89 | -0.89 | -0.26 | % | 2 | model and extracted |
+| model against transistors, low range | model bench | +0.09 | +0.14 | +0.26 | % | 2 | model and extracted |
+
+The supply at slow_cold and fast_hot, outside the row (which is judged at tt): 122.8 / 122.9
+and 194.4 / 194.6 uA (high / low range, the same run).
 
 The gain follows the MIM capacitance (-13 % to +15 % over its corners) and is not trimmed.
 Cint is sized so that the extracted INT node sums to 100 fF, as the range is defined. Magic's
@@ -180,7 +185,8 @@ extraction rules order the MIM layer after metal4, so the metal4 over metal3 und
 INT's 100 fF. A field solver would ask for a Cint about 3 % larger, so the drawn high range
 can read about 3 % more gain in silicon than the extracted figures give, inside the 5 % that
 the typical gain allows.
-The CDS and VCL figures come from benches that hold no part of the drawn group.
+The CDS and VCL figures come from benches that hold the drawn column and reference but no
+part of the group.
 
 ### Noise in use
 
@@ -350,7 +356,7 @@ must last at least three clocks.
   gain is not trimmed per channel.
 - The noise figures are estimates from .noise (ngspice has no periodic noise analysis, and
   its devices are silent in transient).
-- The gain is not trimmed and follows the MIM capacitance over corners (-12 % to +12 %).
+- The gain is not trimmed and follows the MIM capacitance over corners (-11.6 % to +11.7 %).
 - VALID stays low for 8 ms after a hold and after every range change. A faster recovery after
   a hold needs a preset of G (listed in signoff/pending as hold_g_preset, a project
   improvement, not a row of the specification).
@@ -361,5 +367,6 @@ must last at least three clocks.
 
 Open items (signoff/pending, printed by CI): hold_g_preset, a weak PMOS that would park G
 near VGMAX while EHOLD is closed, to shorten the lag after a hold at 1 % of full scale (0.74 ms
-at tt, 4.6 ms at slow_cold, against the 8 ms blanking). It is a project improvement, and no
-row of the specification is open.
+at tt, 4.6 ms at slow_cold, against the 8 ms blanking); and ci_cpu_quarter, CI's CPU time at
+25.3 % of its cost before the cuts, where a quarter is asked (doc/failures.md). Both are
+project figures, and no row of the specification is open.

@@ -320,8 +320,8 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
   segmentation fault in the full-frame testbench, so it is assigned on its own line.
 - **The compensation-switch fault is not caught at slow_cold**: with both gates of the
   low-range compensation switch tied off, the loop's margin at full scale in the low range
-  falls to 36.9 deg at tt and 36.7 deg at fast_hot, but stays at 47.8 deg at slow_cold
-  (extracted). The fault stays in, caught at two corners; a second circuit fault, the range
+  falls to 36.3 deg at tt and 36.2 deg at fast_hot, but stays at 46.9 deg at slow_cold
+  (CI's fault runs, every block extracted). The fault stays in, caught at two corners; a second circuit fault, the range
   switch's gate tied to VDD, is caught by electrode_shift at every corner (about 45 mV).
 - **A reset could corrupt the blanking** (found by reading, not in a run): RSTN cleared slot, row
   and run at once, and they fed the registers without reset, so a reset falling just before a
