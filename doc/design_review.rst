@@ -362,7 +362,10 @@ A third reading took the drawn group's extracted figures, the crossings and CI's
        tree in XSPICE gates; no corner, point, range or sample dropped and no limit or
        minutes changed
      - ``runs/cpu_time.txt`` (``make cpu-time``, before and after, both made in one session on
-       one 8-core machine): @@G1@@. ``runs/compare_g1_blocks.txt`` and
+       one 8-core machine): 12,305 s before, 3111 s after, 25.3 %, counted from the tt runs;
+       the whole ``.ci/run`` on a clean clone measured 18,403 CPU-seconds (2581 s of wall time)
+       before and 2370 (390 s) after, 12.9 %. The counted figure stays in signoff/pending
+       (ci_cpu_quarter). ``runs/compare_g1_blocks.txt`` and
        ``runs/compare_g1_frame.txt`` (``make compare``, each figure before and after at tt and
        the worst corner) and ``runs/inl_convergence.txt`` (``make inl-convergence``, the cheap
        inl deck within 0.004 % FS of reltol 1e-5 with a 2 ns cap): every figure within its

@@ -151,7 +151,7 @@ moved with the range switch at the far plate and its shields (doc/failures.md); 
 sigma rose with the drawn columns (1.28 mV in their first run on the group) to 1.36 mV.
 signoff notes that the vcl bench's operating point converged only by ngspice's fallback: with
 RFB opened for the .ac, VFB is held only through the probe's path; the margins lie within
-0.7 deg of a hand run of that deck with the extraction's device name. CI's own cost: @@CI2@@
+0.7 deg of a hand run of that deck with the extraction's device name. CI's own cost: see Use.
 
 The supply current and function_typical rows hold at typical only; int_cap (a project row) is
 judged at typical, since the MIM's own corners move it by design. The flow rows are from
@@ -200,7 +200,15 @@ records here, from a fresh clone with an empty HOME (matplotlib's install includ
 What CI runs (`.ci/run` installs what it uses and calls it): builds the schematics' netlists,
 the three layouts, their LVS netlists and the sequencer from source, runs the measurement
 code's tests, and `signoff run` on every configuration in signoff/ side by side, printing
-signoff/pending and each configuration's wall time. @@CI@@
+signoff/pending and each configuration's wall time. On a clean clone with an empty HOME on an
+8-core machine, the whole `.ci/run` took 390 s of wall time and 2370 CPU-seconds (39.5
+CPU-minutes, user and system) on sources 16e583a, against 2581 s and 18,403 CPU-seconds (306.7
+CPU-minutes) for the sources before the cuts (3f77738) on the same machine in the same
+session: 12.9 % of the CPU time. Counted from each job's tt run one at a time (`make
+cpu-time`, runs/cpu_time.txt), which does not share the cores, the sum is 3111 s against
+12,305 s, 25.3 %; that figure stays in signoff/pending as ci_cpu_quarter. On 2 cores the
+whole run would need about 20 minutes of wall time at this machine's speed (an estimate from
+the CPU time, not a run).
 
     make check
 

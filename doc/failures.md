@@ -350,12 +350,13 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
   deck at tt: the kit buffer at the CLK pin switched at every clock edge, and with it the run
   took 28,826 Newton iterations and 23.9 s of device evaluation, without it 11,738 and 10.4 s
   (10 us of the deck: 74 s of CPU against 32 s). The extracted columns' split fingers and
-  dummies cost about a third more than the columns' schematic. Fix: the digital pins go straight into
-  the sequencer's logic, as its other cells do; the four pin buffers leave mx_top. At tt the
+  dummies cost about a third more than the columns' schematic. Fix: the digital pins go
+  straight into the sequencer's logic, as its other cells do; the four pin buffers leave mx_top. At tt the
   gain moves by -0.026 % (high) and -0.017 % (low), within the 0.1 % resolution, and the supply
-  by -0.26 uA, which is the pin buffers' own current and lies outside the supply row's
-  definition (group, reference, four column sources, four CDS stages, switch drivers): the
-  figure now measures what the row defines. The whole run then took 3111 CPU-seconds at tt
+  by -0.26 uA; at fast_hot by -0.013 and +0.007 % and -0.45 uA (frame bench with and without
+  the buffers, signoff sim and CI). The supply's step is the pin buffers' own current, which
+  lies outside the supply row's definition (group, reference, four column sources, four CDS
+  stages, switch drivers): the figure now measures what the row defines. The whole run then took 3111 CPU-seconds at tt
   counted, 25.3 % of the 12,305 s before (runs/cpu_time.txt, third record of this session):
   35 s above a quarter, which is inside the 11 % that the same jobs moved between two records.
   Tried and not taken, each on 5 or 10 us of the frame deck at tt with ngspice's counters:
@@ -364,7 +365,10 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
   which halved the time but made Icarus report time reversals, because the logic then ran
   ahead of steps that ngspice rejected; KLU in the loop bench (no faster); reltol 1e-3 in the
   model's read-out deck (the model bench 10 % faster, about 20 s of the whole run). The step count
-  is set by the clock's four breakpoints a period (about seven steps each). Listed in
+  is set by the clock's four breakpoints a period (about seven steps each). The whole
+  `.ci/run` measured directly on clean clones of both sources in the same session took 18,403
+  CPU-seconds before and 2370 after (12.9 %); the before ran up to 14 processes on the 8
+  cores, which inflates its CPU time, so the counted 25.3 % is the figure kept. Listed in
   signoff/pending as ci_cpu_quarter with its best figure.
 - **INL and the chain's gain not converged at fast_hot.** At reltol 1e-3 the inl deck read
   0.043% FS at fast_hot in the high range, where a reltol 1e-5 run with a 2 ns cap reads 0.0715%
