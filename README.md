@@ -107,7 +107,7 @@ Extracted figures are from the whole `.ci/run` on a clean clone of these sources
 empty HOME (sources 16e583a, 8 cores): every block is simulated from its extraction, the
 kit's switch drivers from their own layouts, and only the 31 row loads of each column from
 the pixel's schematic, which is why signoff's status still reads "on the schematic" for the
-rows whose benches hold row loads. Schematic figures are from `make schematic-record`
+rows whose benches hold row loads. Schematic figures are from `make schematic-record` (sources 23abef9)
 (runs/schematic.txt: benches/schematic.toml, every block on its schematic with junction areas
 and the wire load estimates taken from the extraction). Both are ngspice 45 with the sky130A
 kit models and the kit's ngspice settings. The worst corner is the one of slow_cold and
@@ -115,21 +115,21 @@ fast_hot that comes nearer the limit.
 
 | row | limit | schematic, tt | extracted, tt | extracted, worst corner | bench |
 |---|---|---|---|---|---|
-| function_typical, gain error, high / low range | within 5 % at tt | @@S1@@ | -1.38 / -0.64 % | (tt only) | frame |
-| function, gain error, high / low range | within 20 % | @@S1@@ | -1.38 / -0.64 % | -10.0 % (slow_cold) / +11.7 % (fast_hot) | frame |
-| supply_current, high / low range | <= 200 uA at tt | @@S2@@ | 149.7 / 149.9 uA | (tt only) | frame |
-| inl, high / low range | <= 1 % FS | @@S3@@ | 0.086 / 0.073 % | 0.139 % (fast_hot) / 0.129 % (slow_cold) | inl |
-| electrode_shift, high / low range | <= 10 mV | @@S4@@ | 0.20 / 0.24 mV | 0.29 / 0.57 mV (slow_cold) | shift |
-| electrode_offset, sigma of 40 samples (mean) | <= 3 mV | @@S5@@ | 1.36 mV (+0.06 mV) | (tt only) | offset |
-| phase_margin, worst of range x frac | >= 45 deg | @@S6@@ | 60.9 deg | 62.0 deg (fast_hot) | loop |
-| crosstalk, high / low range | <= 5 mV | @@S7@@ | 0.03 / 0.31 mV | 0.03 / 0.33 mV (fast_hot) | crosstalk |
-| cds_settling, on the whole chain's column | <= 300 ns | @@S8@@ | 163.6 ns | 191.8 ns (slow_cold) | cds |
-| cds_stability | >= 45 deg | @@S9@@ | 84.3 deg | 83.7 deg (fast_hot) | cds |
-| reference_startup | <= 10 us | @@S10@@ | 0 us | 0 us (both) | startup |
-| input_noise (stretch; an estimate from .noise) | <= 5 pA rms | @@S11@@ | 1.73 pA | 1.91 pA (fast_hot) | noise |
+| function_typical, gain error, high / low range | within 5 % at tt | +0.11 / -0.47 % | -1.38 / -0.64 % | (tt only) | frame |
+| function, gain error, high / low range | within 20 % | +0.11 / -0.47 % | -1.38 / -0.64 % | -10.0 % (slow_cold) / +11.7 % (fast_hot) | frame |
+| supply_current, high / low range | <= 200 uA at tt | 149.3 / 149.5 uA | 149.7 / 149.9 uA | (tt only) | frame |
+| inl, high / low range | <= 1 % FS | 0.161 / 0.061 % | 0.086 / 0.073 % | 0.139 % (fast_hot) / 0.129 % (slow_cold) | inl |
+| electrode_shift, high / low range | <= 10 mV | 0.13 / 0.16 mV | 0.20 / 0.24 mV | 0.29 / 0.57 mV (slow_cold) | shift |
+| electrode_offset, sigma of 40 samples (mean) | <= 3 mV | 1.36 mV (+0.18 mV) | 1.36 mV (+0.06 mV) | (tt only) | offset |
+| phase_margin, worst of range x frac | >= 45 deg | 59.3 deg | 60.9 deg | 62.0 deg (fast_hot) | loop |
+| crosstalk, high / low range | <= 5 mV | 0.03 / 0.31 mV | 0.03 / 0.31 mV | 0.03 / 0.33 mV (fast_hot) | crosstalk |
+| cds_settling, on the whole chain's column | <= 300 ns | 158.7 ns | 163.6 ns | 191.8 ns (slow_cold) | cds |
+| cds_stability | >= 45 deg | 84.3 deg | 84.3 deg | 83.7 deg (fast_hot) | cds |
+| reference_startup | <= 10 us | 0 us | 0 us | 0 us (both) | startup |
+| input_noise (stretch; an estimate from .noise) | <= 5 pA rms | 1.74 pA | 1.73 pA | 1.91 pA (fast_hot) | noise |
 | input noise in use, 1 % / 10 % of full scale (record, estimate with M9's share) | | | 1.96 / 5.99 pA | 2.13 / 6.23 pA (fast_hot) | noise, `make noise-in-use` |
-| vcl_stability (project row), CLAMP on / off | >= 45 deg | @@S12@@ | 83.2 / 79.8 deg | 81.6 / 78.6 deg (fast_hot) | vcl |
-| int_cap (project row), INT capacitance | 98 to 102 fF at tt | @@S13@@ | 100.1 fF | (tt only) | shift |
+| vcl_stability (project row), CLAMP on / off | >= 45 deg | 83.6 / 78.8 deg | 83.2 / 79.8 deg | 81.6 / 78.6 deg (fast_hot) | vcl |
+| int_cap (project row), INT capacitance | 98 to 102 fF at tt | 99.1 fF | 100.1 fF | (tt only) | shift |
 | sequencer_reset | 0 unknown outputs | | 0 | | seq (Icarus) |
 | mx_group: DRC, LVS, inl on the extraction | 0 errors, match, <= 1 % FS | | clean, match, 0.085 % | 0.135 % (fast_hot, high range) | signoff/mx_group.toml |
 | mx_column: DRC, LVS, cds_settling on the extraction | 0 errors, match, <= 300 ns | | clean, match, 163.4 ns | 190.3 ns (slow_cold) | signoff/mx_column.toml |
@@ -175,14 +175,21 @@ the model's dense linearity sweep (`make model-sweep`, runs/model_sweep.txt), 50
 of 32 rows on the model (`make model-frames`, runs/model_frames_tt.txt), the step of design
 review R7 on the transistors and the model (`make r7-step`, `make r7-model`,
 runs/r7_step_model_tt.txt), the noise at 1 % and 10 % of full scale (`make noise-in-use`,
-runs/noise_in_use.txt) and the comparison of the redrawn schematics' netlists (`make
-netlist-compare BASE=...`, runs/f4_netlist_compare.txt).
+runs/noise_in_use.txt), the range switch's leakage, drop and recharge (`make range-switch`,
+runs/range_switch.txt), the CPU time of every CI job (`make cpu-time LABEL=...`,
+runs/cpu_time.txt), the figures of two sources side by side (`make compare BASE=...`,
+runs/compare_g1_*), the inl deck against a tight reference run (`make inl-convergence`,
+runs/inl_convergence.txt) and the comparison of the redrawn schematics' netlists (`make
+netlist-compare BASE=...`, runs/f4_netlist_compare.txt). The crossings add the process skews
+sf and fs to the specification's corners, each at 1.7 V with the passives low and at 1.9 V
+with them high, at 0 and 70 C; every row is met there, INL at most 0.2465 % FS.
 
 ## Use
 
 Tools that the project needs, on the machine: ngspice 45 with d_cosim and Icarus's libvvp
 (ivlng), Icarus Verilog 13, xschem, Magic 8.3, the sky130A kit under PDK_ROOT, Python 3.9 or
-newer (3.11 for `make cpu-time`, which reads the configurations with tomllib), GNU make, and `signoff`, the project's sign-off: its last line is its verdict, and only
+newer (3.11 for `make cpu-time`, which reads the configurations with tomllib), GNU make, and
+`signoff`, the project's sign-off: its last line is its verdict, and only
 `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that all that failed is on the pending
 list). The layout plot needs KLayout's Python module ($PYTHON_EXE); the demo's plot installs
 matplotlib from PyPI into build/pylib. The sequencer's flow needs OpenROAD, Yosys with its
