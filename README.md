@@ -107,8 +107,8 @@ Extracted figures are from the whole `.ci/run` on a clean clone of these sources
 empty HOME (sources 16e583a, 8 cores): every block is simulated from its extraction, the
 kit's switch drivers from their own layouts, and only the 31 row loads of each column from
 the pixel's schematic, which is why signoff's status still reads "on the schematic" for the
-rows whose benches hold row loads. Schematic figures are from `make schematic-record` (sources 23abef9)
-(runs/schematic.txt: benches/schematic.toml, every block on its schematic with junction areas
+rows whose benches hold row loads. Schematic figures are from `make schematic-record`
+(runs/schematic.txt, sources 23abef9: benches/schematic.toml, every block on its schematic with junction areas
 and the wire load estimates taken from the extraction). Both are ngspice 45 with the sky130A
 kit models and the kit's ngspice settings. The worst corner is the one of slow_cold and
 fast_hot that comes nearer the limit.
