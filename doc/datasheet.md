@@ -175,6 +175,11 @@ records them in runs/model.txt).
 | model against transistors, high range | model bench | -0.89 | -0.89 | -0.26 | % | 2 | model and extracted |
 | model against transistors, low range | model bench | +0.09 | +0.14 | +0.26 | % | 2 | model and extracted |
 
+That CI run, the whole `.ci/run` on a clean clone with an empty HOME on an 8-core machine,
+took 390 s of wall time and 2370 CPU-seconds (39.5 CPU-minutes); `make demo`, the whole chip
+at tt for two frames on its schematics, takes 91 s on one core of that machine
+(runs/cpu_time.txt and the README, Use).
+
 The supply at slow_cold and fast_hot, outside the row (which is judged at tt): 122.8 / 122.9
 and 194.4 / 194.6 uA (high / low range, the same run).
 
