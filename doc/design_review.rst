@@ -361,7 +361,7 @@ A third reading took the drawn group's extracted figures, the crossings and CI's
        of each column merged into one pixel with the kit devices' own m, and the load rows' OR
        tree in XSPICE gates; no corner, point, range or sample dropped and no limit or
        minutes changed
-     - ``runs/cpu_time.txt`` (``make cpu-time``, before and after, both made in one session on
+     - ``runs/cpu_time.txt`` (``make cpu-time``, before and after, both made on one day on
        one 8-core machine): 12,305 s before, 3111 s after, 25.3 %, counted from the tt runs;
        the whole ``.ci/run`` on a clean clone measured 18,403 CPU-seconds (2581 s of wall time)
        before and 2370 (390 s) after, 12.9 %. The counted figure stays in signoff/pending

@@ -36,7 +36,7 @@ antennas=$(count "antenna report" "$(grep -c '^Net:' "$antenna_report" || true)"
 antennas_logged=$(count "final antenna" "$(sed -n 's/.*\[INFO ANT-0002\] Found \([0-9]*\) net violations\..*/\1/p' "$route_log" | tail -n 1)")
 [ "$antennas" -eq "$antennas_logged" ] || fail "$antenna_report lists $antennas nets, the checker counted $antennas_logged"
 
-# slack, one corner a session
+# slack, one corner a timing run
 figures=("violations = $((drc + antennas))")
 for corner in slow:ss_100C_1v60 fast:ff_n40C_1v95; do
     name=${corner%%:*}

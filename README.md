@@ -210,8 +210,8 @@ code's tests, and `signoff run` on every configuration in signoff/ side by side,
 signoff/pending and each configuration's wall time. On a clean clone with an empty HOME on an
 8-core machine, the whole `.ci/run` took 390 s of wall time and 2370 CPU-seconds (39.5
 CPU-minutes, user and system) on sources 16e583a, against 2581 s and 18,403 CPU-seconds (306.7
-CPU-minutes) for the sources before the cuts (3f77738) on the same machine in the same
-session: 12.9 % of the CPU time. Counted from each job's tt run one at a time (`make
+CPU-minutes) for the sources before the cuts (3f77738) on the same machine on the same
+day: 12.9 % of the CPU time. Counted from each job's tt run one at a time (`make
 cpu-time`, runs/cpu_time.txt), which does not share the cores, the sum is 3111 s against
 12,305 s, 25.3 %; that figure stays in signoff/pending as ci_cpu_quarter. On 2 cores the
 whole run would need about 20 minutes of wall time at this machine's speed (an estimate from

@@ -345,7 +345,7 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
 - **CI back above a quarter once the column and reference were drawn.** With every block
   extracted and the kit's cells from their layouts, the frame bench took 910 CPU-seconds at tt
   (both ranges) against 1713 before the cuts, and the whole run 4267 s against 12,305 s
-  (runs/cpu_time.txt, both records made one after the other in one session on one 8-core
+  (runs/cpu_time.txt, both records made on one day on one 8-core
   machine): 35 % of it, not 25 %. Cause, found with ngspice's counters on 5 us of the frame
   deck at tt: the kit buffer at the CLK pin switched at every clock edge, and with it the run
   took 28,826 Newton iterations and 23.9 s of device evaluation, without it 11,738 and 10.4 s
@@ -357,7 +357,7 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
   the buffers, signoff sim and CI). The supply's step is the pin buffers' own current, which
   lies outside the supply row's definition (group, reference, four column sources, four CDS
   stages, switch drivers): the figure now measures what the row defines. The whole run then took 3111 CPU-seconds at tt
-  counted, 25.3 % of the 12,305 s before (runs/cpu_time.txt, third record of this session):
+  counted, 25.3 % of the 12,305 s before (runs/cpu_time.txt, third record of that day):
   35 s above a quarter, which is inside the 11 % that the same jobs moved between two records.
   Tried and not taken, each on 5 or 10 us of the frame deck at tt with ngspice's counters:
   clock edges of 0.2 ns and of 5 ns (more steps both), trtol 20, vntol 1e-5 with abstol 1e-11,
@@ -366,7 +366,7 @@ simulations (ngspice, sky130A kit models) unless a note says otherwise.
   ahead of steps that ngspice rejected; KLU in the loop bench (no faster); reltol 1e-3 in the
   model's read-out deck (the model bench 10 % faster, about 20 s of the whole run). The step count
   is set by the clock's four breakpoints a period (about seven steps each). The whole
-  `.ci/run` measured directly on clean clones of both sources in the same session took 18,403
+  `.ci/run` measured directly on clean clones of both sources on the same day took 18,403
   CPU-seconds before and 2370 after (12.9 %); the before ran up to 14 processes on the 8
   cores, which inflates its CPU time, so the counted 25.3 % is the figure kept. Listed in
   signoff/pending as ci_cpu_quarter with its best figure.
