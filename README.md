@@ -151,7 +151,7 @@ moved with the range switch at the far plate and its shields (doc/failures.md); 
 sigma rose with the drawn columns (1.28 mV in their first run on the group) to 1.36 mV.
 signoff notes that the vcl bench's operating point converged only by ngspice's fallback: with
 RFB opened for the .ac, VFB is held only through the probe's path; the margins lie within
-0.7 deg of a hand run of that deck with the extraction's device name. CI's own cost: see Use.
+0.7 deg of a plain ngspice run of that deck with the extraction's device name. CI's own cost: see Use.
 
 The supply current and function_typical rows hold at typical only; int_cap (a project row) is
 judged at typical, since the MIM's own corners move it by design. The flow rows are from
