@@ -108,9 +108,9 @@ empty HOME (sources 16e583a, 8 cores): every block is simulated from its extract
 kit's switch drivers from their own layouts, and only the 31 row loads of each column from
 the pixel's schematic, which is why signoff's status still reads "on the schematic" for the
 rows whose benches hold row loads. Schematic figures are from `make schematic-record`
-(runs/schematic.txt, sources 23abef9: benches/schematic.toml, every block on its schematic with junction areas
-and the wire load estimates taken from the extraction). Both are ngspice 45 with the sky130A
-kit models and the kit's ngspice settings. The worst corner is the one of slow_cold and
+(runs/schematic.txt, sources 23abef9: benches/schematic.toml, every block on its schematic
+with junction areas and the wire load estimates taken from the extraction). Both are ngspice
+45 with the sky130A kit models and the kit's ngspice settings. The worst corner is the one of slow_cold and
 fast_hot that comes nearer the limit.
 
 | row | limit | schematic, tt | extracted, tt | extracted, worst corner | bench |
@@ -151,7 +151,8 @@ moved with the range switch at the far plate and its shields (doc/failures.md); 
 sigma rose with the drawn columns (1.28 mV in their first run on the group) to 1.36 mV.
 signoff notes that the vcl bench's operating point converged only by ngspice's fallback: with
 RFB opened for the .ac, VFB is held only through the probe's path; the margins lie within
-0.7 deg of a plain ngspice run of that deck with the extraction's device name. CI's own cost: see Use.
+0.7 deg of a plain ngspice run of that deck with the extraction's device name. CI's own
+cost: see Use.
 
 The supply current and function_typical rows hold at typical only; int_cap (a project row) is
 judged at typical, since the MIM's own corners move it by design. The flow rows are from
