@@ -560,7 +560,7 @@ proc draw_group {} {
             rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
         }
     }
-    # the outer two run down to the vss bus, which the inner ones reach through the channels
+    # the outer two run down to the vss bus; the inner ones extract on vss already
     foreach {x1 x2 xv} {0.0 0.35 0.2  95.65 96.0 95.8} {
         rect metal3 $x1 [expr {$ych + $bus(VSS)}] $x2 $ylow
         via via2 $xv [expr {$ych + $bus(VSS)}]
