@@ -96,9 +96,11 @@ reset, so both capacitors reset together and no integration mixes ranges. Data r
 were integrated in the range taken in frame f-1. While RSTN is low every row follows the RANGE
 pin, so the rows leave a reset in the range asked for.
 
-**Reset.** RSTN low holds every row in reset with its regulation loop running, so each G stays
-at its working level. After RSTN rises, the first frame is blanked and the first VALID is row
-0's, in the slot where FRAME is high.
+**Reset.** RSTN low holds every row in reset with its regulation loop running. After RSTN rises,
+the first frame is blanked and the first VALID is row 0's, in the slot where FRAME is high.
+That first read is not yet settled, because G still moves from its reset level to its
+integrating level, so it is off as after a small current step (low over part of the range).
+Reads are settled from the second VALID frame on.
 
 **Power-up and hold.** Keep HOLD high and RSTN low while VDD ramps and for 10 us after it (the
 reference settles within the ramp), then release RSTN and HOLD in either order. HOLD ties
