@@ -160,10 +160,10 @@ above.
      - function fails after every reset
      - RSTN no longer holds the electrodes: every row stays in reset while each regulation loop
        keeps running, so G starts from its reset level, not from the hold. The first VALID read
-       after RSTN rises is not yet settled (G moves from its reset level to its integrating
-       level), and reads are settled from the second VALID frame on, which the frame bench
-       reads. The electrode hold has its own input HOLD for power-up; after it VALID stays low
-       for HOLD_BLANK_FRAMES frames
+       after RSTN rises is not yet settled (G still moves to its integrating level), and reads
+       are settled from the second VALID frame on, which the frame bench reads. The electrode
+       hold has its own input HOLD for power-up; after it VALID stays low for HOLD_BLANK_FRAMES
+       frames
      - ``runs/hold_release_{tt,slow_cold,fast_hot}``: after the hold opens G needs 9 us
        (full scale), 11 us (2/3), 13 us (1/3) and 0.74 ms (1 % FS) at tt, 4.6 ms at slow_cold,
        1.05 ms at fast_hot to come within nVt ln 1.01 of its working level (4.8, 6.1 and 3.4 ms
