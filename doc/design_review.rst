@@ -294,7 +294,7 @@ above.
      - deleting the wire load estimates for LVS would leave every schematic run with no wiring
      - schematic runs mislead
      - the estimates stay in spice/mx_channel.spice and spice/mx_group.spice, and for the
-       leaves' inner nets as Cw_ capacitors in their schematics, all taken from the extraction;
+       leaves' inner nets as ``Cw_`` capacitors in their schematics, all taken from the extraction;
        build/lvs/mx_group.spice (``make lvs-netlist``) leaves them out; benches/schematic.toml
        runs every row on the schematics
      - INT at tt: 99.2 fF (schematic) against 99.9 fF (extracted); low range 1101 against
